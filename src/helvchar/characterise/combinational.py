@@ -1,0 +1,292 @@
+# Delay, transition and pin capacitance of combinational arcs
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import grid, spice
+
+PILOT_DOUBLINGS = 8
+POINTS_PER_DECK = 150
+OPTIONS = "reltol=1e-4"
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass
+class Thresholds:
+    input_rise: float = 0.5
+    input_fall: float = 0.5
+    output_rise: float = 0.5
+    output_fall: float = 0.5
+    slew_lower_rise: float = 0.2
+    slew_upper_rise: float = 0.8
+    slew_lower_fall: float = 0.2
+    slew_upper_fall: float = 0.8
+    derate: float = 1.0
+
+    @classmethod
+    def from_header(cls, header):
+        def share(key):
+            return float(header[key]) / 100
+
+        return cls(share("input_threshold_pct_rise"), share("input_threshold_pct_fall"),
+                   share("output_threshold_pct_rise"), share("output_threshold_pct_fall"),
+                   share("slew_lower_threshold_pct_rise"), share("slew_upper_threshold_pct_rise"),
+                   share("slew_lower_threshold_pct_fall"), share("slew_upper_threshold_pct_fall"),
+                   float(header["slew_derate_from_library"]))
+
+    def ramp(self, slew, edge):
+        # full 0 to 100% ramp whose threshold-to-threshold time, derated, is the table slew
+        lower, upper = ((self.slew_lower_rise, self.slew_upper_rise) if edge == "rise"
+                        else (self.slew_lower_fall, self.slew_upper_fall))
+        return slew * self.derate / (upper - lower)
+
+
+@dataclass
+class Bench:
+    """Everything a deck needs that does not change from point to point."""
+    cell: str
+    ports: list
+    supplies: dict
+    models: Path
+    netlist: Path
+    corner: str
+    vdd: float
+    temp: float
+    thresholds: Thresholds
+
+
+def subckt_ports(netlist_text, cell):
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist_text,
+                      re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise CharacteriseError(f"{cell}: no .subckt line in its netlist")
+    return match.group(1).split()
+
+
+def supply_levels(pg_pins, vdd):
+    levels = {}
+    for pin in pg_pins:
+        kind = pin["pg_type"]
+        if kind in ("primary_power", "nwell", "backup_power"):
+            levels[pin["name"]] = vdd
+        elif kind in ("primary_ground", "pwell", "backup_ground"):
+            levels[pin["name"]] = 0.0
+        else:
+            raise CharacteriseError(f"pg pin {pin['name']} has an unknown pg_type {kind}")
+    return levels
+
+
+@dataclass
+class Arc:
+    pin: str
+    related_pin: str
+    sense: str
+    states: list
+
+    @property
+    def first_edge(self):
+        return "rise"
+
+    @property
+    def output_first(self):
+        return "rise" if self.sense == "positive_unate" else "fall"
+
+
+def _other(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def _window(model, slew, ramp, load):
+    """Half period and largest step for one point, interpolated from the pilot runs at the grid's corners."""
+    settle = grid.bilinear(model["slews"], model["loads"], model["settle"], slew, load)
+    transition = grid.bilinear(model["slews"], model["loads"], model["fastest"], slew, load)
+    half = 1.2 * ramp + 3.0 * settle
+
+    # the input is piecewise linear, so its crossings are exact at any step; only the output needs resolving
+    step = max(1e-13, transition / 5)
+    return half, step
+
+
+def _edges(th: Thresholds, vdd, sense):
+    edges = []
+    for edge in ("rise", "fall"):
+        output = edge if sense == "positive_unate" else _other(edge)
+        if output == "rise":
+            start, end = th.slew_lower_rise * vdd, th.slew_upper_rise * vdd
+            level = th.output_rise * vdd
+        else:
+            start, end = th.slew_upper_fall * vdd, th.slew_lower_fall * vdd
+            level = th.output_fall * vdd
+        edges.append(dict(input=edge, output=output, output_level=level, slew_start=start, slew_end=end,
+                          input_level=(th.input_rise if edge == "rise" else th.input_fall) * vdd))
+    return edges
+
+
+def _deck(bench: Bench, arc: Arc, state: dict, points):
+    side = [(pin, bench.vdd if level else 0.0) for pin, level in sorted(state.items())]
+    return spice.render(
+        "delay.sp.j2", cell=bench.cell, related_pin=arc.related_pin, pin=arc.pin, sense=arc.sense,
+        corner=bench.corner, models=bench.models, netlist=bench.netlist, temp=bench.temp,
+        options=OPTIONS, vdd=bench.vdd, supplies=sorted(bench.supplies.items()), side=side,
+        ports=bench.ports, edges=_edges(bench.thresholds, bench.vdd, arc.sense),
+        start_level=0.0 if arc.first_edge == "rise" else bench.vdd, points=points, tag=spice.TAG)
+
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _tables_of(result):
+    return {"cell_rise": result["delay_rise"], "cell_fall": result["delay_fall"],
+            "rise_transition": result["transition_rise"], "fall_transition": result["transition_fall"]}
+
+
+class Runner:
+    """Runs decks of one cell in its own run folder and counts them."""
+
+    def __init__(self, bench: Bench, run_dir):
+        self.bench = bench
+        self.run_dir = Path(run_dir)
+        self.runs = 0
+
+    def simulate(self, arc: Arc, state: dict, points, windows, label):
+        """points: (slew, load) pairs in seconds and farads; windows: (half, step) for each."""
+        results = {}
+        derate = self.bench.thresholds.derate
+        for first in range(0, len(points), POINTS_PER_DECK):
+            chunk = points[first:first + POINTS_PER_DECK]
+            entries = []
+            for number, ((slew, load), (half, step)) in enumerate(zip(chunk, windows[first:first + len(chunk)])):
+                ramp = self.bench.thresholds.ramp(slew, "rise")
+                t0 = 10e-12 + 0.1 * ramp
+                low, high = 0.0, self.bench.vdd
+                corners = [(0, low), (t0, low), (t0 + ramp, high), (t0 + half, high), (t0 + half + ramp, low)]
+                pwl = " ".join(f"{time:.6e} {level:g}" for time, level in corners)
+                entries.append(dict(key=f"p{number}", slew=slew, load=load, pwl=pwl, half=half,
+                                    second=t0 + half, stop=t0 + 2 * half, step=step))
+            name = f"{label}_{self.runs:03d}"
+            deck = _deck(self.bench, arc, state, entries)
+            self.runs += 1
+            output = spice.run(deck, self.run_dir, name)
+            expected = [f"{entry['key']}:{kind}_{edge}" for entry in entries
+                        for kind in ("delay", "transition") for edge in ("rise", "fall")]
+            values = spice.parse(output, expected, deck=self.run_dir / f"{name}.sp")
+            for entry, point in zip(entries, chunk):
+                measured = {f"{kind}_{edge}": values[f"{entry['key']}:{kind}_{edge}"]
+                            for kind in ("delay", "transition") for edge in ("rise", "fall")}
+                for edge in ("rise", "fall"):
+                    measured[f"transition_{edge}"] /= derate
+                    if measured[f"transition_{edge}"] <= 0:
+                        raise CharacteriseError(f"{self.run_dir / name}.sp: non-positive transition at {point}")
+                results[point] = measured
+        return results
+
+    def pilot(self, arc: Arc, state: dict, slews, loads, label):
+        """Runs the grid's corners with a long window, doubled until every edge settles early."""
+        corners = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
+        ramp_max = self.bench.thresholds.ramp(slews[-1], "rise")
+        half = 1.5 * ramp_max + 1e-9
+        last = "never settled"
+        for doubling in range(PILOT_DOUBLINGS):
+            windows = [(half, half / 2000)] * len(corners)
+            try:
+                measured = self.simulate(arc, state, corners, windows, f"{label}_pilot")
+            except spice.SimulationError as error:
+                # an edge not yet crossed in the window fails its measure; anything else is fatal
+                if "meas tran" not in str(error) and "out of interval" not in str(error):
+                    raise
+                last = error
+                half *= 2
+                continue
+            settled = all(abs(m[f"delay_{edge}"]) + m[f"transition_{edge}"] < half / 2
+                          for m in measured.values() for edge in ("rise", "fall"))
+            if settled:
+                return measured
+            half *= 2
+        raise CharacteriseError(f"{self.bench.cell} {arc.related_pin}->{arc.pin}: the output did not settle "
+                                f"within {PILOT_DOUBLINGS} doublings of the pilot window ({last})")
+
+
+def window_model(pilot_values, slews, loads):
+    """Settling time and fastest output edge at the four corners of the grid."""
+    corners_s = [slews[0], slews[-1]]
+    corners_c = [loads[0], loads[-1]]
+    settle = [[max(abs(pilot_values[(s, c)][f"delay_{edge}"]) + pilot_values[(s, c)][f"transition_{edge}"]
+                   for edge in ("rise", "fall")) for c in corners_c] for s in corners_s]
+    fastest = [[min(pilot_values[(s, c)][f"transition_{edge}"] for edge in ("rise", "fall"))
+                for c in corners_c] for s in corners_s]
+    return {"slews": corners_s, "loads": corners_c, "settle": settle, "fastest": fastest}
+
+
+def transition_ceiling(pilot_values, slews, loads):
+    corner = pilot_values[(slews[-1], loads[-1])]
+    return max(corner["transition_rise"], corner["transition_fall"])
+
+
+@dataclass
+class ArcResult:
+    arc: Arc
+    slews: list
+    loads: list
+    tables: dict | None
+    worst: grid.Miss | None
+    checks: list
+    slowest_state: dict
+    rounds: int
+    converged: bool
+
+
+def characterise_arc(runner: Runner, arc: Arc, slews, loads, label):
+    """Simulate every side state, keep the slowest point by point, and refine the grid."""
+    pilots = [runner.pilot(arc, state, slews, loads, f"{label}_s{index}") for index, state in enumerate(arc.states)]
+    models = [window_model(p, slews, loads) for p in pilots]
+    cache = [dict() for _ in arc.states]
+    rounds = 0
+    while True:
+        rounds += 1
+        needed = grid.grid_points(slews, loads) + [(x, y) for x, y, _, _ in grid.check_points(slews, loads)]
+        for index, state in enumerate(arc.states):
+            missing = sorted({p for p in needed if p not in cache[index]})
+            if missing:
+                ramp = runner.bench.thresholds.ramp
+                windows = [_window(models[index], s, ramp(s, "rise"), c) for s, c in missing]
+                cache[index].update(runner.simulate(arc, state, missing, windows, f"{label}_s{index}"))
+        envelope, slowest = _envelope(arc, cache, needed)
+        step = grid.refine_step(slews, loads, {p: _tables_of(envelope[p]) for p in set(needed)})
+        if step.converged:
+            tables = {name: [[_tables_of(envelope[(x, y)])[name] for y in loads] for x in slews]
+                      for name in TABLES}
+            return ArcResult(arc, slews, loads, tables, step.worst, _checks(step, slews, loads, envelope),
+                             slowest, rounds, True)
+        if step.xs == slews and step.ys == loads:
+            return ArcResult(arc, slews, loads, None, max(step.misses, key=lambda m: m.relative),
+                             _checks(step, slews, loads, envelope), slowest, rounds, False)
+        slews, loads = step.xs, step.ys
+
+
+def _envelope(arc, cache, points):
+    """Per point and output edge, the side state with the largest delay, with its transition."""
+    envelope, slowest = {}, {}
+    for point in set(points):
+        merged = {}
+        for edge in ("rise", "fall"):
+            index = max(range(len(arc.states)), key=lambda i: (cache[i][point][f"delay_{edge}"], -i))
+            merged[f"delay_{edge}"] = cache[index][point][f"delay_{edge}"]
+            merged[f"transition_{edge}"] = cache[index][point][f"transition_{edge}"]
+            slowest[(point, edge)] = index
+        envelope[point] = merged
+    return envelope, slowest
+
+
+def _checks(step, slews, loads, envelope):
+    """Every between-point comparison of the final grid, for the error histograms."""
+    tables = {name: [[_tables_of(envelope[(x, y)])[name] for y in loads] for x in slews] for name in TABLES}
+    rows = []
+    for x, y, _, _ in grid.check_points(slews, loads):
+        for name in TABLES:
+            simulated = _tables_of(envelope[(x, y)])[name]
+            rows.append(grid.Miss(name, x, y, simulated, grid.bilinear(slews, loads, tables[name], x, y)))
+    return rows

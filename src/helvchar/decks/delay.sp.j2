@@ -1,0 +1,42 @@
+* helvchar delay and transition: {{ cell }} {{ related_pin }} to {{ pin }} ({{ sense }}) at {{ corner }}
+.include "{{ models }}"
+.include "{{ netlist }}"
+.temp {{ temp }}
+.option {{ options }}
+
+.param vdd={{ vdd }}
+
+* supplies
+{% for port, level in supplies %}
+V{{ port }} {{ port }} 0 {{ level }}
+{% endfor %}
+
+* input: {{ edges[0].input }} at t0 and back at t0 + half, set for each point
+Vstim {{ related_pin }} 0 pwl(0 {{ start_level }} 1 {{ start_level }})
+
+* side inputs
+{% for port, level in side %}
+V{{ port }} {{ port }} 0 {{ level }}
+{% endfor %}
+
+Xdut {{ ports | join(" ") }} {{ cell }}
+Cload {{ pin }} 0 1f
+
+.control
+{% for point in points %}
+* point {{ point.key }}: slew {{ point.slew }} load {{ point.load }}
+alter @Vstim[pwl] = [ {{ point.pwl }} ]
+alter Cload {{ point.load }}
+tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
+{% for edge in edges %}
+{% set td = "" if loop.first else " td=" ~ point.second %}
+meas tran d{{ loop.index }} trig v({{ related_pin }}) val={{ edge.input_level }} {{ edge.input }}=1{{ td }} targ v({{ pin }}) val={{ edge.output_level }} {{ edge.output }}=1{{ td }}
+meas tran t{{ loop.index }} trig v({{ pin }}) val={{ edge.slew_start }} {{ edge.output }}=1{{ td }} targ v({{ pin }}) val={{ edge.slew_end }} {{ edge.output }}=1{{ td }}
+echo "{{ tag }} {{ point.key }}:delay_{{ edge.output }} $&d{{ loop.index }}"
+echo "{{ tag }} {{ point.key }}:transition_{{ edge.output }} $&t{{ loop.index }}"
+{% endfor %}
+destroy all
+{% endfor %}
+quit
+.endc
+.end

@@ -1,0 +1,322 @@
+# Cell netlists: hd verbatim, hdll converted from CDL, multipliers, failures, operating points
+
+import dataclasses
+import re
+import statistics
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+from scipy import stats
+
+from helvchar import kit, models, netlist
+from test_models import run_ngspice
+
+CASES = Path(__file__).parent / "cases"
+CELLS = ["inv_1", "inv_8", "nand2_1", "nand3_1", "buf_1", "conb_1", "a21oi_2", "mux2i_1", "dfrtp_4"]
+OPTIONS = ".option num_threads=1"
+
+
+def case_library(netlist_file, netlist_format):
+    base = kit.library("hdll" if netlist_format == "cdl" else "hd")
+    return dataclasses.replace(base, name="helvtest", netlist=CASES / netlist_file, netlist_format=netlist_format)
+
+
+@pytest.fixture(scope="module")
+def include_dir(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("models")
+    for mismatch in (False, True):
+        models.write_include("tt", mismatch, folder)
+    return folder
+
+
+def kit_cdl_devices(cell):
+    # the kit's CDL lines of one cell, read here without helvchar.netlist
+    text = kit.library("hdll").netlist.read_text()
+    block = re.search(rf"^\.SUBCKT {cell} .*?^\.ENDS", text, re.S | re.M).group(0)
+    devices = {}
+    for line in block.replace("\n+", " ").splitlines():
+        if line.startswith("M"):
+            words = line.split()
+            params = dict(word.split("=") for word in words[6:])
+            fingers = int(params["m"]) * int(params["mult"])
+            model = words[5]
+            if model == "nfet_01v8" and float(params["w"]) < 0.42:
+                model = "special_nfet_01v8"
+            devices["X" + words[0][1:]] = (words[1:5], "sky130_fd_pr__" + model,
+                                           float(params["w"]), float(params["l"]), fingers)
+    return devices
+
+
+def converted_devices(text):
+    devices = {}
+    for line in text.splitlines()[1:-1]:
+        words = line.split()
+        params = dict(word.split("=") for word in words[6:])
+        assert params["m"] == params["mult"], line
+        devices[words[0]] = (words[1:5], words[5], float(params["w"]), float(params["l"]), int(params["mult"]))
+    return devices
+
+
+def test_hd_is_verbatim():
+    hd = kit.library("hd")
+    text = hd.netlist.read_text()
+    for cell in ("inv_1", "dfxtp_1"):
+        full = hd.cell(cell)
+        start = text.index(f".subckt {full} ")
+        expected = text[start:text.index(".ends\n", start) + len(".ends\n")]
+        assert netlist.cell_subckt(hd, cell) == expected
+        assert netlist.cell_subckt(hd, full) == expected
+        print(f"{full}: {expected.count(chr(10))} lines verbatim")
+
+
+@pytest.mark.parametrize("cell", ["inv_1", "inv_8", "dfrtp_4"])
+def test_hdll_matches_cdl(cell):
+    hdll = kit.library("hdll")
+    full = hdll.cell(cell)
+    text = netlist.cell_subckt(hdll, cell)
+    assert text.splitlines()[0] == f".subckt {full} " + " ".join(
+        re.search(rf"^\.SUBCKT {full} (.*)$", hdll.netlist.read_text(), re.M).group(1).split())
+    assert text.endswith(".ends\n")
+    assert "topography" not in text and "area=" not in text and "perim" not in text and "PININFO" not in text
+    expected = kit_cdl_devices(full)
+    assert converted_devices(text) == expected
+    print(f"{full}: {len(expected)} devices match the CDL, multipliers {sorted({d[4] for d in expected.values()})}")
+
+
+def test_hdll_inv_8_line():
+    text = netlist.cell_subckt(kit.library("hdll"), "sky130_fd_sc_hdll__inv_8")
+    assert ("XMIP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.18 m=8 mult=8 sa=0.265 sb=0.265 sd=0.28"
+            in text.splitlines())
+
+
+def test_cdl_folding_and_comments():
+    text = netlist.cell_subckt(case_library("garbled.cdl", "cdl"), "good_1")
+    assert text == (".subckt helvtest__good_1 A VGND VNB VPB VPWR Y\n"
+                    "XMIN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1 mult=1 sa=0.265 sb=0.265 sd=0.28\n"
+                    "XMIP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.18 m=6 mult=6 sa=0.265 sb=0.265 sd=0.28\n"
+                    ".ends\n")
+
+
+def test_narrow_nfet_becomes_special():
+    text = netlist.cell_subckt(case_library("narrow.cdl", "cdl"), "narrow")
+    assert [line.split()[5] for line in text.splitlines()[1:-1]] == [
+        "sky130_fd_pr__special_nfet_01v8", "sky130_fd_pr__special_nfet_01v8",
+        "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
+
+
+@pytest.mark.slow
+def test_narrow_nfet_simulates(include_dir):
+    # the converted devices at the edges of the special model's range load and conduct
+    text = netlist.cell_subckt(case_library("narrow.cdl", "cdl"), "narrow")
+    lines = ["* narrow nfet", f'.include "{include_dir / "tt.spice"}"', "VP vp 0 1.8"]
+    for index, device in enumerate(text.splitlines()[1:-1]):
+        words = device.split()
+        # nfet: drain at 1.8 V, gate high; pfet: drain at 0 V, gate low, source and body high
+        nodes = f"d{index} 0 vp vp" if "pfet" in words[5] else f"d{index} vp 0 0"
+        lines += [f"V{index} d{index} 0 {0 if 'pfet' in words[5] else 1.8}", f"X{index} {nodes} " + " ".join(words[5:])]
+    lines += [OPTIONS, ".control", "set numdgt=8", "op", "print all", ".endc", ".end"]
+    currents = drain_currents(run_ngspice("\n".join(lines) + "\n"), ["0", "1", "2", "3"])
+    print("narrow nfet currents (uA):", " ".join(f"{abs(value) * 1e6:.2f}" for value in currents))
+    assert all(abs(value) > 1e-5 for value in currents)
+
+
+def test_write_cell_netlist(tmp_path):
+    hdll = kit.library("hdll")
+    path = netlist.write_cell_netlist(hdll, "conb_1", tmp_path / "sub" / "conb_1.sp")
+    assert path.read_text() == netlist.cell_subckt(hdll, "conb_1")
+    assert "XrI12 VGND LO sky130_fd_pr__res_generic_po w=0.48 l=0.045" in path.read_text()
+
+
+GARBLED = [
+    ("garbled.cdl", "cdl", "few_nodes", "needs 4 nodes, found 3"),
+    ("garbled.cdl", "cdl", "bad_model", "unknown device model 'sky130_fd_pr__nfet_99v9'"),
+    ("garbled.cdl", "cdl", "no_width", "device without w"),
+    ("garbled.cdl", "cdl", "bad_width", "w=0.65u is not a plain number"),
+    ("garbled.cdl", "cdl", "m_zero", "m=0 must be a positive finite number"),
+    ("garbled.cdl", "cdl", "m_half", "m=2.5 must be a whole number"),
+    ("garbled.cdl", "cdl", "extra_param", "unsupported parameter 'nf'"),
+    ("garbled.cdl", "cdl", "bare_resistor", "resistor without w and l"),
+    ("garbled.cdl", "cdl", "diode", "unsupported device line"),
+    ("garbled.cdl", "cdl", "wrong_ends", "ends with '.ends helvtest__other'"),
+    ("garbled.cdl", "cdl", "unterminated", "unterminated subckt"),
+    ("garbled.cdl", "cdl", "at_end", "unterminated subckt"),
+    ("garbled.cdl", "cdl", "nokit", "no such cell"),
+    ("absent.cdl", "cdl", "good_1", "not found"),
+    ("narrow.cdl", "cdl", "too_narrow", "no model for sky130_fd_pr__nfet_01v8 at w=0.35 l=0.15"),
+    ("narrow.cdl", "cdl", "too_long", "no model for sky130_fd_pr__nfet_01v8 at w=0.36 l=0.19"),
+    ("garbled.spice", "spice", "few_nodes", "needs 4 nodes, found 3"),
+    ("garbled.spice", "spice", "bad_model", "unknown device model 'sky130_fd_pr__nfet_99v9'"),
+    ("garbled.spice", "spice", "m_device", "unsupported device line"),
+    ("garbled.spice", "spice", "unterminated", "unterminated subckt"),
+    ("absent.spice", "spice", "good_1", "not found"),
+]
+
+
+@pytest.mark.parametrize("netlist_file, netlist_format, cell, message", GARBLED)
+def test_garbled_fails(netlist_file, netlist_format, cell, message):
+    library = case_library(netlist_file, netlist_format)
+    with pytest.raises(netlist.NetlistError) as error:
+        netlist.cell_subckt(library, cell)
+    assert str(error.value).startswith(f"helvtest__{cell}: ")
+    assert message in str(error.value)
+    print(error.value)
+
+
+def test_good_cells_of_the_case_files_pass():
+    # the neighbours of the garbled cells are read without complaint
+    assert netlist.cell_subckt(case_library("garbled.cdl", "cdl"), "after").count("\n") == 3
+    assert netlist.cell_subckt(case_library("garbled.spice", "spice"), "good_1").count("\n") == 4
+
+
+@pytest.mark.parametrize("short, cell", [("hd", "nokit"), ("hdll", "nokit"), ("hdll", "dfxtp_1")])
+def test_unknown_kit_cell_fails(short, cell):
+    library = kit.library(short)
+    with pytest.raises(netlist.NetlistError, match=f"^{library.cell(cell)}: no such cell"):
+        netlist.cell_subckt(library, cell)
+
+
+# output pins and the value each takes with every input low, and with every input high
+OUTPUTS = {"Y", "X", "Q", "HI", "LO"}
+EXPECTED = {
+    "inv_1": ({"Y": 1}, {"Y": 0}),
+    "inv_8": ({"Y": 1}, {"Y": 0}),
+    "nand2_1": ({"Y": 1}, {"Y": 0}),
+    "nand3_1": ({"Y": 1}, {"Y": 0}),
+    "buf_1": ({"X": 0}, {"X": 1}),
+    "conb_1": ({"HI": 1, "LO": 0}, {"HI": 1, "LO": 0}),
+    "a21oi_2": ({"Y": 1}, {"Y": 0}),
+    "mux2i_1": ({"Y": 1}, {"Y": 0}),
+    "dfrtp_4": ({"Q": 0}, {"Q": None}),  # RESET_B low clears Q; high, Q holds either state
+    "dfxtp_1": ({"Q": None}, {"Q": None}),
+}
+VDD = 1.8
+RAIL = 1e-3  # an output within 1 mV of its rail
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("short, cell", [(short, cell) for short in ("hd", "hdll") for cell in CELLS]
+                         + [("hd", "dfxtp_1")])
+def test_cell_operating_point(short, cell, include_dir):
+    library = kit.library(short)
+    full = library.cell(cell)
+    subckt = netlist.cell_subckt(library, cell)
+    pins = subckt.splitlines()[0].split()[2:]
+    supplies = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd"}
+    inputs = [pin for pin in pins if pin not in supplies and pin not in OUTPUTS]
+    outputs = [pin for pin in pins if pin in OUTPUTS]
+    assert set(outputs) == set(EXPECTED[cell][0]), pins
+    lines = [f"* {full} operating point", f'.include "{include_dir / "tt.spice"}"', subckt.strip(), OPTIONS,
+             f"VDD vdd 0 {VDD}"]
+    for vector, level in enumerate(("0", "vdd")):
+        nodes = [supplies.get(pin) or (level if pin in inputs else f"{pin.lower()}{vector}") for pin in pins]
+        lines.append(f"X{vector} {' '.join(nodes)} {full}")
+    probes = [f"v({pin.lower()}{vector})" for vector in (0, 1) for pin in outputs]
+    lines += [".control", "set numdgt=8", "op", f"print {' '.join(probes)}", ".endc", ".end"]
+    output = run_ngspice("\n".join(lines) + "\n")
+    report = []
+    for vector in (0, 1):
+        for pin in outputs:
+            name = f"v({pin.lower()}{vector})"
+            found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.M)
+            assert len(found) == 1, (name, output[-1500:])
+            value = float(found[0])
+            want = EXPECTED[cell][vector][pin]
+            rails = (0.0, VDD) if want is None else (want * VDD,)
+            assert min(abs(value - rail) for rail in rails) < RAIL, (full, name, value, want)
+            report.append(f"{pin}{vector}={value:.4f}")
+    print(f"{full}: inputs {' '.join(inputs) or 'none'} low then high: {' '.join(report)}")
+
+
+# m=4 against four m=1 devices
+N_SAMPLES = 200
+DECK_SIZE = 200  # instances per deck: ngspice's set-up time grew faster than linear past 400
+CONFIDENCE = 0.999
+
+
+def mos_deck(include, seed, instances):
+    library = case_library("multiplier.cdl", "cdl")
+    lines = [f"* multiplier, seed {seed}", f'.include "{include}"', netlist.cell_subckt(library, "mos_m4").strip(),
+             netlist.cell_subckt(library, "mos_m1").strip(), f"{OPTIONS} seed={seed}", "VG g 0 1.8"]
+    for name, device in instances:
+        lines.append(f"V{name} d{name} 0 1.8")
+        lines.append(f"X{name} d{name} g 0 0 {device}")
+    lines += [".control", "set numdgt=12", "op", "print all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def drain_currents(output, names):
+    currents = {}
+    for match in re.finditer(r"^v(\S+)#branch\s*=\s*(\S+)", output, re.M):
+        currents[match.group(1)] = -float(match.group(2))
+    missing = [name for name in names if name.lower() not in currents]
+    assert not missing, f"no current for {missing[:5]}"
+    return [currents[name.lower()] for name in names]
+
+
+def m4_as_m_only():
+    # the m=4 device as it would be with m alone: ngspice's multiplier, no mult for the mismatch
+    line = netlist.cell_subckt(case_library("multiplier.cdl", "cdl"), "mos_m4").splitlines()[1]
+    assert " m=4 mult=4 " in line
+    return " ".join(line.replace(" mult=4 ", " mult=1 ").split()[5:])
+
+
+@pytest.mark.slow
+def test_multiplier_nominal_current(include_dir):
+    library = case_library("multiplier.cdl", "cdl")
+    only_mult = netlist.cell_subckt(library, "mos_m4").splitlines()[1].replace(" m=4 ", " ").split()[5:]
+    deck = mos_deck(include_dir / "tt.spice", 1, [("a", "helvtest__mos_m4"), ("b", "helvtest__mos_m1"),
+                                                 ("c", " ".join(only_mult))])
+    four, one, mult_only = drain_currents(run_ngspice(deck), ["a", "b", "c"])
+    print(f"m=4: {four * 1e6:.3f} uA, m=1: {one * 1e6:.3f} uA, mult=4 without m: {mult_only * 1e6:.3f} uA")
+    assert abs(four - 4 * one) < 1e-6 * four
+    # mult alone does not scale the current in models_fet.spice: the reason the conversion also sets m
+    assert abs(mult_only - one) < 1e-6 * one
+
+
+@pytest.mark.slow
+def test_multiplier_sigma(include_dir):
+    include = include_dir / "tt_mm.spice"
+    decks = {"m4": [], "m1": [], "m_only": []}
+    decks["m4"].append([(f"a{i}", "helvtest__mos_m4") for i in range(N_SAMPLES)])
+    singles = [(f"b{i}_{k}", "helvtest__mos_m1") for i in range(N_SAMPLES) for k in range(4)]
+    decks["m1"] += [singles[start:start + DECK_SIZE] for start in range(0, len(singles), DECK_SIZE)]
+    decks["m_only"].append([(f"c{i}", m4_as_m_only()) for i in range(N_SAMPLES)])
+    jobs = []
+    seed = 100
+    for kind, groups in decks.items():
+        for instances in groups:
+            seed += 1
+            jobs.append((kind, instances, mos_deck(include, seed, instances)))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        outputs = list(pool.map(run_ngspice, [deck for _, _, deck in jobs]))
+    currents = {kind: [] for kind in decks}
+    for (kind, instances, _), output in zip(jobs, outputs):
+        currents[kind] += drain_currents(output, [name for name, _ in instances])
+
+    # each instance draws its own mismatch: no two currents alike
+    for kind, values in currents.items():
+        assert len(set(values)) == len(values), kind
+    m4 = currents["m4"]
+    four_m1 = [sum(currents["m1"][4 * i:4 * i + 4]) for i in range(N_SAMPLES)]
+    m_only = currents["m_only"]
+
+    # For normal samples s1^2/s2^2 follows F(n-1, n-1); the sigma ratio of two samples from one
+    # distribution lies in this two-sided interval with probability CONFIDENCE.
+    low, high = (stats.f.ppf(q, N_SAMPLES - 1, N_SAMPLES - 1) ** 0.5 for q in ((1 - CONFIDENCE) / 2, (1 + CONFIDENCE) / 2))
+    assert high < 2 and low > 0.5  # a factor of 2 either way lies outside
+    sigma = {name: statistics.stdev(values) for name, values in (("m4", m4), ("4 x m1", four_m1), ("m only", m_only))}
+    mean = {name: statistics.mean(values) for name, values in (("m4", m4), ("4 x m1", four_m1), ("m only", m_only))}
+    for name in sigma:
+        print(f"{name:7s} mean {mean[name] * 1e6:9.3f} uA  sigma {sigma[name] * 1e6:7.3f} uA "
+              f"({100 * sigma[name] / mean[name]:.3f} %)")
+    ratio = sigma["m4"] / sigma["4 x m1"]
+    wrong = sigma["m only"] / sigma["4 x m1"]
+    print(f"sigma ratio m4 / 4 x m1 = {ratio:.4f}, m only / 4 x m1 = {wrong:.4f}, "
+          f"bound [{low:.4f}, {high:.4f}] at {CONFIDENCE} for n={N_SAMPLES}")
+    assert low <= ratio <= high
+    assert not low <= wrong <= high
+    # the means agree within the same confidence (z for the two-sided level, standard error of the difference)
+    z = stats.norm.ppf((1 + CONFIDENCE) / 2)
+    error = (sigma["m4"] ** 2 / N_SAMPLES + sigma["4 x m1"] ** 2 / N_SAMPLES) ** 0.5
+    assert abs(mean["m4"] - mean["4 x m1"]) < z * error
