@@ -152,8 +152,12 @@ class Runner:
         self.run_dir = Path(run_dir)
         self.runs = 0
 
-    def simulate(self, arc: Arc, state: dict, points, windows, label):
-        """points: (slew, load) pairs in seconds and farads; windows: (half, step) for each."""
+    def simulate(self, arc: Arc, state: dict, points, windows, label, charge_points=()):
+        """points: (slew, load) pairs in seconds and farads; windows: (half, step) for each.
+
+        At charge_points the input charge of each edge is measured too, with a step fine enough to
+        resolve the input ramp, whose current pulse a coarse step integrates badly.
+        """
         results = {}
         derate = self.bench.thresholds.derate
         for first in range(0, len(points), POINTS_PER_DECK):
@@ -161,26 +165,37 @@ class Runner:
             entries = []
             for number, ((slew, load), (half, step)) in enumerate(zip(chunk, windows[first:first + len(chunk)])):
                 ramp = self.bench.thresholds.ramp(slew, "rise")
+                charge = (slew, load) in charge_points
+                if charge:
+                    step = min(step, ramp / 20)
                 t0 = 10e-12 + 0.1 * ramp
                 low, high = 0.0, self.bench.vdd
                 corners = [(0, low), (t0, low), (t0 + ramp, high), (t0 + half, high), (t0 + half + ramp, low)]
                 pwl = " ".join(f"{time:.6e} {level:g}" for time, level in corners)
-                entries.append(dict(key=f"p{number}", slew=slew, load=load, pwl=pwl, half=half,
-                                    second=t0 + half, stop=t0 + 2 * half, step=step))
+                entries.append(dict(key=f"p{number}", slew=slew, load=load, pwl=pwl, half=half, start=0.0,
+                                    second=t0 + half, stop=t0 + 2 * half, end=t0 + 1.999 * half, step=step,
+                                    charge=charge))
             name = f"{label}_{self.runs:03d}"
             deck = _deck(self.bench, arc, state, entries)
             self.runs += 1
             output = spice.run(deck, self.run_dir, name)
-            expected = [f"{entry['key']}:{kind}_{edge}" for entry in entries
-                        for kind in ("delay", "transition") for edge in ("rise", "fall")]
+            kinds = {entry["key"]: ("delay", "transition", "charge") if entry["charge"] else ("delay", "transition")
+                     for entry in entries}
+            expected = [f"{key}:{kind}_{edge}" for key in kinds for kind in kinds[key] for edge in ("rise", "fall")]
             values = spice.parse(output, expected, deck=self.run_dir / f"{name}.sp")
             for entry, point in zip(entries, chunk):
                 measured = {f"{kind}_{edge}": values[f"{entry['key']}:{kind}_{edge}"]
-                            for kind in ("delay", "transition") for edge in ("rise", "fall")}
+                            for kind in kinds[entry["key"]] for edge in ("rise", "fall")}
                 for edge in ("rise", "fall"):
                     measured[f"transition_{edge}"] /= derate
                     if measured[f"transition_{edge}"] <= 0:
                         raise CharacteriseError(f"{self.run_dir / name}.sp: non-positive transition at {point}")
+                if entry["charge"]:
+                    # the source delivers charge on the input's rising edge and takes it back on the falling one
+                    measured["charge_rise"] = -measured["charge_rise"]
+                    if measured["charge_rise"] <= 0 or measured["charge_fall"] <= 0:
+                        raise CharacteriseError(f"{self.run_dir / name}.sp: input charge has the wrong sign "
+                                                f"at {point}")
                 results[point] = measured
         return results
 
@@ -237,10 +252,14 @@ class ArcResult:
     slowest_state: dict
     rounds: int
     converged: bool
+    probe: dict
 
 
-def characterise_arc(runner: Runner, arc: Arc, slews, loads, label):
-    """Simulate every side state, keep the slowest point by point, and refine the grid."""
+def characterise_arc(runner: Runner, arc: Arc, slews, loads, label, probe_point):
+    """Simulate every side state, keep the slowest point by point, and refine the grid.
+
+    probe_point is a grid point whose values are returned for every side state (pin capacitance).
+    """
     pilots = [runner.pilot(arc, state, slews, loads, f"{label}_s{index}") for index, state in enumerate(arc.states)]
     models = [window_model(p, slews, loads) for p in pilots]
     cache = [dict() for _ in arc.states]
@@ -253,18 +272,24 @@ def characterise_arc(runner: Runner, arc: Arc, slews, loads, label):
             if missing:
                 ramp = runner.bench.thresholds.ramp
                 windows = [_window(models[index], s, ramp(s, "rise"), c) for s, c in missing]
-                cache[index].update(runner.simulate(arc, state, missing, windows, f"{label}_s{index}"))
+                cache[index].update(runner.simulate(arc, state, missing, windows, f"{label}_s{index}",
+                                                    charge_points={probe_point}))
         envelope, slowest = _envelope(arc, cache, needed)
         step = grid.refine_step(slews, loads, {p: _tables_of(envelope[p]) for p in set(needed)})
+        probe = {index: cache[index][probe_point] for index in range(len(arc.states))}
         if step.converged:
             tables = {name: [[_tables_of(envelope[(x, y)])[name] for y in loads] for x in slews]
                       for name in TABLES}
             return ArcResult(arc, slews, loads, tables, step.worst, _checks(step, slews, loads, envelope),
-                             slowest, rounds, True)
+                             slowest, rounds, True, probe)
         if step.xs == slews and step.ys == loads:
-            return ArcResult(arc, slews, loads, None, max(step.misses, key=lambda m: m.relative),
-                             _checks(step, slews, loads, envelope), slowest, rounds, False)
+            return ArcResult(arc, slews, loads, None, max(step.misses, key=_rank),
+                             _checks(step, slews, loads, envelope), slowest, rounds, False, probe)
         slews, loads = step.xs, step.ys
+
+
+def _rank(miss):
+    return min(miss.relative / grid.REFINE_RELATIVE, miss.error / grid.REFINE_ABSOLUTE)
 
 
 def _envelope(arc, cache, points):

@@ -1,0 +1,86 @@
+# helvchar build
+
+PYTHON ?= python3.11
+VENV := .venv
+STAMP := $(VENV)/.installed
+HELVCHAR := $(VENV)/bin/helvchar
+BUILD := build
+JOBS ?= $(shell nproc)
+
+LIBS := hd hdll
+CORNERS := tt_025C_1v80 tt_025C_0v90
+CELL_LIST := cells/ci.txt
+CELLS := $(shell sed -e 's/\#.*//' $(CELL_LIST))
+DEFAULT_LIB := $(BUILD)/hd/tt_025C_0v90/sky130_fd_sc_hd__tt_025C_0v90.lib
+
+full = sky130_fd_sc_$(1)__$(2)
+library_file = $(BUILD)/$(1)/$(2)/$(call full,$(1),$(2)).lib
+
+.PHONY: all venv test ci libraries signoff pending check bench clean
+.DELETE_ON_ERROR:
+
+all: $(DEFAULT_LIB)
+
+# virtual environment
+venv: $(STAMP)
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# model includes, one pair a process
+$(BUILD)/models/%.spice: $(STAMP)
+	$(HELVCHAR) models --process $* --out $(BUILD)/models
+
+# cell views, one target a library
+$(BUILD)/%/cellview/header.json: $(CELL_LIST) $(STAMP)
+	$(HELVCHAR) views $* --cells $(CELL_LIST) --out $(BUILD)/$*/cellview
+
+# one library at one corner
+define corner_rules
+$(BUILD)/$(1)/$(2)/reach/%.json: $(BUILD)/$(1)/cellview/header.json $(BUILD)/models/$(firstword $(subst _, ,$(2))).spice corners/$(2).toml
+	$(HELVCHAR) reach $(1) corners/$(2).toml $$* --views $(BUILD)/$(1)/cellview \
+	  --models $(BUILD)/models/$(firstword $(subst _, ,$(2))).spice --run $(BUILD)/$(1)/$(2)/run/reach/$$* --out $$@
+
+$(BUILD)/$(1)/$(2)/ceiling.json: $(foreach cell,$(CELLS),$(BUILD)/$(1)/$(2)/reach/sky130_fd_sc_$(1)__$(cell).json)
+	$(HELVCHAR) ceiling $$^ --out $$@
+
+$(BUILD)/$(1)/$(2)/cells/%.json: $(BUILD)/$(1)/$(2)/ceiling.json
+	$(HELVCHAR) characterise $(1) corners/$(2).toml $$* --views $(BUILD)/$(1)/cellview \
+	  --models $(BUILD)/models/$(firstword $(subst _, ,$(2))).spice --run $(BUILD)/$(1)/$(2)/run/$$* \
+	  --ceiling $$< --out $$@
+
+$(call library_file,$(1),$(2)): $(foreach cell,$(CELLS),$(BUILD)/$(1)/$(2)/cells/sky130_fd_sc_$(1)__$(cell).json)
+	$(HELVCHAR) merge $(1) corners/$(2).toml --cells $(CELL_LIST) --views $(BUILD)/$(1)/cellview \
+	  --records $(BUILD)/$(1)/$(2)/cells --out $$@
+endef
+$(foreach lib,$(LIBS),$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(lib),$(corner)))))
+
+LIBRARIES := $(foreach lib,$(LIBS),$(foreach corner,$(CORNERS),$(call library_file,$(lib),$(corner))))
+
+libraries: $(LIBRARIES)
+
+test: $(STAMP)
+	$(VENV)/bin/python -m pytest -q
+
+# the CI sample, built afresh
+ci: $(STAMP)
+	rm -rf $(BUILD)/hd $(BUILD)/hdll
+	$(MAKE) -j$(JOBS) libraries
+
+signoff: $(LIBRARIES)
+	signoff run signoff/hd.toml
+	signoff run signoff/hdll.toml
+
+pending:
+	@echo "signoff/pending (figures and parts not met yet):"
+	@cat signoff/pending
+
+check: test ci signoff pending
+
+bench: $(STAMP)
+	$(VENV)/bin/python -m helvchar.bench $(BUILD) $(LIBS) -- $(CORNERS)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,177 @@
+# helvchar command line
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import cellview, models, netlist
+from .characterise import combinational
+from .characterise import cell as cellchar
+from .characterise import spice
+from .corner import CornerError, load_corner
+from .kit import KitError, library
+from .liberty import writer
+
+
+def _corner(path):
+    corner = load_corner(path)
+    if corner.extrapolated:
+        print(f"helvchar: warning: corner {corner.name} is EXTRAPOLATED: {corner.temp:g} C lies outside "
+              "-40 to 125 C", file=sys.stderr)
+    return corner
+
+
+def _cells(path):
+    names = [line.split("#", 1)[0].strip() for line in Path(path).read_text().splitlines()]
+    return [name for name in names if name]
+
+
+def command_corner(args):
+    corner = _corner(args.file)
+    print(json.dumps({"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+                      "extrapolated": corner.extrapolated}))
+
+
+def command_models(args):
+    for mismatch in (False, True):
+        path = models.write_include(args.process, mismatch, args.out)
+        print(f"helvchar: wrote {path}")
+
+
+def command_views(args):
+    lib = library(args.library)
+    cells = [lib.cell(name) for name in _cells(args.cells)]
+    cellview.write_views(args.library, cells, args.out)
+    print(f"helvchar: wrote {len(cells)} cell views of {lib.name} to {args.out}")
+
+
+def command_reach(args):
+    corner = _corner(args.corner)
+    record = cellchar.reach(args.views, args.library, args.cell, corner, args.models, args.run)
+    cellchar.save(record, args.out)
+    print(f"helvchar: {args.cell} at {corner.name} reaches {record['transition_s'] * 1e9:.4g} ns "
+          f"({record['runs']} ngspice runs)")
+
+
+def command_ceiling(args):
+    records = [json.loads(Path(path).read_text()) for path in args.reach]
+    if not records:
+        raise SystemExit("helvchar: ceiling needs at least one reach file")
+    largest = max(records, key=lambda record: (record["transition_s"], record["cell"]))
+    cellchar.save({"transition_s": largest["transition_s"], "cell": largest["cell"],
+                   "cells": sorted(record["cell"] for record in records)}, args.out)
+    print(f"helvchar: slew axis ceiling {largest['transition_s'] * 1e9:.4g} ns, from {largest['cell']}")
+
+
+def command_characterise(args):
+    corner = _corner(args.corner)
+    ceiling = json.loads(Path(args.ceiling).read_text())["transition_s"]
+    record = cellchar.characterise(args.views, args.library, args.cell, corner, args.models, args.run, ceiling)
+    missed = [arc for arc in record["arcs"] if not arc["converged"]]
+    record["written"] = not missed
+    out = Path(args.out)
+    cellchar.save(record, out)
+    lib_path = out.with_suffix(".lib")
+    if missed:
+        lib_path.unlink(missing_ok=True)
+        for arc in missed:
+            worst = arc["worst"]
+            print(f"helvchar: {args.cell} {arc['related_pin']}->{arc['pin']} at {corner.name} MISSED: "
+                  f"{worst['table']} {worst['relative'] * 100:.1f}% at 13+ points; not written")
+    else:
+        header = cellview.load_header(Path(args.views) / "header.json")
+        view = cellview.load_view(Path(args.views) / f"{args.cell}.json")
+        lib_name = f"{library(args.library).name}__{corner.name}"
+        lib_path.write_text(writer.library_text(header, corner, lib_name, [(view, record)]))
+    print(f"helvchar: {args.cell} at {corner.name}: {len(record['arcs'])} arcs, {record['runs']} ngspice runs, "
+          f"{record['seconds']} s")
+
+
+def command_merge(args):
+    corner = _corner(args.corner)
+    lib = library(args.library)
+    header = cellview.load_header(Path(args.views) / "header.json")
+    cells, excluded = [], []
+    for name in _cells(args.cells):
+        full = lib.cell(name)
+        record = json.loads((Path(args.records) / f"{full}.json").read_text())
+        if not record["written"]:
+            excluded.append((full, record))
+            continue
+        cells.append((cellview.load_view(Path(args.views) / f"{full}.json"), record))
+    out = Path(args.out)
+    out.write_text(writer.library_text(header, corner, f"{lib.name}__{corner.name}", cells))
+    lines = []
+    for full, record in excluded:
+        for arc in record["arcs"]:
+            if not arc["converged"]:
+                worst = arc["worst"]
+                lines.append(f"{full} {arc['related_pin']}->{arc['pin']}: {worst['table']} misses "
+                             f"{worst['relative'] * 100:.1f}% between grid points")
+    out.with_suffix(".excluded").write_text("".join(line + "\n" for line in lines))
+    print(f"helvchar: wrote {out} with {len(cells)} cells; {len(excluded)} excluded")
+    for line in lines:
+        print(f"helvchar: excluded {line}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="helvchar")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    sub = commands.add_parser("corner", help="check a corner file and print its name and flags")
+    sub.add_argument("file")
+    sub.set_defaults(handler=command_corner)
+
+    sub = commands.add_parser("models", help="write the model includes of one process")
+    sub.add_argument("--process", required=True)
+    sub.add_argument("--out", required=True)
+    sub.set_defaults(handler=command_models)
+
+    sub = commands.add_parser("views", help="write the cell views from the kit's reference Liberty")
+    sub.add_argument("library")
+    sub.add_argument("--cells", required=True)
+    sub.add_argument("--out", required=True)
+    sub.set_defaults(handler=command_views)
+
+    for name, function, help_text in (("reach", command_reach, "largest output transition of a cell"),
+                                      ("characterise", command_characterise, "characterise a cell")):
+        sub = commands.add_parser(name, help=help_text)
+        sub.add_argument("library")
+        sub.add_argument("corner")
+        sub.add_argument("cell")
+        sub.add_argument("--views", required=True)
+        sub.add_argument("--models", required=True)
+        sub.add_argument("--run", required=True)
+        sub.add_argument("--out", required=True)
+        if name == "characterise":
+            sub.add_argument("--ceiling", required=True)
+        sub.set_defaults(handler=function)
+
+    sub = commands.add_parser("ceiling", help="largest reach over a corner's cells")
+    sub.add_argument("reach", nargs="*")
+    sub.add_argument("--out", required=True)
+    sub.set_defaults(handler=command_ceiling)
+
+    sub = commands.add_parser("merge", help="merge the cells of a corner into its library")
+    sub.add_argument("library")
+    sub.add_argument("corner")
+    sub.add_argument("--cells", required=True)
+    sub.add_argument("--views", required=True)
+    sub.add_argument("--records", required=True)
+    sub.add_argument("--out", required=True)
+    sub.set_defaults(handler=command_merge)
+
+    args = parser.parse_args(argv)
+    try:
+        args.handler(args)
+    except (CornerError, KitError, spice.SimulationError, writer.LibertyError,
+            cellview.CellViewError, models.ModelError, netlist.NetlistError,
+            combinational.CharacteriseError) as error:
+        print(f"helvchar: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
