@@ -107,7 +107,7 @@ def _window(model, slew, ramp, load):
     half = 1.2 * ramp + 3.0 * settle
 
     # the input is piecewise linear, so its crossings are exact at any step; only the output needs resolving
-    step = max(1e-13, transition / 5)
+    step = max(1e-13, transition / 20)
     return half, step
 
 
