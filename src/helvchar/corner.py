@@ -42,11 +42,14 @@ def corner_name(process: str, vdd: float, temp: float) -> str:
     volts, rest = divmod(millivolts, 1000)
     if rest % 10:
         raise CornerError(f"supply {vdd} V has a finer step than 10 mV")
+    # the kit pads positive temperatures to three digits and writes negative ones bare (n40C)
     degrees = round(temp)
     if abs(temp - degrees) > 1e-9:
         temp_text = f"{abs(temp):g}".replace(".", "p")
+    elif temp < 0:
+        temp_text = f"{abs(degrees)}"
     else:
-        temp_text = f"{abs(degrees):03d}"
+        temp_text = f"{degrees:03d}"
     sign = "n" if temp < 0 else ""
     return f"{process}_{sign}{temp_text}C_{volts}v{rest // 10:02d}"
 
@@ -71,7 +74,7 @@ def load_corner(path) -> Corner:
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise CornerError(f"{path}: no such corner file") from None
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CornerError(f"{path}: not valid TOML ({error})") from None
 
     # reject unknown or missing keys

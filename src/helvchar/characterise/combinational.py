@@ -107,7 +107,7 @@ def _window(model, slew, ramp, load):
     half = 1.2 * ramp + 3.0 * settle
 
     # the input is piecewise linear, so its crossings are exact at any step; only the output needs resolving
-    step = max(1e-13, transition / 20)
+    step = max(1e-13, transition / 10)
     return half, step
 
 
@@ -263,19 +263,29 @@ def characterise_arc(runner: Runner, arc: Arc, slews, loads, label, probe_point)
     pilots = [runner.pilot(arc, state, slews, loads, f"{label}_s{index}") for index, state in enumerate(arc.states)]
     models = [window_model(p, slews, loads) for p in pilots]
     cache = [dict() for _ in arc.states]
-    rounds = 0
-    while True:
-        rounds += 1
-        needed = grid.grid_points(slews, loads) + [(x, y) for x, y, _, _ in grid.check_points(slews, loads)]
+    ramp = runner.bench.thresholds.ramp
+
+    def fill(points):
         for index, state in enumerate(arc.states):
-            missing = sorted({p for p in needed if p not in cache[index]})
+            missing = sorted({p for p in points if p not in cache[index]})
             if missing:
-                ramp = runner.bench.thresholds.ramp
                 windows = [_window(models[index], s, ramp(s, "rise"), c) for s, c in missing]
                 cache[index].update(runner.simulate(arc, state, missing, windows, f"{label}_s{index}",
                                                     charge_points={probe_point}))
+
+    rounds = 0
+    while True:
+        rounds += 1
+
+        # simulate grid and centres, then the edges of the centres that miss
+        needed = grid.grid_points(slews, loads) + [(x, y) for x, y, _, _ in grid.check_points(slews, loads)]
+        fill(needed)
         envelope, slowest = _envelope(arc, cache, needed)
-        step = grid.refine_step(slews, loads, {p: _tables_of(envelope[p]) for p in set(needed)})
+        edges = grid.needed_edges(slews, loads, {p: _tables_of(envelope[p]) for p in set(needed)})
+        fill(edges)
+        envelope, slowest = _envelope(arc, cache, needed + edges)
+
+        step = grid.refine_step(slews, loads, {p: _tables_of(envelope[p]) for p in set(needed + edges)})
         probe = {index: cache[index][probe_point] for index in range(len(arc.states))}
         if step.converged:
             tables = {name: [[_tables_of(envelope[(x, y)])[name] for y in loads] for x in slews]

@@ -35,11 +35,11 @@ def bilinear(xs, ys, table, x, y):
 def extend_axis(axis, ceiling):
     """Append points at the axis' own last ratio until the ceiling is covered."""
     axis = list(axis)
+    if len(axis) < 2 or any(later <= earlier for earlier, later in zip(axis, axis[1:])) or axis[0] <= 0:
+        raise GridError(f"an axis must be positive and increase strictly: {axis}")
     if ceiling <= axis[-1]:
         return axis
     ratio = axis[-1] / axis[-2]
-    if ratio <= 1:
-        raise GridError("the axis must increase to be extended")
     while axis[-1] < ceiling:
         axis.append(axis[-1] * ratio)
     return axis
@@ -50,18 +50,14 @@ def midpoints(axis):
 
 
 def check_points(xs, ys):
-    """Points between grid points: the midpoint of every edge and of every rectangle."""
-    points = []
-    for i, x in enumerate(midpoints(xs)):
-        for j, y in enumerate(ys):
-            points.append((x, y, ("x", i), None))
-    for j, y in enumerate(midpoints(ys)):
-        for i, x in enumerate(xs):
-            points.append((x, y, None, ("y", j)))
-    for i, x in enumerate(midpoints(xs)):
-        for j, y in enumerate(midpoints(ys)):
-            points.append((x, y, ("x", i), ("y", j)))
-    return points
+    """The centre of every rectangle of the grid, with its interval indices."""
+    return [(x, y, i, j) for i, x in enumerate(midpoints(xs)) for j, y in enumerate(midpoints(ys))]
+
+
+def edge_points(xs, ys, i, j):
+    """Midpoints of the edges of rectangle (i, j): two along x, two along y."""
+    x_middle, y_middle = (xs[i] + xs[i + 1]) / 2, (ys[j] + ys[j + 1]) / 2
+    return {"x": [(x_middle, ys[j]), (x_middle, ys[j + 1])], "y": [(xs[i], y_middle), (xs[i + 1], y_middle)]}
 
 
 def grid_points(xs, ys):
@@ -101,33 +97,62 @@ def misses_limit(miss: Miss, relative=REFINE_RELATIVE, absolute=REFINE_ABSOLUTE)
     return miss.relative > relative and miss.error > absolute
 
 
+def _tables(xs, ys, values):
+    names = sorted(values[(xs[0], ys[0])])
+    return {name: [[values[(x, y)][name] for y in ys] for x in xs] for name in names}
+
+
+def _worst_at(point, xs, ys, tables, values):
+    worst = None
+    for name, table in tables.items():
+        miss = Miss(name, point[0], point[1], values[point][name], bilinear(xs, ys, table, *point))
+        if worst is None or _score(miss) > _score(worst):
+            worst = miss
+    return worst
+
+
+def centre_misses(xs, ys, values, relative=REFINE_RELATIVE, absolute=REFINE_ABSOLUTE):
+    """Centres that miss, as (miss, i, j), and the worst centre of all."""
+    tables = _tables(xs, ys, values)
+    misses, worst = [], None
+    for x, y, i, j in check_points(xs, ys):
+        miss = _worst_at((x, y), xs, ys, tables, values)
+        if worst is None or _score(miss) > _score(worst):
+            worst = miss
+        if misses_limit(miss, relative, absolute):
+            misses.append((miss, i, j))
+    return misses, worst
+
+
+def needed_edges(xs, ys, values, relative=REFINE_RELATIVE, absolute=REFINE_ABSOLUTE):
+    """Edge midpoints that refine_step reads to choose which axis a missed centre splits."""
+    misses, _ = centre_misses(xs, ys, values, relative, absolute)
+    return sorted({point for _, i, j in misses for side in edge_points(xs, ys, i, j).values() for point in side})
+
+
 def refine_step(xs, ys, values, relative=REFINE_RELATIVE, absolute=REFINE_ABSOLUTE,
                 max_points=MAX_POINTS):
-    """One round: compare every between-point value with the interpolated table.
+    """One round: compare the centre of every rectangle with the interpolated table.
 
-    values maps (x, y) to {table name: value} and must hold the grid and check points.
-    Returns the axes with midpoints added where a check misses, and the worst check.
+    values maps (x, y) to {table name: value} and must hold the grid, the centres, and the edge
+    midpoints of every centre that misses. A missed centre splits the axis along which its edge
+    midpoints miss worse, so a table that bends along one axis only grows along that one.
     """
-    names = sorted(values[(xs[0], ys[0])])
-    tables = {name: [[values[(x, y)][name] for y in ys] for x in xs] for name in names}
+    misses, worst = centre_misses(xs, ys, values, relative, absolute)
+    tables = _tables(xs, ys, values)
     add_x, add_y = {}, {}
-    misses, worst = [], None
-    for x, y, x_interval, y_interval in check_points(xs, ys):
-        for name in names:
-            simulated = values[(x, y)][name]
-            miss = Miss(name, x, y, simulated, bilinear(xs, ys, tables[name], x, y))
-            if worst is None or _score(miss) > _score(worst):
-                worst = miss
-            if misses_limit(miss, relative, absolute):
-                misses.append(miss)
-                if x_interval:
-                    add_x[x_interval[1]] = max(add_x.get(x_interval[1], 0), _score(miss))
-                if y_interval:
-                    add_y[y_interval[1]] = max(add_y.get(y_interval[1], 0), _score(miss))
+    for miss, i, j in misses:
+        sides = edge_points(xs, ys, i, j)
+        along_x = max(_score(_worst_at(point, xs, ys, tables, values)) for point in sides["x"])
+        along_y = max(_score(_worst_at(point, xs, ys, tables, values)) for point in sides["y"])
+        if along_x >= along_y:
+            add_x[i] = max(add_x.get(i, 0), _score(miss))
+        else:
+            add_y[j] = max(add_y.get(j, 0), _score(miss))
 
     new_xs = _insert(xs, add_x, max_points)
     new_ys = _insert(ys, add_y, max_points)
-    return Step(new_xs, new_ys, misses, worst)
+    return Step(new_xs, new_ys, [miss for miss, _, _ in misses], worst)
 
 
 def _score(miss):

@@ -26,6 +26,9 @@ _ERROR = re.compile(r"^\s*(error|fatal)\b|\bfailed\b|no such (vector|variable)|"
                     r"unable to find definition", re.IGNORECASE)
 
 
+_NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -79,10 +82,10 @@ def parse(output: str, expected, deck="deck") -> dict:
         key, text = fields[1], fields[2]
         if key in values:
             raise SimulationError(f"{deck}: result {key} printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise SimulationError(f"{deck}: result {key} is not a number: {text}") from None
+        if not _NUMBER.match(text):
+            kind = "not finite" if text.lower().lstrip("+-") in ("nan", "inf", "infinity") else "not a number"
+            raise SimulationError(f"{deck}: result {key} is {kind}: {text}")
+        value = float(text)
         if not math.isfinite(value):
             raise SimulationError(f"{deck}: result {key} is not finite: {text}")
         values[key] = value

@@ -1,5 +1,7 @@
 # Liberty text of one cell and of a corner library's header
 
+import math
+
 from .. import __version__
 
 NS = 1e-9
@@ -192,12 +194,36 @@ def cell_text(view, record):
     return "".join(lines)
 
 
+def check_record(record, corner):
+    """Refuse a record from another corner or with a table that is not whole and finite."""
+    if record.get("corner") != corner.name:
+        raise LibertyError(f"{record.get('cell')}: record of corner {record.get('corner')} "
+                           f"given to a {corner.name} library")
+    for arc in record["arcs"]:
+        if not arc["converged"]:
+            continue
+        rows, columns = len(arc["index_1_s"]), len(arc["index_2_f"])
+        for kind in TABLE_ORDER:
+            table = arc["tables"].get(kind)
+            if table is None or len(table) != rows or any(len(row) != columns for row in table):
+                raise LibertyError(f"{record['cell']}: {kind} of {arc['related_pin']} to {arc['pin']} "
+                                   f"is not {rows} by {columns}")
+            if not all(math.isfinite(value) for row in table for value in row):
+                raise LibertyError(f"{record['cell']}: {kind} of {arc['related_pin']} to {arc['pin']} "
+                                   "holds a value that is not finite")
+    for pin, capacitance in record["capacitance_f"].items():
+        if not all(math.isfinite(value) and value > 0 for value in capacitance.values()):
+            raise LibertyError(f"{record['cell']}: capacitance of {pin} is not a positive number")
+
+
 def shapes_of(record):
     return sorted({(len(arc["index_1_s"]), len(arc["index_2_f"])) for arc in record["arcs"]})
 
 
 def library_text(header, corner, library_name, cells):
     """A whole library: cells is a list of (view, record)."""
+    for _, record in cells:
+        check_record(record, corner)
     slews = sorted({slew for _, record in cells for arc in record["arcs"] for slew in arc["index_1_s"]})
     if not slews:
         slews = [0.01 * NS, 1.5 * NS]
