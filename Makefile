@@ -16,7 +16,7 @@ DEFAULT_LIB := $(BUILD)/hd/tt_025C_0v90/sky130_fd_sc_hd__tt_025C_0v90.lib
 full = sky130_fd_sc_$(1)__$(2)
 library_file = $(BUILD)/$(1)/$(2)/$(call full,$(1),$(2)).lib
 
-.PHONY: all venv test ci libraries signoff pending check bench clean
+.PHONY: all venv test ci libraries abc-read signoff figures pending check bench samples clean
 .DELETE_ON_ERROR:
 
 all: $(DEFAULT_LIB)
@@ -69,15 +69,24 @@ ci: $(STAMP)
 	rm -rf $(BUILD)/hd $(BUILD)/hdll
 	$(MAKE) -j$(JOBS) libraries
 
+abc-read: $(LIBRARIES)
+	$(HELVCHAR) abc-read $(LIBRARIES)
+
+# both configurations run whole; either failing fails the target
 signoff: $(LIBRARIES)
-	signoff run signoff/hd.toml
-	signoff run signoff/hdll.toml
+	status=0; for config in $(LIBS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+
+figures:
+	$(HELVCHAR) figures $(foreach lib,$(LIBS),$(BUILD)/signoff/$(lib)/report.json)
 
 pending:
-	@echo "signoff/pending (figures and parts not met yet):"
-	@cat signoff/pending
+	$(VENV)/bin/python -m helvchar.pending signoff/pending
 
-check: test ci signoff pending
+check: test ci abc-read signoff figures pending
+
+# committed samples of the CI corners, copied from a build of this tree
+samples: $(LIBRARIES)
+	cp $(LIBRARIES) lib/
 
 bench: $(STAMP)
 	$(VENV)/bin/python -m helvchar.bench $(BUILD) $(LIBS) -- $(CORNERS)

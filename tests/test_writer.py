@@ -10,7 +10,7 @@ from helvchar.cellview import load_header, load_view, write_views
 from helvchar.characterise import grid
 from helvchar.corner import make_corner
 from helvchar.kit import library
-from helvchar.liberty import writer
+from helvchar.liberty import abc, writer
 from helvchar.liberty.writer import LibertyError
 from test_cellview import fixture_text, make_pdk
 
@@ -252,3 +252,45 @@ def test_abc_refuses_a_template_shorter_than_its_table(views, tmp_path):
     print(f"yosys-abc exit {result.returncode}\n{output}")
     assert result.returncode != 0 or re.search(r"assert|error", output, re.I)
     assert not re.search(r'Library "[^"]*" from "[^"]*" has 3 cells', output)
+
+
+# The project's own reader check, as make check runs it on every written library
+
+def test_abc_check_passes_a_written_library(views, tmp_path):
+    corner = make_corner("tt", 0.9, 25)
+    path = tmp_path / "good.lib"
+    path.write_text(library_of(views, corner))
+    cells = abc.read(path)
+    print(f"abc.read: {cells} cells")
+    assert cells == 3
+
+
+def test_abc_check_fails_a_missing_library(tmp_path):
+    print("no file")
+    with pytest.raises(abc.AbcError, match="no such library"):
+        abc.read(tmp_path / "absent.lib")
+
+
+def test_abc_check_fails_a_garbled_library(views, tmp_path):
+    corner = make_corner("tt", 0.9, 25)
+    text = library_of(views, corner)
+    path = tmp_path / "cut.lib"
+    path.write_text(text[: len(text) // 2])
+    print("library cut in half")
+    with pytest.raises(abc.AbcError):
+        abc.read(path)
+
+
+def test_abc_check_fails_a_short_template(views, tmp_path):
+    corner = make_corner("tt", 0.9, 25)
+    text = library_of(views, corner)
+    shapes = sorted(set(re.findall(r"del_1_(\d+)_(\d+)", text)))
+    rows, columns = shapes[0]
+    wrong = text.replace(f'index_1("{", ".join(str(k) for k in range(1, int(rows) + 1))}")',
+                         f'index_1("{", ".join(str(k) for k in range(1, int(rows)))}")', 1)
+    assert wrong != text
+    path = tmp_path / "short.lib"
+    path.write_text(wrong)
+    print(f"template del_1_{rows}_{columns} given {int(rows) - 1} index points")
+    with pytest.raises(abc.AbcError):
+        abc.read(path)

@@ -16,10 +16,12 @@ def rows(build, libraries, corners):
                 record = json.loads(path.read_text())
                 reach = json.loads((folder / "reach" / path.name).read_text())
                 shapes = sorted({f"{len(arc['index_1_s'])}x{len(arc['index_2_f'])}" for arc in record["arcs"]})
-                worst = max((abs(arc["worst"]["relative"]) for arc in record["arcs"] if arc["worst"]), default=None)
+                worst = max(((abs(arc["worst"]["relative"]),
+                              abs(arc["worst"]["interpolated_s"] - arc["worst"]["simulated_s"]))
+                             for arc in record["arcs"] if arc["worst"]), default=None)
                 yield (library, corner, record["cell"].split("__")[-1], len(record["arcs"]),
                        record["runs"] + reach["runs"], record["seconds"], " ".join(shapes) or "-",
-                       "-" if worst is None else f"{worst * 100:.2f}")
+                       "-" if worst is None else f"{worst[0] * 100:.2f}% {worst[1] * 1e12:.2f} ps")
 
 
 def main(argv=None):
@@ -30,7 +32,7 @@ def main(argv=None):
     build, libraries, corners = argv[0], argv[1:split], argv[split + 1:]
 
     # print one row a cell and corner
-    header = ("library", "corner", "cell", "arcs", "ngspice runs", "seconds", "grids", "worst between %")
+    header = ("library", "corner", "cell", "arcs", "ngspice runs", "seconds", "grids", "worst centre check")
     table = list(rows(build, libraries, corners))
     widths = [max(len(str(row[i])) for row in [header] + table) for i in range(len(header))]
     for row in [header] + table:

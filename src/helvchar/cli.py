@@ -11,7 +11,7 @@ from .characterise import cell as cellchar
 from .characterise import spice
 from .corner import CornerError, load_corner
 from .kit import KitError, library
-from .liberty import writer
+from .liberty import abc, writer
 
 
 def _corner(path):
@@ -115,6 +115,26 @@ def command_merge(args):
         print(f"helvchar: excluded {line}")
 
 
+def command_figures(args):
+    for path in args.reports:
+        path = Path(path)
+        if not path.is_file():
+            raise SystemExit(f"helvchar: error: {path}: no sign-off report; run signoff first")
+        report = json.loads(path.read_text())
+        figures = report.get("figures") or {}
+        medians = {key: value for key, value in figures.items() if key.startswith("kit_median_error_")}
+        if not medians:
+            raise SystemExit(f"helvchar: error: {path}: no kit_median_error figure; the reference check did not run")
+        for key, value in sorted(medians.items()):
+            print(f"helvchar: {report.get('name')}: {key} = {value:.2f}")
+
+
+def command_abc(args):
+    for path in args.libraries:
+        cells = abc.read(path)
+        print(f"helvchar: yosys-abc read {path}: {cells} cells")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="helvchar")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -162,12 +182,20 @@ def main(argv=None):
     sub.add_argument("--out", required=True)
     sub.set_defaults(handler=command_merge)
 
+    sub = commands.add_parser("figures", help="print the kit median figures of sign-off reports")
+    sub.add_argument("reports", nargs="+")
+    sub.set_defaults(handler=command_figures)
+
+    sub = commands.add_parser("abc-read", help="read libraries with yosys-abc's read_lib")
+    sub.add_argument("libraries", nargs="+")
+    sub.set_defaults(handler=command_abc)
+
     args = parser.parse_args(argv)
     try:
         args.handler(args)
     except (CornerError, KitError, spice.SimulationError, writer.LibertyError,
             cellview.CellViewError, models.ModelError, netlist.NetlistError,
-            combinational.CharacteriseError) as error:
+            combinational.CharacteriseError, abc.AbcError) as error:
         print(f"helvchar: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan of helvchar was reviewed before design work by reviewers who had no part in it, and each finding below was checked against the kit files. Findings F1 to F11 come from that review. Findings N1 to N7 were found while the first combinational cells were built, and C1 to C3 are the cases of a second review of the plan. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - The hdll CDL writes ``inv_8`` as one device with ``m=8 mult=1``. The models draw one mismatch value per instance and scale it by ``1/sqrt(l*w*mult)``, so eight fingers share one single-finger draw and sigma(Vth) is about three times too large.
+     - high
+     - Converted devices get ``mult = m * mult``. The models' ``mult`` enters only the mismatch term and does not scale the current, so ``m`` is kept as well (a device with ``mult=4`` alone gave 277.966 uA, the same as ``m=1``).
+     - ``tests/test_netlist.py``: a converted ``m=4`` device against four ``m=1`` devices over 200 samples, sigma ratio within the 99.9% F(199,199) interval; ``m`` alone fails it (ratio 2.15).
+   * - F2
+     - CI budget of the VDDmin runs: 170 to 210 single-core minutes as first planned, against 60 minutes on 2 cores.
+     - high
+     - Bracket of the nominal VDDa plus and minus 64 mV, step from the window, delay under mismatch inside the VDDmin sessions, faults in ``hd.toml`` only.
+     - Not built yet (VDDmin). ``make bench`` reports the characterisation part.
+   * - F3
+     - The sigma gate as first planned fails a correct build in 27 to 49% of seed sets.
+     - high
+     - Censored maximum-likelihood fit per cause, and a synthetic study of each gate's false-failure chance before the reference is made.
+     - Not built yet (VDDmin fit).
+   * - F4
+     - A quantile taken from the wrong tail passes the first planned gates.
+     - high
+     - The 1% comparison goes through the product's yield-to-supply routine; ordering gate.
+     - Not built yet (VDDmin fit, planted faults).
+   * - F5
+     - Loosening the swing criterion moves only samples below the kink, so neither gate moves.
+     - high
+     - Every cause line of the reference is gated; the fault is also planted on hd ``nand3_1``.
+     - Not built yet (VDDmin, planted faults).
+   * - F6
+     - A least-squares line through two samples of a cause gives sigma of 0.24 V and excludes the cell.
+     - high
+     - Censored fit over all samples; a cause seen fewer than 10 times makes the cell undecided.
+     - Not built yet (VDDmin fit).
+   * - F7
+     - Bisection with 10 transients converges on 0.102 V for a sample that passes everywhere.
+     - medium
+     - Every VDDa lies between an observed pass and fail; censored samples are flagged.
+     - Not built yet (VDDmin search).
+   * - F8
+     - A refined table under the kit's ``del_1_7_7`` template trips ABC's assertion in ``Scl_LibertyScanTable``; the first-sample cells alone do not map.
+     - high
+     - One ``lu_table_template`` per table shape (``del_1_<rows>_<columns>``); every library carries ``inv_1``, ``nand2_1``, ``buf_1`` and ``conb_1``.
+     - ``tests/test_writer.py``: the template names and sizes, yosys-abc reads a written library, and the same library with a template one point short makes yosys-abc abort. ``make check`` reads every written library with yosys-abc (``helvchar abc-read``). Mapping the small design is not built yet.
+   * - F9
+     - Excluding a cell can remove the only flip-flop of a library, so mapping has nothing to map to.
+     - medium
+     - The exclusion writes a pending row; mapping stops with a stated reason.
+     - Not built yet (flip-flops, mapping).
+   * - F10
+     - A fixed-time stimulus fails at 0.45 V and passes at 0.30 V because the driver chains have not settled.
+     - high
+     - Every window is at least 100 nominal FO4 delays long at the supply tried.
+     - Not built yet (VDDmin stimulus).
+   * - F11
+     - Loading the full ``sky130.lib.spice`` section costs about 8 s per ngspice start.
+     - high
+     - A per-process include of the same MOS and poly-resistor model files, read out of the section (0.2 s).
+     - ``tests/test_models.py``: an inverter and a flip-flop deck with the include and with the full section agree to 0.1%, nominal and with mismatch at a fixed seed.
+   * - N1
+     - At 0.9 V the slew axis of hd ``inv_1`` spans 0.01 to 98 ns, and at the planned 13 points an axis its rise transition still missed the centre check by 6.1% (26 ps).
+     - high
+     - Up to 25 points an axis; the same table met 3% and 1 ps at 24 by 19 points, and at 17 to 22 points an axis once refinement looked at rectangle centres and split only the axis that bends.
+     - The build of the CI sample: every table of both libraries at both corners is written (``make bench`` lists the grids).
+   * - N2
+     - Sign-off's between-point run samples its waveform with a largest step of ten times its print step. For hdll ``inv_8`` at 1.8 V it read -13.37 ps where the same deck with a 100 times smaller step gives -14.92 ps, and for hdll ``nand3_1`` at 0.9 V 10.32 ns where the finer step gives 10.69 ns (3.5%). A table that sits 0.7 ps or 1.4% off the true value then fails the 2 ps or 5% bound.
+     - high
+     - helvchar resolves its own output edges with a step of a tenth of the expected transition (a fifth gave 10.87 ns at the point above, 1.6% off), and checks rectangle centres, which are the points that sign-off's between-point check takes.
+     - ``tests/test_independent.py`` (helvchar against a netlist-mode deck with a 0.1 ps step, within 1%); ``signoff run`` on both configurations.
+   * - N3
+     - The input charge integrated over a coarse step came out with the wrong sign at hdll ``inv_8``, 10 ps slew and 0.59 pF, because the 17 ps current pulse of the input ramp was sampled by a few points.
+     - medium
+     - The charge is measured at one point of each arc (the kit grid's middle), with a step of a twentieth of the input ramp; a charge of the wrong sign stops the cell.
+     - ``tests/test_independent.py``: the pin capacitance of hd ``inv_1`` against charge integrated from a netlist-mode deck, within 1%.
+   * - N4
+     - The hdll CDL gives ``conb_1``'s ``res_generic_po`` no w or l, so the model's resistance is 0 and its mismatch term divides by zero; ngspice stops on ``r = nan``, and so does sign-off's own reading of that CDL.
+     - medium
+     - The converter gives that resistor w = 0.48 um and l = 0.045 um, measured from the cell's poly resistor marker in the kit's GDS (the same as hd's ``conb_1``). Sign-off simulates this cell alone from helvchar's converted netlist (a ``[[cell]] netlist`` entry in ``signoff/hdll.toml``).
+     - ``tests/test_netlist.py``: every CI cell converts and settles at the rails; ``signoff run signoff/hdll.toml``, logic check of ``conb_1``.
+   * - N5
+     - The hdll CDL draws flip-flop transistors as ``nfet_01v8`` with w = 0.36 um, below the continuous model's narrowest bin (0.42 um), so ngspice finds no model.
+     - medium
+     - Such devices are mapped to ``special_nfet_01v8``, the name that hd's CDL gives its own 0.36 um flip-flop transistors; anything narrower or longer stops the conversion.
+     - ``tests/test_netlist.py`` (hdll ``dfrtp_4`` simulates an operating point). Its characterisation is not built yet.
+   * - C1
+     - ``conb_1`` has no input, so no pattern makes its outputs move, no VDDmin onset is found, the cell is undecided and left out, and mapping and timed paths are skipped while CI passes.
+     - high
+     - To be built with VDDmin: a tie cell is judged on its static output levels, a cell whose samples all pass at 0.10 V is included with its VDDmin given as below 0.10 V, and CI fails when a written library cannot be mapped.
+     - Not built yet (VDDmin, mapping); the rule stands on ``signoff/pending``.
+   * - C2
+     - The sigma gate compares the fit with itself, so a likelihood error that scales every sigma by 0.6 passes every proof gate while VDDmin is 19.5 mV low.
+     - high
+     - To be built with the proof: the reference sigma is taken directly from the 2000 VDDa values (sample standard deviation or quantile spread), not from the fit.
+     - Not built yet (VDDmin proof); the rule stands on ``signoff/pending``.
+   * - C3
+     - The VDDmin pattern never asserts reset, so ``dfrtp_4`` is qualified with its reset untested.
+     - high
+     - To be built with the VDDmin stimulus: cells with asynchronous set or reset get windows that assert it against the opposite stored value in both clock phases, release it, and check that the value holds, judged by the same failure criteria.
+     - Not built yet (VDDmin stimulus); the rule stands on ``signoff/pending``.

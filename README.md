@@ -1,0 +1,59 @@
+# helvchar
+
+helvchar characterises the sky130 standard cells of sky130_fd_sc_hd and sky130_fd_sc_hdll at supply corners that the kit does not ship. It reads the kit's transistor netlists and device models, runs ngspice, and writes one Liberty file per cell and corner and a merged corner library. Every number in a written library comes from helvchar's own ngspice runs; the kit's Liberty gives only names, functions, units, thresholds and index grids.
+
+## Setting up
+
+On a fresh machine, run:
+
+```
+make
+make check
+```
+
+`make` installs helvchar into a local virtual environment (`.venv`) and builds the default corner library, `build/hd/tt_025C_0v90/sky130_fd_sc_hd__tt_025C_0v90.lib`. `make check` is the test command: it runs the unit tests, builds the CI sample afresh, reads every written library with yosys-abc, runs `signoff run` whole on each sign-off configuration, prints the shipped-corner median error against the kit's tables, and prints the pending list. CI (`.ci/run`) calls `make check`.
+
+## Tools
+
+| Tool | Used for |
+| --- | --- |
+| `signoff` | the project's sign-off. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`. |
+| ngspice (45) | every simulation, one thread a run |
+| yosys-abc | reading each written library as Yosys' `abc` pass does |
+| OpenSTA, Yosys | read by `signoff` for its Liberty checks |
+| Python 3.11 or newer | helvchar itself, with numpy, scipy, Jinja2 and liberty-parser from PyPI |
+
+The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A` (models, hd netlists and Liberty) and `sky130_fd_sc_hdll` (CDL netlists and gzipped Liberty).
+
+## How a library is made
+
+A corner is a TOML file under `corners/` that gives `process`, `vdd` and `temp`. Its file name must be the kit-style name that those values give (`tt_025C_0v90`, `ss_n40C_1v44`), or helvchar refuses it. A temperature outside -40 to 125 C is characterised but flagged as extrapolated on the command line and in the library's `comment`.
+
+The flow for one library and corner is run by make, one command a step.
+
+| Step | Command | Writes |
+| --- | --- | --- |
+| Model include | `helvchar models` | `build/models/tt.spice`: the MOS and poly-resistor model files of the kit's `tt` section, which load in 0.2 s instead of 7.5 s |
+| Cell views | `helvchar views` | `build/<lib>/cellview/*.json`: pins, functions, area and index grids from the kit's `tt_025C_1v80` Liberty; no table value is read |
+| Reach | `helvchar reach` | the largest output transition of each cell at its largest kit slew and load |
+| Ceiling | `helvchar ceiling` | the largest reach of the corner's cells |
+| Characterise | `helvchar characterise` | `build/<lib>/<corner>/cells/<cell>.json` and `.lib` |
+| Merge | `helvchar merge` | `build/<lib>/<corner>/<lib>__<corner>.lib` and its `.excluded` list |
+
+Timing sense and side states are derived from each output's function, never copied. Every arc runs in one ngspice process that loops over the table points with `alter`. The input is a straight ramp whose threshold-to-threshold time, derated by the library's `slew_derate_from_library`, is the table slew (hd 1.0, hdll 0.75, both with 20 and 80% thresholds). Delays are measured at 50%. A failed measure, a missing or non-finite result or any ngspice error stops the cell with the deck's name.
+
+Each table starts from the kit's index values for that arc. At a corner whose outputs are slower than the kit's largest slew, points are appended to the slew axis, at the axis' own last ratio, until it covers the corner's ceiling. The table is then refined: the centre of every rectangle of the grid is simulated and compared with bilinear interpolation, and where it misses by more than 3% and 1 ps, the rectangle's edge midpoints are simulated and the axis along which they miss worse gains the midpoint. One interval an axis is split a round, worst first, up to 25 points an axis. A table that still misses is not written; its cell is left out of the library and listed with its error.
+
+Input capacitance is the charge drawn from the input source over each edge, divided by the supply, at the middle point of the kit's grid, in the side state that draws most. `rise_capacitance` and `fall_capacitance` are the two edges and `capacitance` is their mean.
+
+## Sign-off
+
+`signoff/hd.toml` and `signoff/hdll.toml` include the locked corner specifications `signoff/hd.limits.toml` and `signoff/hdll.limits.toml`, which are copies of the project's lock and are never edited. Every unmet figure and every part of the requirements that is not built yet stands on `signoff/pending`, one row each with its reason. `make pending` prints it and fails if an accuracy gate (the kit median or a between-point check) stands on it.
+
+## Committed samples
+
+`lib/` holds the merged CI-corner libraries of both kits, as `make samples` copies them from a build of the tree they were committed with. Sign-off compares them with the libraries it has just built (`[[rebuilt]]`).
+
+## Benchmark
+
+`make bench` prints, for each cell and corner of the last build, the number of arcs, the ngspice runs, the characterisation time, the final grid of each arc and its worst between-point error.
