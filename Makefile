@@ -88,7 +88,7 @@ check: test ci abc-read signoff figures pending
 samples: $(LIBRARIES)
 	cp $(LIBRARIES) lib/
 
-bench: $(STAMP)
+bench: $(LIBRARIES)
 	$(VENV)/bin/python -m helvchar.bench $(BUILD) $(LIBS) -- $(CORNERS)
 
 clean:

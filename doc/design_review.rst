@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of helvchar was reviewed before design work by reviewers who had no part in it, and each finding below was checked against the kit files. Findings F1 to F11 come from that review. Findings N1 to N7 were found while the first combinational cells were built, and C1 to C3 are the cases of a second review of the plan. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, each with the run named in its row. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -70,13 +70,13 @@ The plan of helvchar was reviewed before design work by reviewers who had no par
    * - N1
      - At 0.9 V the slew axis of hd ``inv_1`` spans 0.01 to 98 ns, and at the planned 13 points an axis its rise transition still missed the centre check by 6.1% (26 ps).
      - high
-     - Up to 25 points an axis; the same table met 3% and 1 ps at 24 by 19 points, and at 17 to 22 points an axis once refinement looked at rectangle centres and split only the axis that bends.
+     - Up to 25 points an axis; the same table met 3% and 1 ps at 24 by 19 points. Both figures are from probe runs of ``characterise_arc`` on the tree of commit 45d26ff with the cap set to 13 and to 25. Once refinement looked at rectangle centres and split only the axis that bends (commit e8838c0), the CI build needed 9 to 22 points an axis.
      - The build of the CI sample: every table of both libraries at both corners is written (``make bench`` lists the grids).
    * - N2
-     - Sign-off's between-point run samples its waveform with a largest step of ten times its print step. For hdll ``inv_8`` at 1.8 V it read -13.37 ps where the same deck with a 100 times smaller step gives -14.92 ps, and for hdll ``nand3_1`` at 0.9 V 10.32 ns where the finer step gives 10.69 ns (3.5%). A table that sits 0.7 ps or 1.4% off the true value then fails the 2 ps or 5% bound.
+     - Sign-off's between-point run samples its waveform with a largest step of ten times its print step. In ``signoff run`` on the libraries of commit 14a306a and 09cd4f2, for hdll ``inv_8`` at 1.8 V it read -13.37 ps where the same deck rerun with a 100 times smaller step gives -14.92 ps, and for hdll ``nand3_1`` at 0.9 V 10.32 ns where a 10 times smaller step gives 10.69 ns (3.5%). A table that sits 0.7 ps or 1.4% off the true value then fails the 2 ps or 5% bound, and both items failed.
      - high
-     - helvchar resolves its own output edges with a step of a tenth of the expected transition (a fifth gave 10.87 ns at the point above, 1.6% off), and checks rectangle centres, which are the points that sign-off's between-point check takes.
-     - ``tests/test_independent.py`` (helvchar against a netlist-mode deck with a 0.1 ps step, within 1%); ``signoff run`` on both configurations.
+     - helvchar resolves its own output edges with a step of a tenth of the expected transition (a fifth gave 10.87 ns at the point above, 1.6% off), and checks rectangle centres, which are the points that sign-off's between-point check takes. No row stands on the pending list for this, because a between-point check is an accuracy gate.
+     - ``tests/test_independent.py`` (helvchar against a netlist-mode deck with a 0.1 ps step, within 1%); ``signoff run`` on both configurations, whose arcs check passed on every item from commit e8838c0 on.
    * - N3
      - The input charge integrated over a coarse step came out with the wrong sign at hdll ``inv_8``, 10 ps slew and 0.59 pF, because the 17 ps current pulse of the input ramp was sampled by a few points.
      - medium

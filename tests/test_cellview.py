@@ -104,7 +104,7 @@ def test_fixture_is_a_verbatim_cut_of_the_kit(short, monkeypatch):
     assert rest == kit
 
 
-# Arcs derived from the functions, worked by hand (see tests/test_logic.py for the reasoning)
+# Arcs derived from the functions, written out (see tests/test_logic.py for the reasoning)
 
 HAND = {
     "nand3_1": ("(!A) | (!B) | (!C)", ["A", "B", "C"], [

@@ -120,7 +120,7 @@ def test_evaluate_refuses_missing_or_bad_values():
             expr.evaluate({"A": 1, "B": bad})
 
 
-# Side states and arcs, worked by hand from the functions
+# Side states and arcs, written out from the functions
 #
 # nand3  Y = !(A&B&C): Y follows A only when B=C=1; a rise on A gives a fall on Y.
 # a21oi  Y = !((A1&A2)|B1): A1 matters when A2=1 and B1=0 (likewise A2 with A1=1, B1=0);

@@ -20,7 +20,8 @@ def rows(build, libraries, corners):
                               abs(arc["worst"]["interpolated_s"] - arc["worst"]["simulated_s"]))
                              for arc in record["arcs"] if arc["worst"]), default=None)
                 yield (library, corner, record["cell"].split("__")[-1], len(record["arcs"]),
-                       record["runs"] + reach["runs"], record["seconds"], " ".join(shapes) or "-",
+                       record["runs"] + reach["runs"], round(record["seconds"] + reach["seconds"], 1),
+                       " ".join(shapes) or "-",
                        "-" if worst is None else f"{worst[0] * 100:.2f}% {worst[1] * 1e12:.2f} ps")
 
 
@@ -40,7 +41,7 @@ def main(argv=None):
     total_seconds = sum(row[5] for row in table)
     total_runs = sum(row[4] for row in table)
     print(f"total: {len(table)} cell-corners, {total_runs} ngspice runs, {total_seconds / 60:.1f} minutes of "
-          "characterisation (wall time of each cell's own command, excluding the reach runs' time)")
+          "characterisation (the wall time of each cell's reach and characterise commands, each on one core)")
 
 
 if __name__ == "__main__":

@@ -52,7 +52,7 @@ def _plain(value):
     return value
 
 
-def _text(group, key, where, required=False):
+def _single(group, key, where, required):
     values = group.get_attributes(key)
     if len(values) > 1:
         raise CellViewError(f"{where}: '{key}' is given {len(values)} times")
@@ -60,7 +60,14 @@ def _text(group, key, where, required=False):
         if required:
             raise CellViewError(f"{where}: no '{key}'")
         return None
-    value = _plain(values[0])
+    return _plain(values[0])
+
+
+def _text(group, key, where, required=False):
+    value = _single(group, key, where, required)
+    if value is None:
+        return None
+
     # technology("cmos") and the like come as a one-item list
     if isinstance(value, list) and len(value) == 1:
         value = value[0]
@@ -70,14 +77,9 @@ def _text(group, key, where, required=False):
 
 
 def _number(group, key, where, required=False):
-    values = group.get_attributes(key)
-    if len(values) > 1:
-        raise CellViewError(f"{where}: '{key}' is given {len(values)} times")
-    if not values:
-        if required:
-            raise CellViewError(f"{where}: no '{key}'")
+    value = _single(group, key, where, required)
+    if value is None:
         return None
-    value = _plain(values[0])
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise CellViewError(f"{where}: '{key}' should be a number, got {value!r}")
     return float(value)

@@ -43,6 +43,7 @@ def arcs_of(view):
 
 def reach(view_dir, library_short, cell, corner: Corner, models, run_dir):
     """Largest output transition of the cell at its largest kit slew and load, for the corner's slew axis."""
+    started = time.time()
     view_dir = Path(view_dir)
     header = load_header(view_dir / "header.json")
     view = load_view(view_dir / f"{cell}.json")
@@ -53,7 +54,8 @@ def reach(view_dir, library_short, cell, corner: Corner, models, run_dir):
         for index, state in enumerate(arc.states):
             pilot = runner.pilot(arc, state, slews, loads, f"{arc.related_pin}_{pin}_s{index}")
             largest = max(largest, comb.transition_ceiling(pilot, slews, loads))
-    return {"cell": cell, "corner": corner.name, "transition_s": largest, "runs": runner.runs}
+    return {"cell": cell, "corner": corner.name, "transition_s": largest, "runs": runner.runs,
+            "seconds": round(time.time() - started, 1)}
 
 
 def characterise(view_dir, library_short, cell, corner: Corner, models, run_dir, ceiling_s):
@@ -65,7 +67,7 @@ def characterise(view_dir, library_short, cell, corner: Corner, models, run_dir,
     bench = bench_for(library_short, cell, corner, header, view, models, run_dir)
     runner = comb.Runner(bench, run_dir)
 
-    arcs, charges = [], {}
+    arcs = []
     for pin, arc, kit_slews, kit_loads in arcs_of(view):
         slews = grid.extend_axis(kit_slews, ceiling_s)
         probe = (kit_slews[len(kit_slews) // 2], kit_loads[len(kit_loads) // 2])
@@ -73,18 +75,26 @@ def characterise(view_dir, library_short, cell, corner: Corner, models, run_dir,
         result = comb.characterise_arc(runner, arc, slews, kit_loads, label, probe)
         arcs.append(result)
 
-        # input capacitance: the side state that loads the pin most, each edge apart
-        for values in result.probe.values():
-            rise, fall = charges.get(arc.related_pin, (0.0, 0.0))
-            charges[arc.related_pin] = (max(rise, values["charge_rise"]), max(fall, values["charge_fall"]))
-
-    capacitance = {pin: {"rise": rise / corner.vdd, "fall": fall / corner.vdd} for pin, (rise, fall) in charges.items()}
+    capacitance = input_capacitance([(result.arc.related_pin, result.probe) for result in arcs], corner.vdd)
     return {
         "cell": cell, "library": library_short, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
         "extrapolated": corner.extrapolated, "ceiling_s": ceiling_s, "runs": runner.runs,
         "seconds": round(time.time() - started, 1), "capacitance_f": capacitance,
         "arcs": [_arc_record(result) for result in arcs],
     }
+
+
+def input_capacitance(probes, vdd):
+    """Charge over swing of each input, in the side state that draws most, each edge apart.
+
+    probes: (related pin, {side state index: measured values}) for every arc.
+    """
+    charges = {}
+    for pin, states in probes:
+        for values in states.values():
+            rise, fall = charges.get(pin, (0.0, 0.0))
+            charges[pin] = (max(rise, values["charge_rise"]), max(fall, values["charge_fall"]))
+    return {pin: {"rise": rise / vdd, "fall": fall / vdd} for pin, (rise, fall) in charges.items()}
 
 
 def _arc_record(result: comb.ArcResult):

@@ -87,14 +87,6 @@ class Arc:
     sense: str
     states: list
 
-    @property
-    def first_edge(self):
-        return "rise"
-
-    @property
-    def output_first(self):
-        return "rise" if self.sense == "positive_unate" else "fall"
-
 
 def _other(edge):
     return "fall" if edge == "rise" else "rise"
@@ -132,8 +124,7 @@ def _deck(bench: Bench, arc: Arc, state: dict, points):
         "delay.sp.j2", cell=bench.cell, related_pin=arc.related_pin, pin=arc.pin, sense=arc.sense,
         corner=bench.corner, models=bench.models, netlist=bench.netlist, temp=bench.temp,
         options=OPTIONS, vdd=bench.vdd, supplies=sorted(bench.supplies.items()), side=side,
-        ports=bench.ports, edges=_edges(bench.thresholds, bench.vdd, arc.sense),
-        start_level=0.0 if arc.first_edge == "rise" else bench.vdd, points=points, tag=spice.TAG)
+        ports=bench.ports, edges=_edges(bench.thresholds, bench.vdd, arc.sense), points=points, tag=spice.TAG)
 
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -164,13 +155,15 @@ class Runner:
             chunk = points[first:first + POINTS_PER_DECK]
             entries = []
             for number, ((slew, load), (half, step)) in enumerate(zip(chunk, windows[first:first + len(chunk)])):
+                # the input rises at t0 and falls at t0 + half
                 ramp = self.bench.thresholds.ramp(slew, "rise")
+                ramp_fall = self.bench.thresholds.ramp(slew, "fall")
                 charge = (slew, load) in charge_points
                 if charge:
-                    step = min(step, ramp / 20)
+                    step = min(step, ramp / 20, ramp_fall / 20)
                 t0 = 10e-12 + 0.1 * ramp
                 low, high = 0.0, self.bench.vdd
-                corners = [(0, low), (t0, low), (t0 + ramp, high), (t0 + half, high), (t0 + half + ramp, low)]
+                corners = [(0, low), (t0, low), (t0 + ramp, high), (t0 + half, high), (t0 + half + ramp_fall, low)]
                 pwl = " ".join(f"{time:.6e} {level:g}" for time, level in corners)
                 entries.append(dict(key=f"p{number}", slew=slew, load=load, pwl=pwl, half=half, start=0.0,
                                     second=t0 + half, stop=t0 + 2 * half, end=t0 + 1.999 * half, step=step,

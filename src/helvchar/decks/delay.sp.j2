@@ -11,8 +11,8 @@
 V{{ port }} {{ port }} 0 {{ level }}
 {% endfor %}
 
-* input: {{ edges[0].input }} at t0 and back at t0 + half, set for each point
-Vstim {{ related_pin }} 0 pwl(0 {{ start_level }} 1 {{ start_level }})
+* input: rises at t0 and falls at t0 + half, set for each point
+Vstim {{ related_pin }} 0 pwl(0 0 1 0)
 
 * side inputs
 {% for port, level in side %}
