@@ -41,14 +41,18 @@ def arcs_of(view):
     return found
 
 
-def reach(view_dir, library_short, cell, corner: Corner, models, run_dir):
-    """Largest output transition of the cell at its largest kit slew and load, for the corner's slew axis."""
-    started = time.time()
+def _runner(view_dir, library_short, cell, corner, models, run_dir):
     view_dir = Path(view_dir)
     header = load_header(view_dir / "header.json")
     view = load_view(view_dir / f"{cell}.json")
     bench = bench_for(library_short, cell, corner, header, view, models, run_dir)
-    runner = comb.Runner(bench, run_dir)
+    return view, comb.Runner(bench, run_dir)
+
+
+def reach(view_dir, library_short, cell, corner: Corner, models, run_dir):
+    """Largest output transition of the cell at its largest kit slew and load, for the corner's slew axis."""
+    started = time.time()
+    view, runner = _runner(view_dir, library_short, cell, corner, models, run_dir)
     largest = 0.0
     for pin, arc, slews, loads in arcs_of(view):
         for index, state in enumerate(arc.states):
@@ -61,11 +65,7 @@ def reach(view_dir, library_short, cell, corner: Corner, models, run_dir):
 def characterise(view_dir, library_short, cell, corner: Corner, models, run_dir, ceiling_s):
     """Every arc of the cell on its refined grid, and its input capacitances."""
     started = time.time()
-    view_dir = Path(view_dir)
-    header = load_header(view_dir / "header.json")
-    view = load_view(view_dir / f"{cell}.json")
-    bench = bench_for(library_short, cell, corner, header, view, models, run_dir)
-    runner = comb.Runner(bench, run_dir)
+    view, runner = _runner(view_dir, library_short, cell, corner, models, run_dir)
 
     arcs = []
     for pin, arc, kit_slews, kit_loads in arcs_of(view):
