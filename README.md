@@ -33,7 +33,7 @@ The flow for one library and corner is run by make, one command a step.
 
 | Step | Command | Writes |
 | --- | --- | --- |
-| Model include | `helvchar models` | `build/models/tt.spice`: the MOS and poly-resistor model files of the kit's `tt` section, which load in 0.2 s instead of 7.5 s |
+| Model include | `helvchar models` | `build/models/tt.spice`: only the MOS and poly-resistor model files of the kit's `tt` section, which ngspice loads many times faster than the whole section |
 | Cell views | `helvchar views` | `build/<lib>/cellview/*.json`: pins, functions, area and index grids from the kit's `tt_025C_1v80` Liberty; no table value is read |
 | Reach | `helvchar reach` | the largest output transition of each cell at its largest kit slew and load |
 | Ceiling | `helvchar ceiling` | the largest reach of the corner's cells |
