@@ -294,3 +294,22 @@ def test_abc_check_fails_a_short_template(views, tmp_path):
     print(f"template del_1_{rows}_{columns} given {int(rows) - 1} index points")
     with pytest.raises(abc.AbcError):
         abc.read(path)
+
+
+def test_library_without_arcs_defines_no_waveform(views):
+    # conb_1 alone: no slew axis, so no driver waveform and no default_max_transition is made up
+    header, _ = views
+    corner = make_corner("tt", 0.9, 25)
+    view = {"name": "sky130_fd_sc_hd__conb_1", "area": 3.7536, "cell_footprint": "sky130_fd_sc_hd__conb",
+            "pg_pins": [{"name": "VGND", "pg_type": "primary_ground", "voltage_name": "VGND"},
+                        {"name": "VPWR", "pg_type": "primary_power", "voltage_name": "VPWR"}],
+            "pins": [{"name": "HI", "direction": "output", "function": "1"},
+                     {"name": "LO", "direction": "output", "function": "0"}]}
+    record = {"cell": view["name"], "corner": corner.name, "arcs": [], "capacitance_f": {}}
+    text = writer.cell_text(view, record)
+    print(text)
+    assert 'function : "1"' in text and "timing" not in text
+    assert writer.shapes_of(record) == []
+    whole = writer.library_text(header, corner, f"sky130_fd_sc_hd__{corner.name}", [(view, record)])
+    assert "normalized_driver_waveform" not in whole and "default_max_transition" not in whole
+    assert "lu_table_template" not in whole

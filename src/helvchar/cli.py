@@ -78,7 +78,9 @@ def command_characterise(args):
         for arc in missed:
             worst = arc["worst"]
             print(f"helvchar: {args.cell} {arc['related_pin']}->{arc['pin']} at {corner.name} MISSED: "
-                  f"{worst['table']} {worst['relative'] * 100:.1f}% at 13+ points; not written")
+                  f"{worst['table']} {worst['relative'] * 100:.1f}% "
+                  f"({abs(worst['interpolated_s'] - worst['simulated_s']) * 1e12:.2f} ps) between points at "
+                  f"{len(arc['index_1_s'])} by {len(arc['index_2_f'])}; not written")
     else:
         header = cellview.load_header(Path(args.views) / "header.json")
         view = cellview.load_view(Path(args.views) / f"{args.cell}.json")

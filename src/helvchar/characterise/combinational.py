@@ -286,13 +286,9 @@ def characterise_arc(runner: Runner, arc: Arc, slews, loads, label, probe_point)
             return ArcResult(arc, slews, loads, tables, step.worst, _checks(step, slews, loads, envelope),
                              slowest, rounds, True, probe)
         if step.xs == slews and step.ys == loads:
-            return ArcResult(arc, slews, loads, None, max(step.misses, key=_rank),
+            return ArcResult(arc, slews, loads, None, max(step.misses, key=grid.score),
                              _checks(step, slews, loads, envelope), slowest, rounds, False, probe)
         slews, loads = step.xs, step.ys
-
-
-def _rank(miss):
-    return min(miss.relative / grid.REFINE_RELATIVE, miss.error / grid.REFINE_ABSOLUTE)
 
 
 def _envelope(arc, cache, points):

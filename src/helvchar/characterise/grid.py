@@ -106,7 +106,7 @@ def _worst_at(point, xs, ys, tables, values):
     worst = None
     for name, table in tables.items():
         miss = Miss(name, point[0], point[1], values[point][name], bilinear(xs, ys, table, *point))
-        if worst is None or _score(miss) > _score(worst):
+        if worst is None or score(miss) > score(worst):
             worst = miss
     return worst
 
@@ -117,7 +117,7 @@ def centre_misses(xs, ys, values, relative=REFINE_RELATIVE, absolute=REFINE_ABSO
     misses, worst = [], None
     for x, y, i, j in check_points(xs, ys):
         miss = _worst_at((x, y), xs, ys, tables, values)
-        if worst is None or _score(miss) > _score(worst):
+        if worst is None or score(miss) > score(worst):
             worst = miss
         if misses_limit(miss, relative, absolute):
             misses.append((miss, i, j))
@@ -143,19 +143,19 @@ def refine_step(xs, ys, values, relative=REFINE_RELATIVE, absolute=REFINE_ABSOLU
     add_x, add_y = {}, {}
     for miss, i, j in misses:
         sides = edge_points(xs, ys, i, j)
-        along_x = max(_score(_worst_at(point, xs, ys, tables, values)) for point in sides["x"])
-        along_y = max(_score(_worst_at(point, xs, ys, tables, values)) for point in sides["y"])
+        along_x = max(score(_worst_at(point, xs, ys, tables, values)) for point in sides["x"])
+        along_y = max(score(_worst_at(point, xs, ys, tables, values)) for point in sides["y"])
         if along_x >= along_y:
-            add_x[i] = max(add_x.get(i, 0), _score(miss))
+            add_x[i] = max(add_x.get(i, 0), score(miss))
         else:
-            add_y[j] = max(add_y.get(j, 0), _score(miss))
+            add_y[j] = max(add_y.get(j, 0), score(miss))
 
     new_xs = _insert(xs, add_x, max_points)
     new_ys = _insert(ys, add_y, max_points)
     return Step(new_xs, new_ys, [miss for miss, _, _ in misses], worst)
 
 
-def _score(miss):
+def score(miss):
     # rank by how far past both limits a check lies
     return min(miss.relative / REFINE_RELATIVE, miss.error / REFINE_ABSOLUTE)
 

@@ -78,7 +78,8 @@ def header_text(header, corner, library_name, ramp_slews):
                    "default_max_transition"):
             continue
         lines.append(_attribute(i1, key, value))
-    lines.append(_attribute(i1, "default_max_transition", ramp_slews[-1] / NS))
+    if ramp_slews:
+        lines.append(_attribute(i1, "default_max_transition", ramp_slews[-1] / NS))
 
     # operating conditions of this corner
     lines.append(_attribute(i1, "default_operating_conditions", corner.name))
@@ -101,8 +102,10 @@ def header_text(header, corner, library_name, ramp_slews):
     lines.append(_attribute(i1, "slew_derate_from_library", derate))
     lines.append(_attribute(i1, "in_place_swap_mode", header["in_place_swap_mode"]))
     lines.append(f'{i1}library_features({", ".join(header["library_features"])});\n')
-    lines.append(_attribute(i1, "driver_model", "ramp"))
-    lines.append(_driver_waveform(thresholds, derate, ramp_slews, i1))
+    # a library without timing arcs (conb_1 alone) has no slew axis to define the waveform over
+    if ramp_slews:
+        lines.append(_attribute(i1, "driver_model", "ramp"))
+        lines.append(_driver_waveform(thresholds, derate, ramp_slews, i1))
     return "".join(lines)
 
 
@@ -225,9 +228,7 @@ def library_text(header, corner, library_name, cells):
     for _, record in cells:
         check_record(record, corner)
     slews = sorted({slew for _, record in cells for arc in record["arcs"] for slew in arc["index_1_s"]})
-    if not slews:
-        slews = [0.01 * NS, 1.5 * NS]
-    parts = [header_text(header, corner, library_name, [slews[0], slews[-1]] if len(slews) < 2 else slews)]
+    parts = [header_text(header, corner, library_name, slews)]
     shapes = sorted({shape for _, record in cells for shape in shapes_of(record)})
     parts.extend(template_text(rows, columns) for rows, columns in shapes)
     parts.extend(cell_text(view, record) for view, record in sorted(cells, key=lambda item: item[0]["name"]))
