@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, each with the run named in its row. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, and N6 while the multi-input cells were added, each with the run named in its row. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,11 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - medium
      - Such devices are mapped to ``special_nfet_01v8``, the name that hd's CDL gives its own 0.36 um flip-flop transistors; anything narrower or longer stops the conversion.
      - ``tests/test_netlist.py`` (hdll ``dfrtp_4`` simulates an operating point). Its characterisation is not built yet.
+   * - N6
+     - A side state that does not sensitise its arc (hd ``a21oi_2`` B1 to Y with A1 and A2 high, where Y stays low) makes every delay measure of the pilot fail. The pilot takes that for an edge not yet crossed, doubles its window, and after 8 runs stops with "the output did not settle", which names no state. The 8 runs took 10.7 s in a probe run of ``Runner.pilot``, whose code is that of commit 54a8fe2.
+     - medium
+     - Before any transient, one deck per arc runs an operating point of each side state with the input low and with it high. The output must sit within 10% of the supply of the rails that the sense gives, and a state that does not stops the cell with its name.
+     - ``tests/test_side_states.py``: the state A1&A2 of hd ``a21oi_2`` B1 to Y fails by name, placed first or last, after one ngspice run; the rail limit just inside and just outside 10% in both senses.
    * - C1
      - ``conb_1`` has no input, so no pattern makes its outputs move, no VDDmin onset is found, the cell is undecided and left out, and mapping and timed paths are skipped while CI passes.
      - high

@@ -58,7 +58,7 @@ def arc_record(cell, view_arc, pin="Y"):
                    "fall_transition": table(slews, loads, 0.01, 0.6, 5.0)},
         "worst": {"table": "cell_rise", "slew_s": slews[0], "load_f": loads[0], "simulated_s": 0.05 * NS,
                   "interpolated_s": 0.0505 * NS, "relative": 0.01},
-        "checks": [], "slowest_state": {},
+        "checks": [],
     }
 
 

@@ -41,6 +41,10 @@ def arcs_of(view):
     return found
 
 
+def _label(pin, arc):
+    return f"{arc.related_pin}_{pin}_{arc.sense.split('_')[0]}"
+
+
 def _runner(view_dir, library_short, cell, corner, models, run_dir):
     view_dir = Path(view_dir)
     header = load_header(view_dir / "header.json")
@@ -55,8 +59,10 @@ def reach(view_dir, library_short, cell, corner: Corner, models, run_dir):
     view, runner = _runner(view_dir, library_short, cell, corner, models, run_dir)
     largest = 0.0
     for pin, arc, slews, loads in arcs_of(view):
+        label = _label(pin, arc)
+        runner.check_states(arc, label)
         for index, state in enumerate(arc.states):
-            pilot = runner.pilot(arc, state, slews, loads, f"{arc.related_pin}_{pin}_s{index}")
+            pilot = runner.pilot(arc, state, slews, loads, f"{label}_s{index}")
             largest = max(largest, comb.transition_ceiling(pilot, slews, loads))
     return {"cell": cell, "corner": corner.name, "transition_s": largest, "runs": runner.runs,
             "seconds": round(time.time() - started, 1)}
@@ -71,7 +77,7 @@ def characterise(view_dir, library_short, cell, corner: Corner, models, run_dir,
     for pin, arc, kit_slews, kit_loads in arcs_of(view):
         slews = grid.extend_axis(kit_slews, ceiling_s)
         probe = (kit_slews[len(kit_slews) // 2], kit_loads[len(kit_loads) // 2])
-        label = f"{arc.related_pin}_{pin}_{arc.sense.split('_')[0]}"
+        label = _label(pin, arc)
         result = comb.characterise_arc(runner, arc, slews, kit_loads, label, probe)
         arcs.append(result)
 
@@ -107,9 +113,6 @@ def _arc_record(result: comb.ArcResult):
                                             "simulated_s": miss.simulated, "interpolated_s": miss.interpolated,
                                             "relative": miss.relative},
         "checks": [[m.table, m.x, m.y, m.simulated, m.interpolated] for m in result.checks],
-        "slowest_state": {f"{point[0]!r},{point[1]!r},{edge}": index
-                          for (point, edge), index in sorted(result.slowest_state.items())
-                          if len(result.arc.states) > 1},
     }
 
 

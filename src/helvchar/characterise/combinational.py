@@ -1,14 +1,18 @@
 # Delay, transition and pin capacitance of combinational arcs
 
+import csv
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..logic import when_string
 from . import grid, spice
 
 PILOT_DOUBLINGS = 8
 POINTS_PER_DECK = 150
 OPTIONS = "reltol=1e-4"
+# a sensitising state drives the output to within this share of the supply of each rail
+RAIL_SHARE = 0.1
 
 
 class CharacteriseError(RuntimeError):
@@ -86,6 +90,16 @@ class Arc:
     related_pin: str
     sense: str
     states: list
+
+
+def state_name(state):
+    return when_string(state) or "no side input"
+
+
+def rail_levels(sense, low, high, vdd):
+    """Whether the output sits at the rails the sense gives, with the input low and high."""
+    start, end = (low, high) if sense == "positive_unate" else (high, low)
+    return start <= RAIL_SHARE * vdd and end >= (1 - RAIL_SHARE) * vdd
 
 
 def _other(edge):
@@ -192,6 +206,31 @@ class Runner:
                 results[point] = measured
         return results
 
+    def check_states(self, arc: Arc, label):
+        """Operating points of every side state with the input low and high; the output must move rail to rail."""
+        bench = self.bench
+        inputs = [arc.related_pin] + sorted({pin for state in arc.states for pin in state})
+        states = [dict(key=f"s{index}", when=state_name(state),
+                       side=[(pin, bench.vdd if level else 0.0) for pin, level in sorted(state.items())])
+                  for index, state in enumerate(arc.states)]
+        deck = spice.render(
+            "levels.sp.j2", cell=bench.cell, related_pin=arc.related_pin, pin=arc.pin, corner=bench.corner,
+            models=bench.models, netlist=bench.netlist, temp=bench.temp, options=OPTIONS, vdd=bench.vdd,
+            supplies=sorted(bench.supplies.items()), inputs=inputs, ports=bench.ports, states=states,
+            tag=spice.TAG)
+        name = f"{label}_levels_{self.runs:03d}"
+        self.runs += 1
+        output = spice.run(deck, self.run_dir, name)
+        values = spice.parse(output, [f"{state['key']}:{level}" for state in states for level in ("low", "high")],
+                             deck=self.run_dir / f"{name}.sp")
+        for state in states:
+            low, high = values[f"{state['key']}:low"], values[f"{state['key']}:high"]
+            if not rail_levels(arc.sense, low, high, bench.vdd):
+                raise CharacteriseError(
+                    f"{bench.cell} {arc.related_pin}->{arc.pin} ({arc.sense}): side state {state['when']} does "
+                    f"not sensitise the arc: {arc.pin} is {low:.4g} V with {arc.related_pin} low and "
+                    f"{high:.4g} V with it high ({self.run_dir / name}.sp)")
+
     def pilot(self, arc: Arc, state: dict, slews, loads, label):
         """Runs the grid's corners with a long window, doubled until every edge settles early."""
         corners = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
@@ -253,6 +292,7 @@ def characterise_arc(runner: Runner, arc: Arc, slews, loads, label, probe_point)
 
     probe_point is a grid point whose values are returned for every side state (pin capacitance).
     """
+    runner.check_states(arc, label)
     pilots = [runner.pilot(arc, state, slews, loads, f"{label}_s{index}") for index, state in enumerate(arc.states)]
     models = [window_model(p, slews, loads) for p in pilots]
     cache = [dict() for _ in arc.states]
@@ -283,6 +323,7 @@ def characterise_arc(runner: Runner, arc: Arc, slews, loads, label, probe_point)
         if step.converged:
             tables = {name: [[_tables_of(envelope[(x, y)])[name] for y in loads] for x in slews]
                       for name in TABLES}
+            write_slowest(runner.run_dir / f"{label}_slowest.csv", arc, slews, loads, slowest)
             return ArcResult(arc, slews, loads, tables, step.worst, _checks(step, slews, loads, envelope),
                              slowest, rounds, True, probe)
         if step.xs == slews and step.ys == loads:
@@ -303,6 +344,19 @@ def _envelope(arc, cache, points):
             slowest[(point, edge)] = index
         envelope[point] = merged
     return envelope, slowest
+
+
+def write_slowest(path, arc, slews, loads, slowest):
+    """The side state each table point was taken from, one row a grid point and output edge."""
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["slew_ns", "load_pf", "edge", "state", "when"])
+        for slew in slews:
+            for load in loads:
+                for edge in ("rise", "fall"):
+                    index = slowest[((slew, load), edge)]
+                    writer.writerow([f"{slew * 1e9:.7g}", f"{load * 1e12:.7g}", edge, index,
+                                     state_name(arc.states[index])])
 
 
 def _checks(step, slews, loads, envelope):
