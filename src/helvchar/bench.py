@@ -4,6 +4,16 @@ import json
 import sys
 from pathlib import Path
 
+from .characterise import grid
+
+
+def worst_check(record):
+    """The centre check of the cell's final grids that lies furthest past the refinement's limits."""
+    checks = [grid.Miss(arc["worst"]["table"], arc["worst"]["slew_s"], arc["worst"]["load_f"],
+                        arc["worst"]["simulated_s"], arc["worst"]["interpolated_s"])
+              for arc in record["arcs"] if arc["worst"]]
+    return max(checks, key=grid.score, default=None)
+
 
 def rows(build, libraries, corners):
     for library in libraries:
@@ -16,13 +26,13 @@ def rows(build, libraries, corners):
                 record = json.loads(path.read_text())
                 reach = json.loads((folder / "reach" / path.name).read_text())
                 shapes = sorted({f"{len(arc['index_1_s'])}x{len(arc['index_2_f'])}" for arc in record["arcs"]})
-                worst = max(((abs(arc["worst"]["relative"]),
-                              abs(arc["worst"]["interpolated_s"] - arc["worst"]["simulated_s"]))
-                             for arc in record["arcs"] if arc["worst"]), default=None)
-                yield (library, corner, record["cell"].split("__")[-1], len(record["arcs"]),
+                worst = worst_check(record)
+                states = sum(len(arc["side_states"]) for arc in record["arcs"])
+                yield (library, corner, record["cell"].split("__")[-1], len(record["arcs"]), states,
                        record["runs"] + reach["runs"], round(record["seconds"] + reach["seconds"], 1),
                        " ".join(shapes) or "-",
-                       "-" if worst is None else f"{worst[0] * 100:.2f}% {worst[1] * 1e12:.2f} ps")
+                       "-" if worst is None else (f"{worst.relative * 100:.2f}% {worst.error * 1e12:.2f} ps "
+                                                  f"({grid.score(worst):.2f} of the limit)"))
 
 
 def main(argv=None):
@@ -33,13 +43,14 @@ def main(argv=None):
     build, libraries, corners = argv[0], argv[1:split], argv[split + 1:]
 
     # print one row a cell and corner
-    header = ("library", "corner", "cell", "arcs", "ngspice runs", "seconds", "grids", "worst centre check")
+    header = ("library", "corner", "cell", "arcs", "side states", "ngspice runs", "seconds", "grids",
+              "worst centre check")
     table = list(rows(build, libraries, corners))
     widths = [max(len(str(row[i])) for row in [header] + table) for i in range(len(header))]
     for row in [header] + table:
         print("  ".join(str(value).ljust(width) for value, width in zip(row, widths)))
-    total_seconds = sum(row[5] for row in table)
-    total_runs = sum(row[4] for row in table)
+    total_seconds = sum(row[6] for row in table)
+    total_runs = sum(row[5] for row in table)
     print(f"total: {len(table)} cell-corners, {total_runs} ngspice runs, {total_seconds / 60:.1f} minutes of "
           "characterisation (the wall time of each cell's reach and characterise commands, each on one core)")
 

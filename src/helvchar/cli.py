@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import cellview, models, netlist
+from . import cellview, figures, models, netlist
 from .characterise import combinational
 from .characterise import cell as cellchar
 from .characterise import spice
@@ -123,12 +123,19 @@ def command_figures(args):
         if not path.is_file():
             raise SystemExit(f"helvchar: error: {path}: no sign-off report; run signoff first")
         report = json.loads(path.read_text())
-        figures = report.get("figures") or {}
-        medians = {key: value for key, value in figures.items() if key.startswith("kit_median_error_")}
+        reported = report.get("figures") or {}
+        medians = {key: value for key, value in reported.items() if key.startswith("kit_median_error_")}
         if not medians:
             raise SystemExit(f"helvchar: error: {path}: no kit_median_error figure; the reference check did not run")
         for key, value in sorted(medians.items()):
             print(f"helvchar: {report.get('name')}: {key} = {value:.2f}")
+
+            # break the figure down by cell and table, from the points sign-off compared
+            corner = figures.corner_of(key)
+            errors = figures.kit_errors(path.parent / "models" / f"reference.{corner}.csv")
+            print(f"helvchar: {report.get('name')} {corner}: median error against the kit's tables")
+            for line in figures.summary_lines(errors):
+                print(f"  {line}")
 
 
 def command_abc(args):
@@ -197,7 +204,7 @@ def main(argv=None):
         args.handler(args)
     except (CornerError, KitError, spice.SimulationError, writer.LibertyError,
             cellview.CellViewError, models.ModelError, netlist.NetlistError,
-            combinational.CharacteriseError, abc.AbcError) as error:
+            combinational.CharacteriseError, abc.AbcError, figures.FiguresError) as error:
         print(f"helvchar: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,67 @@
+# Kit-table error by cell and table
+
+import csv
+import math
+import re
+import statistics
+from pathlib import Path
+
+COLUMNS = ("cell", "arc", "table", "own_ps", "kit_ps")
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+FIGURE = re.compile(r"^kit_median_error_(?P<corner>[a-z]+_n?\d+C_\d+v\d+)_(plain|extracted)_pct$")
+
+
+class FiguresError(ValueError):
+    pass
+
+
+def corner_of(figure):
+    match = FIGURE.match(figure)
+    if not match:
+        raise FiguresError(f"cannot read a corner from the figure name {figure}")
+    return match["corner"]
+
+
+def kit_errors(path):
+    """Relative error of every compared point of sign-off's reference file, as {cell: {table: [errors]}}."""
+    path = Path(path)
+    if not path.is_file():
+        raise FiguresError(f"{path}: no reference file; the reference check did not write it")
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
+        if missing:
+            raise FiguresError(f"{path}: no column {', '.join(missing)}")
+        errors = {}
+        for number, row in enumerate(reader, start=2):
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except (TypeError, ValueError):
+                raise FiguresError(f"{path}:{number}: cannot read own_ps {row['own_ps']!r} "
+                                   f"and kit_ps {row['kit_ps']!r}") from None
+            # a slow input edge gives negative delays, so the error is taken relative to the kit's magnitude
+            if not (math.isfinite(own) and math.isfinite(kit)) or kit == 0:
+                raise FiguresError(f"{path}:{number}: kit_ps must be non-zero and both finite: {own}, {kit}")
+            if row["table"] not in TABLES:
+                raise FiguresError(f"{path}:{number}: unknown table {row['table']!r}")
+            cell = row["cell"].split("__")[-1]
+            errors.setdefault(cell, {}).setdefault(row["table"], []).append(abs(own - kit) / abs(kit))
+    if not errors:
+        raise FiguresError(f"{path}: no compared point")
+    return errors
+
+
+def summary_lines(errors):
+    """One line a cell: median error of each table in percent, and the count of points."""
+    width = max(len(cell) for cell in errors)
+    lines = [f"{'cell':{width}}  " + "  ".join(f"{table:>15}" for table in TABLES) + "  points"]
+    for cell in sorted(errors):
+        medians = []
+        for table in TABLES:
+            values = errors[cell].get(table)
+            medians.append(f"{statistics.median(values) * 100:14.2f}%" if values else f"{'-':>15}")
+        count = sum(len(values) for values in errors[cell].values())
+        lines.append(f"{cell:{width}}  " + "  ".join(medians) + f"  {count}")
+    return lines

@@ -1,0 +1,50 @@
+# Characterisation benchmark report
+
+import json
+
+import pytest
+
+from helvchar import bench
+
+PS = 1e-12
+
+
+def arc(simulated_ps, interpolated_ps, states=1):
+    return {"side_states": [{}] * states, "index_1_s": [1e-11, 2e-11], "index_2_f": [1e-15, 2e-15],
+            "worst": {"table": "cell_rise", "slew_s": 1.5e-11, "load_f": 1.5e-15, "simulated_s": simulated_ps * PS,
+                      "interpolated_s": interpolated_ps * PS, "relative": abs(interpolated_ps / simulated_ps - 1)}}
+
+
+def write_build(root, arcs):
+    folder = root / "hd" / "tt_025C_1v80"
+    (folder / "cells").mkdir(parents=True)
+    (folder / "reach").mkdir()
+    name = "sky130_fd_sc_hd__a21oi_2.json"
+    (folder / "cells" / name).write_text(json.dumps({"cell": "sky130_fd_sc_hd__a21oi_2", "runs": 10,
+                                                     "seconds": 12.5, "arcs": arcs}))
+    (folder / "reach" / name).write_text(json.dumps({"runs": 3, "seconds": 1.5}))
+
+
+# 50% but 0.5 ps is half the limit; 2.9% of 100 ps is 0.97 of it
+@pytest.mark.parametrize("order", ["small_first", "small_second"])
+def test_worst_check_is_furthest_past_the_limits(tmp_path, order):
+    arcs = [arc(1.0, 1.5), arc(100.0, 102.9, states=3)]
+    if order == "small_second":
+        arcs.reverse()
+    write_build(tmp_path, arcs)
+    (row,) = bench.rows(tmp_path, ["hd"], ["tt_025C_1v80"])
+    print(order, row)
+    assert row[2:7] == ("a21oi_2", 2, 4, 13, 14.0)
+    assert row[8] == "2.90% 2.90 ps (0.97 of the limit)"
+
+
+def test_missing_records_fail(tmp_path):
+    with pytest.raises(SystemExit, match="no cell records"):
+        list(bench.rows(tmp_path, ["hd"], ["tt_025C_1v80"]))
+
+
+def test_garbled_record_fails(tmp_path):
+    write_build(tmp_path, [])
+    (tmp_path / "hd" / "tt_025C_1v80" / "cells" / "sky130_fd_sc_hd__a21oi_2.json").write_text("{")
+    with pytest.raises(json.JSONDecodeError):
+        list(bench.rows(tmp_path, ["hd"], ["tt_025C_1v80"]))

@@ -1,0 +1,107 @@
+# Kit-table error by cell and table
+
+import json
+
+import pytest
+
+from helvchar import cli, figures
+
+HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+ROWS = [
+    "sky130_fd_sc_hd__a21oi_2,B1-Y,combinational,cell_rise,0 0,110,100\n",
+    "sky130_fd_sc_hd__a21oi_2,B1-Y,combinational,cell_rise,0 1,70,100\n",
+    "sky130_fd_sc_hd__a21oi_2,B1-Y,combinational,cell_rise,1 0,105,100\n",
+    "sky130_fd_sc_hd__a21oi_2,B1-Y,combinational,fall_transition,0 0,40,50\n",
+    "sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_fall,0 0,12,10\n",
+    "sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,6 0,-13.5,-15\n",
+]
+
+
+def write(path, rows, header=HEADER):
+    path.write_text(header + "".join(rows))
+    return path
+
+
+@pytest.mark.parametrize("order", ["as_written", "reversed"])
+def test_medians_by_cell_and_table(tmp_path, order):
+    rows = ROWS if order == "as_written" else list(reversed(ROWS))
+    errors = figures.kit_errors(write(tmp_path / "reference.csv", rows))
+    lines = figures.summary_lines(errors)
+    print("\n".join(lines))
+
+    # errors 10, 30 and 5% give a median of 10%; the other tables hold one point each
+    assert errors["a21oi_2"]["cell_rise"] == pytest.approx([0.10, 0.30, 0.05] if order == "as_written"
+                                                            else [0.05, 0.30, 0.10])
+    assert lines[1].split() == ["a21oi_2", "10.00%", "-", "-", "20.00%", "4"]
+    # a negative delay is compared by magnitude: -13.5 against -15 ps is 10% off
+    assert lines[2].split() == ["inv_1", "10.00%", "20.00%", "-", "-", "2"]
+
+
+@pytest.mark.parametrize("rows, header, message", [
+    ([], HEADER, "no compared point"),
+    (ROWS, "cell,arc,table,own_ps\n", "no column kit_ps"),
+    (["sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_fall,0 0,12,0\n"], HEADER, "must be non-zero"),
+    (["sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_fall,0 0,12,nan\n"], HEADER, "must be non-zero"),
+    (["sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_fall,0 0,twelve,10\n"], HEADER, "cannot read"),
+    (["sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_fall,0 0\n"], HEADER, "cannot read"),
+    (["sky130_fd_sc_hd__inv_1,A-Y,combinational,rise_power,0 0,12,10\n"], HEADER, "unknown table"),
+])
+def test_garbled_reference_fails(tmp_path, rows, header, message):
+    path = write(tmp_path / "reference.csv", rows, header)
+    print(f"garbled: {message}")
+    with pytest.raises(figures.FiguresError, match=message):
+        figures.kit_errors(path)
+
+
+def test_missing_reference_fails(tmp_path):
+    with pytest.raises(figures.FiguresError, match="no reference file"):
+        figures.kit_errors(tmp_path / "reference.csv")
+
+
+@pytest.mark.parametrize("figure, corner", [
+    ("kit_median_error_tt_025C_1v80_plain_pct", "tt_025C_1v80"),
+    ("kit_median_error_ss_n40C_1v28_extracted_pct", "ss_n40C_1v28"),
+])
+def test_corner_of_figure(figure, corner):
+    assert figures.corner_of(figure) == corner
+
+
+@pytest.mark.parametrize("figure", ["kit_median_error_tt_025C_1v80_constraints_pct", "kit_median_error_pct"])
+def test_unread_figure_name_fails(figure):
+    with pytest.raises(figures.FiguresError, match="cannot read a corner"):
+        figures.corner_of(figure)
+
+
+def report(tmp_path, reported):
+    folder = tmp_path / "signoff" / "hd"
+    (folder / "models").mkdir(parents=True)
+    path = folder / "report.json"
+    path.write_text(json.dumps({"name": "hd", "figures": reported}))
+    return folder, path
+
+
+def test_figures_command_prints_the_breakdown(tmp_path, capsys):
+    folder, path = report(tmp_path, {"kit_median_error_tt_025C_1v80_plain_pct": 8.08})
+    write(folder / "models" / "reference.tt_025C_1v80.csv", ROWS)
+    assert cli.main(["figures", str(path)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "kit_median_error_tt_025C_1v80_plain_pct = 8.08" in printed
+    assert "a21oi_2" in printed and "inv_1" in printed
+
+
+def test_figures_command_without_reference_file_fails(tmp_path, capsys):
+    _, path = report(tmp_path, {"kit_median_error_tt_025C_1v80_plain_pct": 8.08})
+    assert cli.main(["figures", str(path)]) == 1
+    assert "no reference file" in capsys.readouterr().err
+
+
+def test_figures_command_without_median_fails(tmp_path):
+    _, path = report(tmp_path, {"cells": 8})
+    with pytest.raises(SystemExit):
+        cli.main(["figures", str(path)])
+
+
+def test_figures_command_without_report_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        cli.main(["figures", str(tmp_path / "report.json")])

@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` installs helvchar into a local virtual environment (`.venv`) and builds the default corner library, `build/hd/tt_025C_0v90/sky130_fd_sc_hd__tt_025C_0v90.lib`. `make check` is the test command: it runs the unit tests, builds the CI sample afresh, reads every written library with yosys-abc, runs `signoff run` whole on each sign-off configuration, prints the shipped-corner median error against the kit's tables, and prints the pending list. CI (`.ci/run`) calls `make check`.
+`make` installs helvchar into a local virtual environment (`.venv`) and builds the default corner library, `build/hd/tt_025C_0v90/sky130_fd_sc_hd__tt_025C_0v90.lib`. `make check` is the test command: it runs the unit tests, builds the CI sample afresh, reads every written library with yosys-abc, runs `signoff run` whole on each sign-off configuration, prints the shipped-corner median error against the kit's tables with its median for each cell and table (from the points that sign-off compared), and prints the pending list. CI (`.ci/run`) calls `make check`.
 
 ## Tools
 
