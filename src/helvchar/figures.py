@@ -8,8 +8,6 @@ from pathlib import Path
 
 COLUMNS = ("cell", "arc", "table", "own_ps", "kit_ps")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-
 FIGURE = re.compile(r"^kit_median_error_(?P<corner>[a-z]+_n?\d+C_\d+v\d+)_(plain|extracted)_pct$")
 
 
