@@ -19,7 +19,14 @@ library_file = $(BUILD)/$(1)/$(2)/$(call full,$(1),$(2)).lib
 .PHONY: all venv test ci libraries abc-read signoff figures pending check bench samples clean
 .DELETE_ON_ERROR:
 
-all: $(DEFAULT_LIB)
+# the default build runs JOBS steps at a time, unless make was given its own -j
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+DEFAULT_JOBS := -j$(JOBS)
+endif
+
+all: $(STAMP)
+	$(MAKE) --no-print-directory $(DEFAULT_JOBS) $(DEFAULT_LIB)
+	$(HELVCHAR) summary $(DEFAULT_LIB)
 
 # virtual environment
 venv: $(STAMP)

@@ -21,8 +21,8 @@ def write_build(root, arcs):
     (folder / "reach").mkdir()
     name = "sky130_fd_sc_hd__a21oi_2.json"
     (folder / "cells" / name).write_text(json.dumps({"cell": "sky130_fd_sc_hd__a21oi_2", "runs": 10,
-                                                     "seconds": 12.5, "arcs": arcs}))
-    (folder / "reach" / name).write_text(json.dumps({"runs": 3, "seconds": 1.5}))
+                                                     "seconds": 12.5, "wall_s": 7.0, "arcs": arcs}))
+    (folder / "reach" / name).write_text(json.dumps({"runs": 3, "seconds": 1.5, "wall_s": 1.0}))
 
 
 # 50% but 0.5 ps is half the limit; 2.9% of 100 ps is 0.97 of it
@@ -34,8 +34,8 @@ def test_worst_check_is_furthest_past_the_limits(tmp_path, order):
     write_build(tmp_path, arcs)
     (row,) = bench.rows(tmp_path, ["hd"], ["tt_025C_1v80"])
     print(order, row)
-    assert row[2:7] == ("a21oi_2", 2, 4, 13, 14.0)
-    assert row[8] == "2.90% 2.90 ps (0.97 of the limit)"
+    assert row[2:8] == ("a21oi_2", 2, 4, 13, 14.0, 8.0)
+    assert row[9] == "2.90% 2.90 ps (0.97 of the limit)"
 
 
 def test_missing_records_fail(tmp_path):

@@ -30,6 +30,7 @@ def rows(build, libraries, corners):
                 states = sum(len(arc["side_states"]) for arc in record["arcs"])
                 yield (library, corner, record["cell"].split("__")[-1], len(record["arcs"]), states,
                        record["runs"] + reach["runs"], round(record["seconds"] + reach["seconds"], 1),
+                       round(record["wall_s"] + reach["wall_s"], 1),
                        " ".join(shapes) or "-",
                        "-" if worst is None else (f"{worst.relative * 100:.2f}% {worst.error * 1e12:.2f} ps "
                                                   f"({grid.score(worst):.2f} of the limit)"))
@@ -43,7 +44,7 @@ def main(argv=None):
     build, libraries, corners = argv[0], argv[1:split], argv[split + 1:]
 
     # print one row a cell and corner
-    header = ("library", "corner", "cell", "arcs", "side states", "ngspice runs", "seconds", "grids",
+    header = ("library", "corner", "cell", "arcs", "side states", "ngspice runs", "arc seconds", "wall seconds", "grids",
               "worst centre check")
     table = list(rows(build, libraries, corners))
     widths = [max(len(str(row[i])) for row in [header] + table) for i in range(len(header))]
@@ -52,7 +53,7 @@ def main(argv=None):
     total_seconds = sum(row[6] for row in table)
     total_runs = sum(row[5] for row in table)
     print(f"total: {len(table)} cell-corners, {total_runs} ngspice runs, {total_seconds / 60:.1f} minutes of "
-          "characterisation (the wall time of each cell's reach and characterise commands, each on one core)")
+          "characterisation (each arc's reach and characterisation on one core, added up)")
 
 
 if __name__ == "__main__":

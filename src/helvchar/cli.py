@@ -11,7 +11,7 @@ from .characterise import cell as cellchar
 from .characterise import spice
 from .corner import CornerError, load_corner
 from .kit import KitError, library
-from .liberty import abc, writer
+from .liberty import abc, summary, writer
 
 
 def _corner(path):
@@ -51,7 +51,7 @@ def command_reach(args):
     record = cellchar.reach(args.views, args.library, args.cell, corner, args.models, args.run)
     cellchar.save(record, args.out)
     print(f"helvchar: {args.cell} at {corner.name} reaches {record['transition_s'] * 1e9:.4g} ns "
-          f"({record['runs']} ngspice runs)")
+          f"({record['runs']} ngspice runs, {record['seconds']} s of arc time, {record['wall_s']} s wall)")
 
 
 def command_ceiling(args):
@@ -87,7 +87,7 @@ def command_characterise(args):
         lib_name = f"{library(args.library).name}__{corner.name}"
         lib_path.write_text(writer.library_text(header, corner, lib_name, [(view, record)]))
     print(f"helvchar: {args.cell} at {corner.name}: {len(record['arcs'])} arcs, {record['runs']} ngspice runs, "
-          f"{record['seconds']} s")
+          f"{record['seconds']} s of arc time, {record['wall_s']} s wall")
 
 
 def command_merge(args):
@@ -136,6 +136,14 @@ def command_figures(args):
             print(f"helvchar: {report.get('name')} {corner}: median error against the kit's tables")
             for line in figures.summary_lines(errors):
                 print(f"  {line}")
+
+
+def command_summary(args):
+    cells, excluded = summary.summary(args.library)
+    print(f"helvchar: {args.library} holds {len(cells)} cells")
+    if excluded:
+        print(f"helvchar: {len(excluded)} cells left out ({', '.join(excluded)}), "
+              f"listed in {Path(args.library).with_suffix('.excluded')}")
 
 
 def command_abc(args):
@@ -195,6 +203,10 @@ def main(argv=None):
     sub.add_argument("reports", nargs="+")
     sub.set_defaults(handler=command_figures)
 
+    sub = commands.add_parser("summary", help="print the cell count of a written library")
+    sub.add_argument("library")
+    sub.set_defaults(handler=command_summary)
+
     sub = commands.add_parser("abc-read", help="read libraries with yosys-abc's read_lib")
     sub.add_argument("libraries", nargs="+")
     sub.set_defaults(handler=command_abc)
@@ -204,7 +216,8 @@ def main(argv=None):
         args.handler(args)
     except (CornerError, KitError, spice.SimulationError, writer.LibertyError,
             cellview.CellViewError, models.ModelError, netlist.NetlistError,
-            combinational.CharacteriseError, abc.AbcError, figures.FiguresError) as error:
+            combinational.CharacteriseError, abc.AbcError, figures.FiguresError,
+            summary.SummaryError) as error:
         print(f"helvchar: error: {error}", file=sys.stderr)
         return 1
     return 0

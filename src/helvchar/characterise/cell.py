@@ -2,6 +2,7 @@
 
 import json
 import time
+from functools import partial
 from pathlib import Path
 
 from .. import netlist
@@ -9,7 +10,7 @@ from ..cellview import load_header, load_view
 from ..corner import Corner
 from ..kit import library
 from . import combinational as comb
-from . import grid
+from . import grid, pool
 
 NS = 1e-9
 PF = 1e-12
@@ -45,48 +46,70 @@ def _label(pin, arc):
     return f"{arc.related_pin}_{pin}_{arc.sense.split('_')[0]}"
 
 
-def _runner(view_dir, library_short, cell, corner, models, run_dir):
+def _bench(view_dir, library_short, cell, corner, models, run_dir):
     view_dir = Path(view_dir)
     header = load_header(view_dir / "header.json")
     view = load_view(view_dir / f"{cell}.json")
-    bench = bench_for(library_short, cell, corner, header, view, models, run_dir)
-    return view, comb.Runner(bench, run_dir)
+    return view, bench_for(library_short, cell, corner, header, view, models, run_dir)
+
+
+def _timed(function, *args):
+    started = time.time()
+    result = function(*args)
+    return result, time.time() - started
 
 
 def reach(view_dir, library_short, cell, corner: Corner, models, run_dir):
     """Largest output transition of the cell at its largest kit slew and load, for the corner's slew axis."""
     started = time.time()
-    view, runner = _runner(view_dir, library_short, cell, corner, models, run_dir)
-    largest = 0.0
-    for pin, arc, slews, loads in arcs_of(view):
+    view, bench = _bench(view_dir, library_short, cell, corner, models, run_dir)
+
+    # one task and one run folder an arc
+    def arc_reach(pin, arc, slews, loads):
         label = _label(pin, arc)
+        runner = comb.Runner(bench, Path(run_dir) / label)
         runner.check_states(arc, label)
+        largest = 0.0
         for index, state in enumerate(arc.states):
             pilot = runner.pilot(arc, state, slews, loads, f"{label}_s{index}")
             largest = max(largest, comb.transition_ceiling(pilot, slews, loads))
-    return {"cell": cell, "corner": corner.name, "transition_s": largest, "runs": runner.runs,
-            "seconds": round(time.time() - started, 1)}
+        return largest, runner.runs
+
+    tasks = [partial(_timed, arc_reach, *found) for found in arcs_of(view)]
+    results = pool.run_all(tasks)
+    return {"cell": cell, "corner": corner.name,
+            "transition_s": max([largest for (largest, _), _ in results], default=0.0),
+            "runs": sum(runs for (_, runs), _ in results),
+            "seconds": round(sum(seconds for _, seconds in results), 1),
+            "wall_s": round(time.time() - started, 1)}
 
 
 def characterise(view_dir, library_short, cell, corner: Corner, models, run_dir, ceiling_s):
     """Every arc of the cell on its refined grid, and its input capacitances."""
     started = time.time()
-    view, runner = _runner(view_dir, library_short, cell, corner, models, run_dir)
+    view, bench = _bench(view_dir, library_short, cell, corner, models, run_dir)
 
-    arcs = []
-    for pin, arc, kit_slews, kit_loads in arcs_of(view):
+    # one task and one run folder an arc
+    def arc_tables(pin, arc, kit_slews, kit_loads):
+        label = _label(pin, arc)
+        runner = comb.Runner(bench, Path(run_dir) / label)
         slews = grid.extend_axis(kit_slews, ceiling_s)
         probe = (kit_slews[len(kit_slews) // 2], kit_loads[len(kit_loads) // 2])
-        label = _label(pin, arc)
-        result = comb.characterise_arc(runner, arc, slews, kit_loads, label, probe)
-        arcs.append(result)
+        return comb.characterise_arc(runner, arc, slews, kit_loads, label, probe), runner.runs
+
+    tasks = [partial(_timed, arc_tables, *found) for found in arcs_of(view)]
+    results = pool.run_all(tasks)
+    arcs = [result for (result, _), _ in results]
 
     capacitance = input_capacitance([(result.arc.related_pin, result.probe) for result in arcs], corner.vdd)
     return {
         "cell": cell, "library": library_short, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
-        "extrapolated": corner.extrapolated, "ceiling_s": ceiling_s, "runs": runner.runs,
-        "seconds": round(time.time() - started, 1), "capacitance_f": capacitance,
-        "arcs": [_arc_record(result) for result in arcs],
+        "extrapolated": corner.extrapolated, "ceiling_s": ceiling_s,
+        "runs": sum(runs for (_, runs), _ in results),
+        "seconds": round(sum(seconds for _, seconds in results), 1),
+        "wall_s": round(time.time() - started, 1), "capacitance_f": capacitance,
+        "arcs": [{**_arc_record(result), "runs": runs, "seconds": round(seconds, 1)}
+                 for (result, runs), seconds in results],
     }
 
 

@@ -1,0 +1,42 @@
+# Cell count of a written library
+
+from pathlib import Path
+
+from liberty.parser import LibertyParser
+
+
+class SummaryError(RuntimeError):
+    pass
+
+
+def summary(path):
+    """Return the cell names of a merged library and the cells that its .excluded list leaves out."""
+    path = Path(path)
+    if not path.is_file():
+        raise SummaryError(f"{path}: no such library")
+    excluded_path = path.with_suffix(".excluded")
+    if not excluded_path.is_file():
+        raise SummaryError(f"{excluded_path}: no excluded list; the library was not written by helvchar merge")
+
+    # parse the whole file, so that a cut or garbled library fails here
+    try:
+        top = LibertyParser().parse_liberty(path.read_text())
+    except Exception as error:
+        raise SummaryError(f"{path}: liberty-parser fails: {error}") from None
+    if top.group_name != "library":
+        raise SummaryError(f"{path}: the top group is '{top.group_name}', not library")
+    cells = [str(group.args[0]).strip('"') for group in top.get_groups("cell")]
+    if not cells:
+        raise SummaryError(f"{path}: the library holds no cell")
+
+    # one line a missed arc, led by the cell's name
+    excluded = []
+    for number, line in enumerate(excluded_path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name = line.split()[0]
+        if name in cells:
+            raise SummaryError(f"{excluded_path}:{number}: {name} is listed as excluded but the library holds it")
+        if name not in excluded:
+            excluded.append(name)
+    return cells, excluded

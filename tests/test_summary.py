@@ -1,0 +1,70 @@
+# Cell count printed at the end of the default build
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from helvchar import cli
+from helvchar.liberty import summary
+
+SAMPLE = Path(__file__).parent.parent / "lib" / "sky130_fd_sc_hd__tt_025C_0v90.lib"
+CELLS = Path(__file__).parent.parent / "cells" / "ci.txt"
+
+
+def library(tmp_path, excluded=""):
+    path = tmp_path / SAMPLE.name
+    shutil.copy(SAMPLE, path)
+    path.with_suffix(".excluded").write_text(excluded)
+    return path
+
+
+def test_the_count_is_the_cell_list(tmp_path, capsys):
+    path = library(tmp_path)
+    cells, excluded = summary.summary(path)
+    listed = sorted(f"sky130_fd_sc_hd__{line.split('#')[0].strip()}" for line in CELLS.read_text().splitlines()
+                    if line.split("#")[0].strip())
+    print("cells:", cells)
+    assert sorted(cells) == listed
+    assert len(cells) == len(re.findall(r'^\s*cell\s*\(', path.read_text(), re.MULTILINE))
+    assert excluded == []
+    assert cli.main(["summary", str(path)]) == 0
+    assert capsys.readouterr().out.endswith(f"helvchar: {path} holds {len(listed)} cells\n")
+
+
+def test_excluded_cells_are_named_once(tmp_path, capsys):
+    lines = ("sky130_fd_sc_hd__o21ai_1 A1->Y: cell_rise misses 3.4% between grid points\n"
+             "sky130_fd_sc_hd__o21ai_1 B1->Y: cell_fall misses 3.1% between grid points\n"
+             "sky130_fd_sc_hd__xor2_1 A->X: rise_transition misses 5.0% between grid points\n")
+    path = library(tmp_path, lines)
+    assert summary.summary(path)[1] == ["sky130_fd_sc_hd__o21ai_1", "sky130_fd_sc_hd__xor2_1"]
+    assert cli.main(["summary", str(path)]) == 0
+    assert "2 cells left out (sky130_fd_sc_hd__o21ai_1, sky130_fd_sc_hd__xor2_1)" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("no_library", "no such library"),
+    ("no_excluded", "no excluded list"),
+    ("cut", "liberty-parser fails"),
+    ("no_cells", "holds no cell"),
+    ("excluded_but_present", "listed as excluded but the library holds it"),
+])
+def test_a_missing_or_garbled_library_fails(tmp_path, capsys, damage, message):
+    path = library(tmp_path)
+    text = path.read_text()
+    if damage == "no_library":
+        path.unlink()
+    elif damage == "no_excluded":
+        path.with_suffix(".excluded").unlink()
+    elif damage == "cut":
+        path.write_text(text[:len(text) // 2])
+    elif damage == "no_cells":
+        path.write_text(text[:text.index("    cell (")] + "}\n")
+    else:
+        path.with_suffix(".excluded").write_text("sky130_fd_sc_hd__inv_1 A->Y: cell_rise misses 3.2%\n")
+    print("damage:", damage)
+    with pytest.raises(summary.SummaryError, match=message):
+        summary.summary(path)
+    assert cli.main(["summary", str(path)]) == 1
+    assert message in capsys.readouterr().err

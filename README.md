@@ -11,7 +11,11 @@ make
 make check
 ```
 
-`make` installs helvchar into a local virtual environment (`.venv`) and builds the default corner library, `build/hd/tt_025C_0v90/sky130_fd_sc_hd__tt_025C_0v90.lib`. `make check` is the test command: it runs the unit tests, builds the CI sample afresh, reads every written library with yosys-abc, runs `signoff run` whole on each sign-off configuration, prints the shipped-corner median error against the kit's tables with its median for each cell and table (from the points that sign-off compared), and prints the pending list. CI (`.ci/run`) calls `make check`.
+`make` installs helvchar into a local virtual environment (`.venv`), builds the default corner library `build/hd/tt_025C_0v90/sky130_fd_sc_hd__tt_025C_0v90.lib`, and ends by printing its path and the number of cells in it. It runs as many steps at a time as the machine has cores. To use fewer, give `make JOBS=4`, or give make its own `-j` (`make -j1` builds one step at a time). The arcs of one cell are characterised in parallel on job slots borrowed from make's jobserver, so the whole build never runs more ngspice processes than the job count.
+
+TIMINGS_PLACEHOLDER
+
+`make check` is the test command: it runs the unit tests, builds the CI sample afresh, reads every written library with yosys-abc, runs `signoff run` whole on each sign-off configuration, prints the shipped-corner median error against the kit's tables with its median for each cell and table (from the points that sign-off compared), and prints the pending list. CI (`.ci/run`) calls `make check`.
 
 ## Tools
 
@@ -60,4 +64,4 @@ Input capacitance is the charge drawn from the input source over each edge, divi
 
 ## Benchmark
 
-`make bench` prints, for each cell and corner of the last build, the number of arcs, the ngspice runs, the characterisation time, the final grid of each arc and its worst between-point error.
+`make bench` prints, for each cell and corner of the last build, the number of arcs, the ngspice runs, the characterisation time, the final grid of each arc and its worst between-point error. The arc seconds add up the time of each arc's reach and characterisation, each on one core. The wall seconds are those of the cell's two commands, whose arcs can run at the same time.
