@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, and N6 while the multi-input cells were added, each with the run named in its row. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, and N7 when the default build was tried on a fresh clone, each with the run named in its row. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,11 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - medium
      - Before any transient, one deck per arc runs an operating point of each side state with the input low and with it high. The output must sit within 10% of the supply of the rails that the sense gives, and a state that does not stops the cell with its name.
      - ``tests/test_side_states.py``: the state A1&A2 of hd ``a21oi_2`` B1 to Y fails by name, placed first or last, after one ngspice run; the rail limit just inside and just outside 10% in both senses.
+   * - N7
+     - ``make`` with no arguments ran one ngspice at a time, 7 min 6 s on 8 cores for the default library. Running the cells alone in parallel leaves the slowest cell as the wall time (hd ``a21oi_2`` took 362 s of the 847 s of reach and characterisation at ``tt_025C_0v90`` in the ``make -j1`` run of commit c75d024 on 8 cores).
+     - medium
+     - The default target runs ``JOBS`` steps at a time (every core unless make is given its own ``-j``), and the arcs of one cell run in parallel on job slots borrowed from make's fifo jobserver, so the build never runs more ngspice processes than the job count. A side state still runs its points in one process, so hd ``a21oi_2`` B1 to Y (three states, 237 s) is now the longest step.
+     - ``tests/test_pool.py``: make at ``-j1``, ``-j3`` and ``-j8`` lends 0, 2 and 3 extra slots to four tasks; tokens go back after a failure, and results keep task order whichever ends first. Run on commit c75d024 with 8 cores: ``make -j1`` took 910 s and plain ``make`` 309 s, and the two libraries and the committed sample were byte-identical.
    * - C1
      - ``conb_1`` has no input, so no pattern makes its outputs move, no VDDmin onset is found, the cell is undecided and left out, and mapping and timed paths are skipped while CI passes.
      - high
