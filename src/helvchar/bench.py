@@ -44,8 +44,8 @@ def main(argv=None):
     build, libraries, corners = argv[0], argv[1:split], argv[split + 1:]
 
     # print one row a cell and corner
-    header = ("library", "corner", "cell", "arcs", "side states", "ngspice runs", "arc seconds", "wall seconds", "grids",
-              "worst centre check")
+    header = ("library", "corner", "cell", "arcs", "side states", "ngspice runs", "arc seconds", "wall seconds",
+              "grids", "worst centre check")
     table = list(rows(build, libraries, corners))
     widths = [max(len(str(row[i])) for row in [header] + table) for i in range(len(header))]
     for row in [header] + table:

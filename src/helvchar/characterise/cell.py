@@ -53,12 +53,6 @@ def _bench(view_dir, library_short, cell, corner, models, run_dir):
     return view, bench_for(library_short, cell, corner, header, view, models, run_dir)
 
 
-def _timed(function, *args):
-    started = time.time()
-    result = function(*args)
-    return result, time.time() - started
-
-
 def reach(view_dir, library_short, cell, corner: Corner, models, run_dir):
     """Largest output transition of the cell at its largest kit slew and load, for the corner's slew axis."""
     started = time.time()
@@ -66,6 +60,7 @@ def reach(view_dir, library_short, cell, corner: Corner, models, run_dir):
 
     # one task and one run folder an arc
     def arc_reach(pin, arc, slews, loads):
+        arc_started = time.time()
         label = _label(pin, arc)
         runner = comb.Runner(bench, Path(run_dir) / label)
         runner.check_states(arc, label)
@@ -73,14 +68,13 @@ def reach(view_dir, library_short, cell, corner: Corner, models, run_dir):
         for index, state in enumerate(arc.states):
             pilot = runner.pilot(arc, state, slews, loads, f"{label}_s{index}")
             largest = max(largest, comb.transition_ceiling(pilot, slews, loads))
-        return largest, runner.runs
+        return {"transition_s": largest, "runs": runner.runs, "seconds": time.time() - arc_started}
 
-    tasks = [partial(_timed, arc_reach, *found) for found in arcs_of(view)]
-    results = pool.run_all(tasks)
+    arcs = pool.run_all([partial(arc_reach, *found) for found in arcs_of(view)])
     return {"cell": cell, "corner": corner.name,
-            "transition_s": max([largest for (largest, _), _ in results], default=0.0),
-            "runs": sum(runs for (_, runs), _ in results),
-            "seconds": round(sum(seconds for _, seconds in results), 1),
+            "transition_s": max([arc["transition_s"] for arc in arcs], default=0.0),
+            "runs": sum(arc["runs"] for arc in arcs),
+            "seconds": round(sum(arc["seconds"] for arc in arcs), 1),
             "wall_s": round(time.time() - started, 1)}
 
 
@@ -91,25 +85,24 @@ def characterise(view_dir, library_short, cell, corner: Corner, models, run_dir,
 
     # one task and one run folder an arc
     def arc_tables(pin, arc, kit_slews, kit_loads):
+        arc_started = time.time()
         label = _label(pin, arc)
         runner = comb.Runner(bench, Path(run_dir) / label)
         slews = grid.extend_axis(kit_slews, ceiling_s)
         probe = (kit_slews[len(kit_slews) // 2], kit_loads[len(kit_loads) // 2])
-        return comb.characterise_arc(runner, arc, slews, kit_loads, label, probe), runner.runs
+        result = comb.characterise_arc(runner, arc, slews, kit_loads, label, probe)
+        return result, {"runs": runner.runs, "seconds": round(time.time() - arc_started, 1)}
 
-    tasks = [partial(_timed, arc_tables, *found) for found in arcs_of(view)]
-    results = pool.run_all(tasks)
-    arcs = [result for (result, _), _ in results]
+    arcs = pool.run_all([partial(arc_tables, *found) for found in arcs_of(view)])
 
-    capacitance = input_capacitance([(result.arc.related_pin, result.probe) for result in arcs], corner.vdd)
+    capacitance = input_capacitance([(result.arc.related_pin, result.probe) for result, _ in arcs], corner.vdd)
     return {
         "cell": cell, "library": library_short, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
         "extrapolated": corner.extrapolated, "ceiling_s": ceiling_s,
-        "runs": sum(runs for (_, runs), _ in results),
-        "seconds": round(sum(seconds for _, seconds in results), 1),
+        "runs": sum(cost["runs"] for _, cost in arcs),
+        "seconds": round(sum(cost["seconds"] for _, cost in arcs), 1),
         "wall_s": round(time.time() - started, 1), "capacitance_f": capacitance,
-        "arcs": [{**_arc_record(result), "runs": runs, "seconds": round(seconds, 1)}
-                 for (result, runs), seconds in results],
+        "arcs": [{**_arc_record(result), **cost} for result, cost in arcs],
     }
 
 

@@ -150,7 +150,7 @@ def _tables_of(result):
 
 
 class Runner:
-    """Runs decks of one cell in its own run folder and counts them."""
+    """Runs decks of one arc of a cell in its own run folder and counts them."""
 
     def __init__(self, bench: Bench, run_dir):
         self.bench = bench

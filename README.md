@@ -46,7 +46,7 @@ The flow for one library and corner is run by make, one command a step.
 
 Timing sense and side states are derived from each output's function, never copied. A side state is a level of every other input under which the output follows the arc's input. An input whose effect changes sign with the other inputs (mux2i_1's S) gets a `positive_unate` and a `negative_unate` timing group, each with its own side states. Before any transient, one deck per arc sets each side state and runs an operating point with the input low and with it high. The output must then sit within 10% of the supply of the rails that the sense gives, or the cell stops with the name of the state that does not sensitise the arc.
 
-Every side state is simulated at every table point. The kit writes these tables without `when`, and so does helvchar: at each point and output edge the table holds the delay of the slowest state and that state's transition. The file `<arc>_slowest.csv` in the cell's run folder lists which state that was, point by point.
+Every side state is simulated at every table point. The kit writes these tables without `when`, and so does helvchar: at each point and output edge the table holds the delay of the slowest state and that state's transition. The file `<arc>_slowest.csv` in the arc's run folder (`build/<lib>/<corner>/run/<cell>/<arc>/`) lists which state that was, point by point.
 
 The points of one side state of an arc run in one ngspice process, which loops over them with `alter`. The input is a straight ramp whose threshold-to-threshold time, derated by the library's `slew_derate_from_library`, is the table slew (hd 1.0, hdll 0.75, both with 20 and 80% thresholds). Delays are measured at 50%. A failed measure, a missing or non-finite result or any ngspice error stops the cell with the deck's name.
 
