@@ -16,7 +16,7 @@ DEFAULT_LIB := $(BUILD)/hd/tt_025C_0v90/sky130_fd_sc_hd__tt_025C_0v90.lib
 full = sky130_fd_sc_$(1)__$(2)
 library_file = $(BUILD)/$(1)/$(2)/$(call full,$(1),$(2)).lib
 
-.PHONY: all venv test ci libraries abc-read signoff figures pending check bench samples clean
+.PHONY: all venv test ci libraries abc-read map signoff figures pending check bench samples clean
 .DELETE_ON_ERROR:
 
 # the default build runs JOBS steps at a time, unless make was given its own -j
@@ -79,6 +79,11 @@ ci: $(STAMP)
 abc-read: $(LIBRARIES)
 	$(HELVCHAR) abc-read $(LIBRARIES)
 
+# the small design on every corner library, with its cell counts
+DESIGN := designs/counter_shift.v
+map: $(LIBRARIES) $(DESIGN)
+	$(VENV)/bin/python -m helvchar.mapping $(LIBRARIES) --design $(DESIGN) --out $(BUILD)/mapping
+
 # both configurations run whole; either failing fails the target
 signoff: $(LIBRARIES)
 	status=0; for config in $(LIBS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
@@ -89,7 +94,7 @@ figures:
 pending:
 	$(VENV)/bin/python -m helvchar.pending signoff/pending
 
-check: test ci abc-read signoff figures pending
+check: test ci abc-read map signoff figures pending
 
 # committed samples of the CI corners, copied from a build of this tree
 samples: $(LIBRARIES)

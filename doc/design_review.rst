@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, and N7 when the default build was tried on a fresh clone, each with the run named in its row. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, N7 when the default build was tried on a fresh clone, and N8, N10 and N11 while the flip-flops were added, each with the run named in its row. N9 is a start-up case that the flip-flop work was asked to cover, not one seen in a run. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -51,12 +51,12 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - A refined table under the kit's ``del_1_7_7`` template trips ABC's assertion in ``Scl_LibertyScanTable``; the first-sample cells alone do not map.
      - high
      - One ``lu_table_template`` per table shape (``del_1_<rows>_<columns>``); every library carries ``inv_1``, ``nand2_1``, ``buf_1`` and ``conb_1``.
-     - ``tests/test_writer.py``: the template names and sizes, yosys-abc reads a written library, and the same library with a template one point short makes yosys-abc abort. ``make check`` reads every written library with yosys-abc (``helvchar abc-read``). Mapping the small design is not built yet.
+     - ``tests/test_writer.py``: the template names and sizes, yosys-abc reads a written library, and the same library with a template one point short makes yosys-abc abort. ``make check`` reads every written library with yosys-abc (``helvchar abc-read``), which skips the flip-flops as sequential and nothing else, and maps the small design on each of them (``make map``).
    * - F9
      - Excluding a cell can remove the only flip-flop of a library, so mapping has nothing to map to.
      - medium
      - The exclusion writes a pending row; mapping stops with a stated reason.
-     - Not built yet (flip-flops, mapping).
+     - ``tests/test_mapping.py``: the small design on a library written without flip-flops (a copy of the hd ``tt_025C_0v90`` sample of commit 9de972f) stops with the reason and its ``helvchar:mapping:`` pending row, and so does a library without a tie cell; ``make map`` in ``make check`` maps the design on all four written libraries and fails when one cannot be mapped. The exclusion rule itself is not built yet (VDDmin).
    * - F10
      - A fixed-time stimulus fails at 0.45 V and passes at 0.30 V because the driver chains have not settled.
      - high
@@ -91,7 +91,7 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - The hdll CDL draws flip-flop transistors as ``nfet_01v8`` with w = 0.36 um, below the continuous model's narrowest bin (0.42 um), so ngspice finds no model.
      - medium
      - Such devices are mapped to ``special_nfet_01v8``, the name that hd's CDL gives its own 0.36 um flip-flop transistors; anything narrower or longer stops the conversion.
-     - ``tests/test_netlist.py`` (hdll ``dfrtp_4`` simulates an operating point). Its characterisation is not built yet.
+     - ``tests/test_netlist.py`` (hdll ``dfrtp_4`` simulates an operating point); the CI build characterises hdll ``dfrtp_4`` at both corners.
    * - N6
      - A side state that does not sensitise its arc (hd ``a21oi_2`` B1 to Y with A1 and A2 high, where Y stays low) makes every delay measure of the pilot fail. The pilot takes that for an edge not yet crossed, doubles its window, and after 8 runs stops with "the output did not settle", which names no state. The 8 runs took 10.7 s in a probe run of ``Runner.pilot``, whose code is that of commit 54a8fe2.
      - medium
@@ -102,11 +102,31 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - medium
      - The default target runs ``JOBS`` steps at a time (every core unless make is given its own ``-j``), and the arcs of one cell run in parallel on job slots borrowed from make's fifo jobserver, so the build never runs more ngspice processes than the job count. A side state still runs its points in one process, so hd ``a21oi_2`` B1 to Y (three states, 237 s) is now the longest step.
      - ``tests/test_pool.py``: make at ``-j1``, ``-j3`` and ``-j8`` lends 0, 2 and 3 extra slots to four tasks; tokens go back after a failure, and results keep task order whichever ends first. Run on commit c75d024 with 8 cores: ``make -j1`` took 910 s and plain ``make`` 309 s, and the two libraries and the committed sample were byte-identical.
+   * - N8
+     - A timing check judged by the time the output spends on its old side of 50% after the clock edge (the integral of a comparison) moved with the largest time step, because the comparison is resolved only to the step at the crossing. In probe runs of the hold fall check of hd ``dfrtp_4`` at 1.8 V, 0.5 ns slews, the limit was -172.6, -169.7 and -169.0 ps with a largest step of 1/20, 1/50 and 1/200 of the settling time, and with the integral it had been -162.7 ps at 1/50.
+     - high
+     - The delay is the last crossing of 50% after the clock edge, interpolated by ngspice's ``meas``, on a copy of the output whose last sample is forced to the new rail, so that an output that never moves still gives a crossing (at the end of the run, which fails the check). The largest step is 1/50 of the settling time.
+     - ``tests/test_flipflop.py``: for hd ``dfxtp_1`` at 1.8 V, the setup and hold values of the bisection deck equal those of an independent sweep deck (plain ``.meas`` on each offset, offsets one bisection step apart) within one step; ``tests/test_constraint.py``: the bisection against a scripted oracle.
+   * - N9
+     - A flip-flop testbench that trusts the power-up state measures clock-to-Q from whichever value the operating point chose, and a stored value equal to the new one gives no edge at all.
+     - medium
+     - Every flip-flop testbench writes the stored value with a clock edge (or holds it with the clear) before the measured edge, and checks that the output sits at the opposite rail just before that edge.
+     - ``tests/test_flipflop.py``: hd ``dfxtp_1`` with Q forced low and high at power-up gives the same clock-to-Q within 1%, and a flip-flop whose data is read inverted stops the deck.
+   * - N10
+     - A clear arc without ``when`` holds, point by point, the delay of the slowest clock and data level and that level's transition. For hdll ``dfrtp_4`` at 1.8 V and the smallest load, the clock-high levels are slower below a RESET_B slew of about 0.6 ns and the clock-low levels above it, and the transition of the slowest level jumps there from 27.8 to 38.1 ps. No bilinear table meets a jump, so the refinement kept splitting the slews around 0.6 ns and would have left the cell out. The first flip-flop build was stopped after 94 runs of that arc.
+     - high
+     - One clear arc per clock level (``when : "CLK"`` and ``when : "!CLK"``), each holding the slowest of the two data levels, whose delays differ by under 0.1 ps there. Each table is smooth and converges in 2 to 5 rounds.
+     - ``tests/test_sequential.py`` (the two clear arcs and their states); ``tests/test_writer_sequential.py`` (the ``when`` of each); the CI build, in which every clear table of both libraries converges, and ``signoff run``.
+   * - N11
+     - The clock's low pulse was bisected only for storing 1. ``signoff run`` on the first flip-flop libraries found hd ``dfxtp_1`` still failing at 96.52 ps where the table gave 91.48 ps (1.8 V, 10 ps slew), and at 2346 ps where it gave 2221 ps (0.9 V), with Q at 1 and D at 0: storing 0 needs the wider pulse.
+     - high
+     - A clock pulse is bisected for storing 1 and for storing 0 in the same session, and the table holds the wider.
+     - ``tests/test_constraint.py``: the stimulus for storing either value, and the wider of two scripted widths in both orders; ``signoff run``.
    * - C1
      - ``conb_1`` has no input, so no pattern makes its outputs move, no VDDmin onset is found, the cell is undecided and left out, and mapping and timed paths are skipped while CI passes.
      - high
      - To be built with VDDmin: a tie cell is judged on its static output levels, a cell whose samples all pass at 0.10 V is included with its VDDmin given as below 0.10 V, and CI fails when a written library cannot be mapped.
-     - Not built yet (VDDmin, mapping); the rule stands on ``signoff/pending``.
+     - ``make map`` in ``make check`` fails CI when the small design cannot be mapped on a written library (``tests/test_mapping.py``). The tie-cell rule of VDDmin is not built yet and stands on ``signoff/pending``.
    * - C2
      - The sigma gate compares the fit with itself, so a likelihood error that scales every sigma by 0.6 passes every proof gate while VDDmin is 19.5 mV low.
      - high

@@ -34,8 +34,34 @@ def test_worst_check_is_furthest_past_the_limits(tmp_path, order):
     write_build(tmp_path, arcs)
     (row,) = bench.rows(tmp_path, ["hd"], ["tt_025C_1v80"])
     print(order, row)
-    assert row[2:8] == ("a21oi_2", 2, 4, 13, 14.0, 8.0)
-    assert row[9] == "2.90% 2.90 ps (0.97 of the limit)"
+    assert row[2:9] == ("a21oi_2", 2, 4, 0, 13, 14.0, 8.0)
+    assert row[10] == "2.90% 2.90 ps (0.97 of the limit)"
+
+
+def test_flip_flop_counts_its_check_tables(tmp_path):
+    write_build(tmp_path, [arc(1.0, 1.0)])
+    path = tmp_path / "hd" / "tt_025C_1v80" / "cells" / "sky130_fd_sc_hd__a21oi_2.json"
+    record = json.loads(path.read_text())
+    record["constraints"] = [{"tables": {"rise_constraint": [], "fall_constraint": []}},
+                             {"tables": {"fall_constraint": []}}]
+    path.write_text(json.dumps(record))
+    (row,) = bench.rows(tmp_path, ["hd"], ["tt_025C_1v80"])
+    print(row)
+    assert row[5:8] == (3, 13, 14.0)
+
+
+def test_missing_twin_is_a_row_of_its_own(tmp_path):
+    folder = tmp_path / "hdll" / "tt_025C_1v80"
+    (folder / "cells").mkdir(parents=True)
+    (folder / "reach").mkdir()
+    name = "sky130_fd_sc_hdll__dfxtp_1.json"
+    missing = {"cell": "sky130_fd_sc_hdll__dfxtp_1", "missing": "the sky130_fd_sc_hdll kit has no dfxtp_1",
+               "runs": 0, "seconds": 0, "wall_s": 0}
+    (folder / "cells" / name).write_text(json.dumps(missing))
+    (folder / "reach" / name).write_text(json.dumps(missing))
+    (row,) = bench.rows(tmp_path, ["hdll"], ["tt_025C_1v80"])
+    print(row)
+    assert row[2] == "dfxtp_1" and row[10] == "missing twin: the sky130_fd_sc_hdll kit has no dfxtp_1"
 
 
 def test_missing_records_fail(tmp_path):

@@ -1,6 +1,5 @@
 # Delay deck against an independent deck, one point
 
-import gzip
 import os
 import re
 import shutil
@@ -10,10 +9,12 @@ import time
 import numpy as np
 import pytest
 
-from helvchar import cellview, models, netlist
+from helvchar import models, netlist
 from helvchar.characterise import cell, combinational as comb
 from helvchar.corner import make_corner
-from helvchar.kit import REFERENCE_CORNER, library, pdk_root
+from helvchar.kit import REFERENCE_CORNER, library
+
+from kitcut import write_cut_views
 
 pytestmark = pytest.mark.slow
 
@@ -159,39 +160,8 @@ def independent_figures(short, slew, include, folder):
 
 # helvchar's figures
 
-def cut_to_cell(text, name):
-    # header and one cell group, for a quick parse
-    lines = text.split("\n")
-    first = next(number for number, line in enumerate(lines) if line.startswith("    cell ("))
-    start = lines.index(f'    cell ("{name}") {{')
-    depth = 0
-    for end in range(start, len(lines)):
-        depth += lines[end].count("{") - lines[end].count("}")
-        if depth == 0:
-            break
-    return "\n".join(lines[:first] + lines[start:end + 1]) + "\n}\n"
-
-
-def write_cut_views(short, work):
-    # Parse a cut of the kit Liberty, laid out under a temporary PDK_ROOT, not the whole 13 to 17 MB file.
-    lib = library(short)
-    text = cut_to_cell(lib.read_liberty_text(REFERENCE_CORNER), lib.cell(CELL))
-    root = work / f"pdk_{short}"
-    target = root / lib.liberty(REFERENCE_CORNER).relative_to(pdk_root())
-    target.parent.mkdir(parents=True, exist_ok=True)
-    if target.suffix == ".gz":
-        target.write_bytes(gzip.compress(text.encode()))
-    else:
-        target.write_text(text)
-    views = work / f"views_{short}"
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("PDK_ROOT", str(root))
-        cellview.write_views(short, [CELL], views)
-    return cellview.load_header(views / "header.json"), cellview.load_view(views / f"{lib.cell(CELL)}.json")
-
-
 def helvchar_figures(short, include, work):
-    header, view = write_cut_views(short, work)
+    header, view = write_cut_views(short, CELL, work)
     run_dir = work / f"helvchar_{short}"
     bench = cell.bench_for(short, library(short).cell(CELL), CORNER, header, view, include, run_dir)
     runner = comb.Runner(bench, run_dir)

@@ -22,13 +22,13 @@ def library(tmp_path, excluded=""):
 
 def test_the_count_is_the_cell_list(tmp_path, capsys):
     path = library(tmp_path)
-    cells, excluded = summary.summary(path)
+    cells, excluded, missing = summary.summary(path)
     listed = sorted(f"sky130_fd_sc_hd__{line.split('#')[0].strip()}" for line in CELLS.read_text().splitlines()
                     if line.split("#")[0].strip())
     print("cells:", cells)
     assert sorted(cells) == listed
     assert len(cells) == len(re.findall(r'^\s*cell\s*\(', path.read_text(), re.MULTILINE))
-    assert excluded == []
+    assert excluded == [] and missing == []
     assert cli.main(["summary", str(path)]) == 0
     assert capsys.readouterr().out.endswith(f"helvchar: {path} holds {len(listed)} cells\n")
 
@@ -41,6 +41,26 @@ def test_excluded_cells_are_named_once(tmp_path, capsys):
     assert summary.summary(path)[1] == ["sky130_fd_sc_hd__o21ai_1", "sky130_fd_sc_hd__xor2_1"]
     assert cli.main(["summary", str(path)]) == 0
     assert "2 cells left out (sky130_fd_sc_hd__o21ai_1, sky130_fd_sc_hd__xor2_1)" in capsys.readouterr().out
+
+
+def test_missing_twins_are_named_apart(tmp_path, capsys):
+    # as helvchar merge writes them: a missed arc, then the missing twin
+    lines = ("sky130_fd_sc_hd__o21ai_1 A1->Y: cell_rise misses 3.4% between grid points\n"
+             "sky130_fd_sc_hd__dfbbp_1 missing twin: the sky130_fd_sc_hd kit has no dfbbp_1\n")
+    path = library(tmp_path, lines)
+    assert summary.summary(path)[1:] == (["sky130_fd_sc_hd__o21ai_1"], ["sky130_fd_sc_hd__dfbbp_1"])
+    assert cli.main(["summary", str(path)]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "1 cells left out (sky130_fd_sc_hd__o21ai_1)" in out
+    assert out.endswith("helvchar: 1 missing twin: sky130_fd_sc_hd__dfbbp_1\n")
+
+
+def test_a_missing_twin_that_the_library_holds_fails(tmp_path):
+    path = library(tmp_path, "sky130_fd_sc_hd__inv_1 missing twin: the sky130_fd_sc_hd kit has no inv_1\n")
+    print("inv_1 listed as a missing twin")
+    with pytest.raises(summary.SummaryError, match="inv_1 is listed as excluded but the library holds it"):
+        summary.summary(path)
 
 
 @pytest.mark.parametrize("damage, message", [

@@ -25,10 +25,15 @@ def rows(build, libraries, corners):
             for path in records:
                 record = json.loads(path.read_text())
                 reach = json.loads((folder / "reach" / path.name).read_text())
+                name = record["cell"].split("__")[-1]
+                if "missing" in record:
+                    yield (library, corner, name, 0, 0, 0, 0, 0.0, 0.0, "-", f"missing twin: {record['missing']}")
+                    continue
                 shapes = sorted({f"{len(arc['index_1_s'])}x{len(arc['index_2_f'])}" for arc in record["arcs"]})
                 worst = worst_check(record)
                 states = sum(len(arc["side_states"]) for arc in record["arcs"])
-                yield (library, corner, record["cell"].split("__")[-1], len(record["arcs"]), states,
+                checks = sum(len(group["tables"]) for group in record.get("constraints") or [])
+                yield (library, corner, name, len(record["arcs"]), states, checks,
                        record["runs"] + reach["runs"], round(record["seconds"] + reach["seconds"], 1),
                        round(record["wall_s"] + reach["wall_s"], 1),
                        " ".join(shapes) or "-",
@@ -44,14 +49,14 @@ def main(argv=None):
     build, libraries, corners = argv[0], argv[1:split], argv[split + 1:]
 
     # print one row a cell and corner
-    header = ("library", "corner", "cell", "arcs", "side states", "ngspice runs", "arc seconds", "wall seconds",
-              "grids", "worst centre check")
+    header = ("library", "corner", "cell", "arcs", "side states", "check tables", "ngspice runs", "arc seconds",
+              "wall seconds", "grids", "worst centre check")
     table = list(rows(build, libraries, corners))
     widths = [max(len(str(row[i])) for row in [header] + table) for i in range(len(header))]
     for row in [header] + table:
         print("  ".join(str(value).ljust(width) for value, width in zip(row, widths)))
-    total_seconds = sum(row[6] for row in table)
-    total_runs = sum(row[5] for row in table)
+    total_seconds = sum(row[7] for row in table)
+    total_runs = sum(row[6] for row in table)
     print(f"total: {len(table)} cell-corners, {total_runs} ngspice runs, {total_seconds / 60:.1f} minutes of "
           "characterisation (each arc's reach and characterisation on one core, added up)")
 

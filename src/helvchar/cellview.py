@@ -7,6 +7,7 @@
 
 import json
 import os
+import re
 import tempfile
 from pathlib import Path
 
@@ -14,7 +15,7 @@ from liberty.parser import LibertyParser
 from liberty.types import ArithExpression, EscapedString, NameBitSelection, WithUnit
 
 from . import logic
-from .kit import REFERENCE_CORNER, library
+from .kit import REFERENCE_CORNER, KitError, library
 
 FORMAT = "helvchar-cellview/1"
 
@@ -32,6 +33,13 @@ LOAD_VARIABLE = "total_output_net_capacitance"
 SCALAR = "scalar"
 PG_PIN_KEYS = ("pg_type", "voltage_name", "related_bias_pin", "physical_connection")
 PIN_KEYS = ("direction", "function", "three_state", "related_power_pin", "related_ground_pin", "power_down_function")
+
+# cell names as the kits write them, read from the text before any parse
+LIBERTY_CELL = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', re.MULTILINE)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+
+# the other library of the shared cell list
+TWIN = {"hd": "hdll", "hdll": "hd"}
 
 
 class CellViewError(ValueError):
@@ -235,6 +243,8 @@ def _timing(group, where) -> dict:
         "timing_sense": _text(group, "timing_sense", where),
         "when": _text(group, "when", where),
         "tables": _tables(group, TIMING_TABLES, where),
+        # the kit's criterion for its timing checks, kept as the criterion of the project's own
+        "violation_delay_degrade_pct": _number(group, "violation_delay_degrade_pct", where),
     }
 
 
@@ -422,13 +432,47 @@ def _write_json(path: Path, data) -> None:
         raise
 
 
-def write_views(library_short: str, cells: list[str], out_dir) -> None:
+def _missing_twin(lib, cell):
+    """The reason why the kit lacks a listed cell that its twin library has; any other absence is an error."""
+    base = lib.base(cell)
+    try:
+        netlist_text = lib.netlist.read_text()
+    except OSError as error:
+        raise CellViewError(f"{lib.liberty(REFERENCE_CORNER)} has no cell {cell}, and the netlist that would tell "
+                            f"a missing twin from a wrong name cannot be read: {error}") from None
+    if cell in SUBCKT.findall(netlist_text):
+        raise CellViewError(f"{cell} is in the netlist {lib.netlist} but not in {lib.liberty(REFERENCE_CORNER)}")
+
+    # the same cell in the other library
+    twin_lib = library(TWIN[lib.short])
+    twin = f"{twin_lib.name}__{base}"
+    try:
+        twin_cells = set(LIBERTY_CELL.findall(twin_lib.read_liberty_text(REFERENCE_CORNER)))
+    except KitError as error:
+        raise CellViewError(f"{lib.liberty(REFERENCE_CORNER)} has no cell {cell}, and the twin library "
+                            f"cannot be read: {error}") from None
+    if twin not in twin_cells:
+        raise CellViewError(f"{lib.liberty(REFERENCE_CORNER)} has no cell {cell}, and {twin_lib.name} has no "
+                            f"{twin} either")
+    return f"the {lib.name} kit has no {base}"
+
+
+def write_views(library_short: str, cells: list[str], out_dir) -> dict:
+    """Write header.json and one view a listed cell; returns the views by cell name.
+
+    A listed cell that this kit lacks and its twin library has gets a view of kind "missing".
+    """
     lib = library(library_short)
     if isinstance(cells, str) or not cells or not all(isinstance(cell, str) and cell for cell in cells):
         raise CellViewError(f"{lib.name}: give a list of one or more cell names, got {cells!r}")
-    wanted = list(dict.fromkeys(lib.cell(cell) for cell in cells))
+    listed = list(dict.fromkeys(lib.cell(cell) for cell in cells))
 
+    # tell missing twins from wrong names before the long parse
     text = lib.read_liberty_text(REFERENCE_CORNER)
+    liberty_cells = set(LIBERTY_CELL.findall(text))
+    twins = {name: _missing_twin(lib, name) for name in listed if name not in liberty_cells}
+    wanted = [name for name in listed if name not in twins]
+
     parser = LibertyParser()
     parser.set_cell_name_filter(lambda name: str(_plain(name)) in wanted)
     try:
@@ -453,15 +497,22 @@ def write_views(library_short: str, cells: list[str], out_dir) -> None:
     # template name -> which index (1, 2, 3) is the output load
     load_axes = {template["name"]: template["variables"].index(LOAD_VARIABLE) + 1
                  for template in header["lu_table_templates"] if LOAD_VARIABLE in template["variables"]}
-    views = {name: _cell(found[name], lib, load_axes) for name in wanted}
+    views = {}
+    for name in listed:
+        if name in twins:
+            views[name] = {"format": FORMAT, "kind": "missing", "library": lib.name, "name": name,
+                           "reason": twins[name]}
+        else:
+            views[name] = _cell(found[name], lib, load_axes)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     _write_json(out_dir / "header.json", header)
     for name, view in views.items():
         _write_json(out_dir / f"{name}.json", view)
+    return views
 
 
-def _load(path, kind) -> dict:
+def _load(path, *kinds) -> dict:
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -469,8 +520,8 @@ def _load(path, kind) -> dict:
         raise CellViewError(f"{path}: no such file") from None
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise CellViewError(f"{path}: not valid JSON ({error})") from None
-    if not isinstance(data, dict) or data.get("format") != FORMAT or data.get("kind") != kind:
-        raise CellViewError(f"{path}: not a {FORMAT} {kind} file")
+    if not isinstance(data, dict) or data.get("format") != FORMAT or data.get("kind") not in kinds:
+        raise CellViewError(f"{path}: not a {FORMAT} {' or '.join(kinds)} file")
     return data
 
 
@@ -479,4 +530,5 @@ def load_header(path) -> dict:
 
 
 def load_view(path) -> dict:
-    return _load(path, "cell")
+    """A cell's view, or a view of kind "missing" with the reason its kit lacks the cell."""
+    return _load(path, "cell", "missing")

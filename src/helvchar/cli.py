@@ -27,6 +27,10 @@ def _cells(path):
     return [name for name in names if name]
 
 
+def _missing_twins(count):
+    return f"{count} missing {'twin' if count == 1 else 'twins'}"
+
+
 def command_corner(args):
     corner = _corner(args.file)
     print(json.dumps({"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
@@ -42,12 +46,30 @@ def command_models(args):
 def command_views(args):
     lib = library(args.library)
     cells = [lib.cell(name) for name in _cells(args.cells)]
-    cellview.write_views(args.library, cells, args.out)
-    print(f"helvchar: wrote {len(cells)} cell views of {lib.name} to {args.out}")
+    views = cellview.write_views(args.library, cells, args.out)
+    missing = [view for view in views.values() if view["kind"] == "missing"]
+    for view in missing:
+        print(f"helvchar: {view['name']} missing twin: {view['reason']}")
+    note = f"; {_missing_twins(len(missing))}" if missing else ""
+    print(f"helvchar: wrote {len(views) - len(missing)} cell views of {lib.name} to {args.out}{note}")
+
+
+def _missing_record(args, corner, **extra):
+    """Write and print the record of a listed cell that the kit lacks; None for a cell to simulate."""
+    view = cellview.load_view(Path(args.views) / f"{args.cell}.json")
+    if view.get("kind") != "missing":
+        return None
+    record = {"cell": args.cell, "library": args.library, "corner": corner.name, "missing": view["reason"],
+              "written": False, "runs": 0, "seconds": 0, "wall_s": 0, **extra}
+    cellchar.save(record, args.out)
+    print(f"helvchar: {args.cell} at {corner.name}: missing twin, {view['reason']}; nothing simulated")
+    return record
 
 
 def command_reach(args):
     corner = _corner(args.corner)
+    if _missing_record(args, corner, transition_s=None):
+        return
     record = cellchar.reach(args.views, args.library, args.cell, corner, args.models, args.run)
     cellchar.save(record, args.out)
     print(f"helvchar: {args.cell} at {corner.name} reaches {record['transition_s'] * 1e9:.4g} ns "
@@ -58,6 +80,14 @@ def command_ceiling(args):
     records = [json.loads(Path(path).read_text()) for path in args.reach]
     if not records:
         raise SystemExit("helvchar: ceiling needs at least one reach file")
+
+    # a missing twin was never simulated
+    for record in records:
+        if "missing" in record:
+            print(f"helvchar: ceiling leaves out {record['cell']}, missing twin: {record['missing']}")
+    records = [record for record in records if "missing" not in record]
+    if not records:
+        raise SystemExit("helvchar: error: ceiling: every reach file is of a missing twin")
     largest = max(records, key=lambda record: (record["transition_s"], record["cell"]))
     cellchar.save({"transition_s": largest["transition_s"], "cell": largest["cell"],
                    "cells": sorted(record["cell"] for record in records)}, args.out)
@@ -66,6 +96,9 @@ def command_ceiling(args):
 
 def command_characterise(args):
     corner = _corner(args.corner)
+    if _missing_record(args, corner):
+        Path(args.out).with_suffix(".lib").unlink(missing_ok=True)
+        return
     ceiling = json.loads(Path(args.ceiling).read_text())["transition_s"]
     record = cellchar.characterise(args.views, args.library, args.cell, corner, args.models, args.run, ceiling)
     missed = [arc for arc in record["arcs"] if not arc["converged"]]
@@ -94,14 +127,20 @@ def command_merge(args):
     corner = _corner(args.corner)
     lib = library(args.library)
     header = cellview.load_header(Path(args.views) / "header.json")
-    cells, excluded = [], []
+    cells, excluded, missing = [], [], []
     for name in _cells(args.cells):
         full = lib.cell(name)
         record = json.loads((Path(args.records) / f"{full}.json").read_text())
-        if not record["written"]:
+        view = cellview.load_view(Path(args.views) / f"{full}.json")
+        if (view["kind"] == "missing") != ("missing" in record):
+            raise SystemExit(f"helvchar: error: {full}: the view and the record disagree on whether the kit "
+                             "has the cell; characterise it again")
+        if "missing" in record:
+            missing.append(f"{full} {summary.MISSING_TWIN} {record['missing']}")
+        elif not record["written"]:
             excluded.append((full, record))
-            continue
-        cells.append((cellview.load_view(Path(args.views) / f"{full}.json"), record))
+        else:
+            cells.append((view, record))
     out = Path(args.out)
     out.write_text(writer.library_text(header, corner, f"{lib.name}__{corner.name}", cells))
     lines = []
@@ -111,10 +150,13 @@ def command_merge(args):
                 worst = arc["worst"]
                 lines.append(f"{full} {arc['related_pin']}->{arc['pin']}: {worst['table']} misses "
                              f"{worst['relative'] * 100:.1f}% between grid points")
-    out.with_suffix(".excluded").write_text("".join(line + "\n" for line in lines))
-    print(f"helvchar: wrote {out} with {len(cells)} cells; {len(excluded)} excluded")
+    out.with_suffix(".excluded").write_text("".join(line + "\n" for line in lines + missing))
+    note = f", {_missing_twins(len(missing))}" if missing else ""
+    print(f"helvchar: wrote {out} with {len(cells)} cells; {len(excluded)} excluded{note}")
     for line in lines:
         print(f"helvchar: excluded {line}")
+    for line in missing:
+        print(f"helvchar: {line}")
 
 
 def command_figures(args):
@@ -139,11 +181,13 @@ def command_figures(args):
 
 
 def command_summary(args):
-    cells, excluded = summary.summary(args.library)
+    cells, excluded, missing = summary.summary(args.library)
     print(f"helvchar: {args.library} holds {len(cells)} cells")
     if excluded:
         print(f"helvchar: {len(excluded)} cells left out ({', '.join(excluded)}), "
               f"listed in {Path(args.library).with_suffix('.excluded')}")
+    if missing:
+        print(f"helvchar: {_missing_twins(len(missing))}: {', '.join(missing)}")
 
 
 def command_abc(args):

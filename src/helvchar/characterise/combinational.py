@@ -2,11 +2,13 @@
 
 import csv
 import re
+import threading
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from ..logic import when_string
-from . import grid, spice
+from . import grid, pool, spice
 
 PILOT_DOUBLINGS = 8
 POINTS_PER_DECK = 150
@@ -17,6 +19,10 @@ RAIL_SHARE = 0.1
 
 class CharacteriseError(RuntimeError):
     pass
+
+
+class WindowTooShort(CharacteriseError):
+    """A run whose window ended before the cell settled; the pilot doubles the window on it."""
 
 
 @dataclass
@@ -90,6 +96,10 @@ class Arc:
     related_pin: str
     sense: str
     states: list
+    timing_type: str = "combinational"
+    # output edges the arc drives; a clear arc drives only one
+    edges: tuple = ("rise", "fall")
+    when: str | None = None
 
 
 def state_name(state):
@@ -142,20 +152,40 @@ def _deck(bench: Bench, arc: Arc, state: dict, points):
 
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
-def _tables_of(result):
-    return {"cell_rise": result["delay_rise"], "cell_fall": result["delay_fall"],
-            "rise_transition": result["transition_rise"], "fall_transition": result["transition_fall"]}
+def tables_for(edges):
+    return tuple(name for name in TABLES if any(name in EDGE_TABLES[edge] for edge in edges))
+
+
+def _tables_of(result, edges=("rise", "fall")):
+    tables = {}
+    for edge in edges:
+        delay, transition = EDGE_TABLES[edge]
+        tables[delay] = result[f"delay_{edge}"]
+        tables[transition] = result[f"transition_{edge}"]
+    return tables
 
 
 class Runner:
     """Runs decks of one arc of a cell in its own run folder and counts them."""
 
+    # largest step of a pilot run, as a share of its half period
+    pilot_points = 2000
+
     def __init__(self, bench: Bench, run_dir):
         self.bench = bench
         self.run_dir = Path(run_dir)
         self.runs = 0
+        self._lock = threading.Lock()
+
+    def take_name(self, label):
+        """A deck name of its own; the side states of an arc run on parallel threads."""
+        with self._lock:
+            name = f"{label}_{self.runs:03d}"
+            self.runs += 1
+        return name
 
     def simulate(self, arc: Arc, state: dict, points, windows, label, charge_points=()):
         """points: (slew, load) pairs in seconds and farads; windows: (half, step) for each.
@@ -182,9 +212,8 @@ class Runner:
                 entries.append(dict(key=f"p{number}", slew=slew, load=load, pwl=pwl, half=half, start=0.0,
                                     second=t0 + half, stop=t0 + 2 * half, end=t0 + 1.999 * half, step=step,
                                     charge=charge))
-            name = f"{label}_{self.runs:03d}"
+            name = self.take_name(label)
             deck = _deck(self.bench, arc, state, entries)
-            self.runs += 1
             output = spice.run(deck, self.run_dir, name)
             kinds = {entry["key"]: ("delay", "transition", "charge") if entry["charge"] else ("delay", "transition")
                      for entry in entries}
@@ -218,8 +247,7 @@ class Runner:
             models=bench.models, netlist=bench.netlist, temp=bench.temp, options=OPTIONS, vdd=bench.vdd,
             supplies=sorted(bench.supplies.items()), inputs=inputs, ports=bench.ports, states=states,
             tag=spice.TAG)
-        name = f"{label}_levels_{self.runs:03d}"
-        self.runs += 1
+        name = self.take_name(f"{label}_levels")
         output = spice.run(deck, self.run_dir, name)
         values = spice.parse(output, [f"{state['key']}:{level}" for state in states for level in ("low", "high")],
                              deck=self.run_dir / f"{name}.sp")
@@ -238,7 +266,7 @@ class Runner:
         half = 1.5 * ramp_max + 1e-9
         last = "never settled"
         for doubling in range(PILOT_DOUBLINGS):
-            windows = [(half, half / 2000)] * len(corners)
+            windows = [(half, half / self.pilot_points)] * len(corners)
             try:
                 measured = self.simulate(arc, state, corners, windows, f"{label}_pilot")
             except spice.SimulationError as error:
@@ -248,8 +276,12 @@ class Runner:
                 last = error
                 half *= 2
                 continue
+            except WindowTooShort as error:
+                last = error
+                half *= 2
+                continue
             settled = all(abs(m[f"delay_{edge}"]) + m[f"transition_{edge}"] < half / 2
-                          for m in measured.values() for edge in ("rise", "fall"))
+                          for m in measured.values() for edge in arc.edges)
             if settled:
                 return measured
             half *= 2
@@ -257,20 +289,20 @@ class Runner:
                                 f"within {PILOT_DOUBLINGS} doublings of the pilot window ({last})")
 
 
-def window_model(pilot_values, slews, loads):
+def window_model(pilot_values, slews, loads, edges=("rise", "fall")):
     """Settling time and fastest output edge at the four corners of the grid."""
     corners_s = [slews[0], slews[-1]]
     corners_c = [loads[0], loads[-1]]
     settle = [[max(abs(pilot_values[(s, c)][f"delay_{edge}"]) + pilot_values[(s, c)][f"transition_{edge}"]
-                   for edge in ("rise", "fall")) for c in corners_c] for s in corners_s]
-    fastest = [[min(pilot_values[(s, c)][f"transition_{edge}"] for edge in ("rise", "fall"))
+                   for edge in edges) for c in corners_c] for s in corners_s]
+    fastest = [[min(pilot_values[(s, c)][f"transition_{edge}"] for edge in edges)
                 for c in corners_c] for s in corners_s]
     return {"slews": corners_s, "loads": corners_c, "settle": settle, "fastest": fastest}
 
 
-def transition_ceiling(pilot_values, slews, loads):
+def transition_ceiling(pilot_values, slews, loads, edges=("rise", "fall")):
     corner = pilot_values[(slews[-1], loads[-1])]
-    return max(corner["transition_rise"], corner["transition_fall"])
+    return max(corner[f"transition_{edge}"] for edge in edges)
 
 
 @dataclass
@@ -293,18 +325,27 @@ def characterise_arc(runner: Runner, arc: Arc, slews, loads, label, probe_point)
     probe_point is a grid point whose values are returned for every side state (pin capacitance).
     """
     runner.check_states(arc, label)
-    pilots = [runner.pilot(arc, state, slews, loads, f"{label}_s{index}") for index, state in enumerate(arc.states)]
-    models = [window_model(p, slews, loads) for p in pilots]
+
+    # side states run in parallel, each in its own ngspice process
+    pilots = pool.run_all([partial(runner.pilot, arc, state, slews, loads, f"{label}_s{index}")
+                           for index, state in enumerate(arc.states)])
+    models = [window_model(p, slews, loads, arc.edges) for p in pilots]
     cache = [dict() for _ in arc.states]
     ramp = runner.bench.thresholds.ramp
 
+    def run_state(index, missing):
+        windows = [_window(models[index], s, ramp(s, "rise"), c) for s, c in missing]
+        return index, runner.simulate(arc, arc.states[index], missing, windows, f"{label}_s{index}",
+                                      charge_points={probe_point})
+
     def fill(points):
-        for index, state in enumerate(arc.states):
+        tasks = []
+        for index in range(len(arc.states)):
             missing = sorted({p for p in points if p not in cache[index]})
             if missing:
-                windows = [_window(models[index], s, ramp(s, "rise"), c) for s, c in missing]
-                cache[index].update(runner.simulate(arc, state, missing, windows, f"{label}_s{index}",
-                                                    charge_points={probe_point}))
+                tasks.append(partial(run_state, index, missing))
+        for index, values in pool.run_all(tasks):
+            cache[index].update(values)
 
     rounds = 0
     while True:
@@ -314,21 +355,21 @@ def characterise_arc(runner: Runner, arc: Arc, slews, loads, label, probe_point)
         needed = grid.grid_points(slews, loads) + [(x, y) for x, y, _, _ in grid.check_points(slews, loads)]
         fill(needed)
         envelope, slowest = _envelope(arc, cache, needed)
-        edges = grid.needed_edges(slews, loads, {p: _tables_of(envelope[p]) for p in set(needed)})
+        edges = grid.needed_edges(slews, loads, {p: _tables_of(envelope[p], arc.edges) for p in set(needed)})
         fill(edges)
         envelope, slowest = _envelope(arc, cache, needed + edges)
 
-        step = grid.refine_step(slews, loads, {p: _tables_of(envelope[p]) for p in set(needed + edges)})
+        step = grid.refine_step(slews, loads, {p: _tables_of(envelope[p], arc.edges) for p in set(needed + edges)})
         probe = {index: cache[index][probe_point] for index in range(len(arc.states))}
         if step.converged:
-            tables = {name: [[_tables_of(envelope[(x, y)])[name] for y in loads] for x in slews]
-                      for name in TABLES}
+            tables = {name: [[_tables_of(envelope[(x, y)], arc.edges)[name] for y in loads] for x in slews]
+                      for name in tables_for(arc.edges)}
             write_slowest(runner.run_dir / f"{label}_slowest.csv", arc, slews, loads, slowest)
-            return ArcResult(arc, slews, loads, tables, step.worst, _checks(step, slews, loads, envelope),
+            return ArcResult(arc, slews, loads, tables, step.worst, _checks(arc, slews, loads, envelope),
                              slowest, rounds, True, probe)
         if step.xs == slews and step.ys == loads:
             return ArcResult(arc, slews, loads, None, max(step.misses, key=grid.score),
-                             _checks(step, slews, loads, envelope), slowest, rounds, False, probe)
+                             _checks(arc, slews, loads, envelope), slowest, rounds, False, probe)
         slews, loads = step.xs, step.ys
 
 
@@ -337,7 +378,7 @@ def _envelope(arc, cache, points):
     envelope, slowest = {}, {}
     for point in set(points):
         merged = {}
-        for edge in ("rise", "fall"):
+        for edge in arc.edges:
             index = max(range(len(arc.states)), key=lambda i: (cache[i][point][f"delay_{edge}"], -i))
             merged[f"delay_{edge}"] = cache[index][point][f"delay_{edge}"]
             merged[f"transition_{edge}"] = cache[index][point][f"transition_{edge}"]
@@ -353,18 +394,20 @@ def write_slowest(path, arc, slews, loads, slowest):
         writer.writerow(["slew_ns", "load_pf", "edge", "state", "when"])
         for slew in slews:
             for load in loads:
-                for edge in ("rise", "fall"):
+                for edge in arc.edges:
                     index = slowest[((slew, load), edge)]
                     writer.writerow([f"{slew * 1e9:.7g}", f"{load * 1e12:.7g}", edge, index,
                                      state_name(arc.states[index])])
 
 
-def _checks(step, slews, loads, envelope):
+def _checks(arc, slews, loads, envelope):
     """Every between-point comparison of the final grid, for the error histograms."""
-    tables = {name: [[_tables_of(envelope[(x, y)])[name] for y in loads] for x in slews] for name in TABLES}
+    names = tables_for(arc.edges)
+    tables = {name: [[_tables_of(envelope[(x, y)], arc.edges)[name] for y in loads] for x in slews]
+              for name in names}
     rows = []
     for x, y, _, _ in grid.check_points(slews, loads):
-        for name in TABLES:
-            simulated = _tables_of(envelope[(x, y)])[name]
+        for name in names:
+            simulated = _tables_of(envelope[(x, y)], arc.edges)[name]
             rows.append(grid.Miss(name, x, y, simulated, grid.bilinear(slews, loads, tables[name], x, y)))
     return rows

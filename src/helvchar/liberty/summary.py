@@ -5,12 +5,16 @@ from pathlib import Path
 from liberty.parser import LibertyParser
 
 
+# how helvchar merge lists a cell that the kit lacks
+MISSING_TWIN = "missing twin:"
+
+
 class SummaryError(RuntimeError):
     pass
 
 
 def summary(path):
-    """Return the cell names of a merged library and the cells that its .excluded list leaves out."""
+    """Return the cell names of a merged library, the cells left out for a missed arc and the missing twins."""
     path = Path(path)
     if not path.is_file():
         raise SummaryError(f"{path}: no such library")
@@ -29,14 +33,15 @@ def summary(path):
     if not cells:
         raise SummaryError(f"{path}: the library holds no cell")
 
-    # one line a missed arc, led by the cell's name
-    excluded = []
+    # one line a missed arc or a missing twin, led by the cell's name
+    excluded, missing = [], []
     for number, line in enumerate(excluded_path.read_text().splitlines(), 1):
         if not line.strip():
             continue
-        name = line.split()[0]
+        name, _, rest = line.strip().partition(" ")
         if name in cells:
             raise SummaryError(f"{excluded_path}:{number}: {name} is listed as excluded but the library holds it")
-        if name not in excluded:
-            excluded.append(name)
-    return cells, excluded
+        found = missing if rest.lstrip().startswith(MISSING_TWIN) else excluded
+        if name not in found:
+            found.append(name)
+    return cells, excluded, missing

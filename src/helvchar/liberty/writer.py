@@ -8,6 +8,19 @@ NS = 1e-9
 PF = 1e-12
 
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TRANSITIONS = ("rise_transition", "fall_transition")
+
+# the tables each kind of delay arc carries
+DELAY_TABLES = {
+    "combinational": TABLE_ORDER,
+    "rising_edge": TABLE_ORDER,
+    "clear": ("cell_fall", "fall_transition"),
+}
+
+# timing checks, written on the constrained pin
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+CONSTRAINT_ORDER = ("rise_constraint", "fall_constraint")
+PULSE_WIDTH = "min_pulse_width"
 
 
 class LibertyError(ValueError):
@@ -26,14 +39,31 @@ def template_name(rows, columns):
     return f"del_1_{rows}_{columns}"
 
 
-def template_text(rows, columns, indent="    "):
+def constraint_template_name(shape):
+    # (rows, columns) of a setup-style table, (points,) of a pulse width
+    if len(shape) == 1:
+        return f"constraint_{shape[0]}"
+    return f"vio_{shape[0]}_{shape[1]}"
+
+
+def _template(name, variables, shape, indent):
     pad = indent * 2
-    return (f'{indent}lu_table_template ("{template_name(rows, columns)}") {{\n'
-            f'{pad}variable_1 : "input_net_transition";\n'
-            f'{pad}variable_2 : "total_output_net_capacitance";\n'
-            f'{pad}index_1({quoted_list(range(1, rows + 1))});\n'
-            f'{pad}index_2({quoted_list(range(1, columns + 1))});\n'
-            f'{indent}}}\n')
+    lines = [f'{indent}lu_table_template ("{name}") {{\n']
+    lines.extend(f'{pad}variable_{position} : "{variable}";\n' for position, variable in enumerate(variables, 1))
+    lines.extend(f'{pad}index_{position}({quoted_list(range(1, length + 1))});\n'
+                 for position, length in enumerate(shape, 1))
+    lines.append(f"{indent}}}\n")
+    return "".join(lines)
+
+
+def template_text(rows, columns, indent="    "):
+    return _template(template_name(rows, columns), ("input_net_transition", "total_output_net_capacitance"),
+                     (rows, columns), indent)
+
+
+def constraint_template_text(shape, indent="    "):
+    variables = ("related_pin_transition", "constrained_pin_transition")[:len(shape)]
+    return _template(constraint_template_name(shape), variables, shape, indent)
 
 
 def _attribute(indent, key, value):
@@ -135,9 +165,49 @@ def _table(indent, kind, slews, loads, values):
             f'{pad}values( \\\n{rows});\n{indent}}}\n')
 
 
+def _constraint_table(indent, kind, constraint):
+    pad = indent + "    "
+    values = constraint["tables"][kind]
+    related = constraint["index_1_s"]
+    if constraint["index_2_s"] is None:
+        return (f'{indent}{kind} ("{constraint_template_name((len(related),))}") {{\n'
+                f'{pad}index_1({quoted_list([slew / NS for slew in related])});\n'
+                f'{pad}values({quoted_list([value / NS for value in values])});\n{indent}}}\n')
+    constrained = constraint["index_2_s"]
+    rows = ", \\\n".join(f"{pad}    {quoted_list([value / NS for value in row])}" for row in values)
+    return (f'{indent}{kind} ("{constraint_template_name((len(related), len(constrained)))}") {{\n'
+            f'{pad}index_1({quoted_list([slew / NS for slew in related])});\n'
+            f'{pad}index_2({quoted_list([slew / NS for slew in constrained])});\n'
+            f'{pad}values( \\\n{rows});\n{indent}}}\n')
+
+
+def _compare(cell, what, written, kit):
+    # (pin, related pin, timing type) sets of the record and of the kit's view
+    def names(keys):
+        return ", ".join(f"{timing_type} of {pin} from {related}" for pin, related, timing_type in sorted(keys))
+    if kit - written:
+        raise LibertyError(f"{cell}: the record lacks the kit's {what} {names(kit - written)}")
+    if written - kit:
+        raise LibertyError(f"{cell}: the record holds {what} that the kit does not name: {names(written - kit)}")
+
+
+def _timing_checks(view, record):
+    """Refuse a flip-flop whose record lacks a delay arc or timing check that the kit's view names."""
+    kit = {(pin["name"], timing["related_pin"], timing["timing_type"])
+           for pin in view["pins"] for timing in pin.get("timing", [])}
+    constraints = {(entry["pin"], entry["related_pin"], entry["timing_type"])
+                   for entry in record.get("constraints") or []}
+    _compare(record["cell"], "timing checks", constraints, {key for key in kit if key[2] in CONSTRAINT_TYPES})
+    if view.get("ff"):
+        edges = {(arc["pin"], arc["related_pin"], arc.get("timing_type", "combinational")) for arc in record["arcs"]}
+        _compare(record["cell"], "delay arcs", edges, {key for key in kit if key[2] not in CONSTRAINT_TYPES})
+
+
 def cell_text(view, record):
     """The cell group from its view (names, functions) and its characterisation record (numbers)."""
     i1, i2, i3, i4 = "    ", "        ", "            ", "                "
+    if view.get("latch"):
+        raise LibertyError(f"{record['cell']}: the view holds a latch group; helvchar writes no latch")
     arcs_by_pin = {}
     for arc in record["arcs"]:
         if not arc["converged"]:
@@ -145,10 +215,26 @@ def cell_text(view, record):
                                "a missed table is never written")
         arcs_by_pin.setdefault(arc["pin"], []).append(arc)
 
+    # timing checks by constrained pin
+    inputs = [pin["name"] for pin in view["pins"] if pin["direction"] == "input"]
+    checks_by_pin = {}
+    for constraint in record.get("constraints") or []:
+        for key in ("pin", "related_pin"):
+            if constraint[key] not in inputs:
+                raise LibertyError(f"{record['cell']}: {constraint['timing_type']} names {constraint[key]}, "
+                                   "which is not an input of the cell")
+        checks_by_pin.setdefault(constraint["pin"], []).append(constraint)
+    _timing_checks(view, record)
+
     lines = [f'{i1}cell ("{view["name"]}") {{\n']
     lines.append(_attribute(i2, "area", view["area"]))
     if view.get("cell_footprint"):
         lines.append(_attribute(i2, "cell_footprint", view["cell_footprint"]))
+    for storage in view.get("ff", []):
+        names = ",".join(f'"{name}"' for name in storage["names"])
+        lines.append(f"{i2}ff ({names}) {{\n")
+        lines.extend(_attribute(i3, key, value) for key, value in storage.items() if key != "names")
+        lines.append(f"{i2}}}\n")
     for pg in view["pg_pins"]:
         lines.append(f'{i2}pg_pin ("{pg["name"]}") {{\n')
         for key in ("pg_type", "physical_connection", "related_bias_pin", "voltage_name"):
@@ -182,19 +268,90 @@ def cell_text(view, record):
             loads = arcs[0]["index_2_f"]
             lines.append(_attribute(i3, "max_capacitance", loads[-1] / PF))
             largest = max(max(max(row) for row in arc["tables"][kind])
-                          for arc in arcs for kind in ("rise_transition", "fall_transition"))
+                          for arc in arcs for kind in TRANSITIONS if kind in arc["tables"])
             lines.append(_attribute(i3, "max_transition", largest / NS))
         for arc in arcs:
             lines.append(f"{i3}timing () {{\n")
             lines.append(_attribute(i4, "related_pin", arc["related_pin"]))
             lines.append(_attribute(i4, "timing_sense", arc["timing_sense"]))
-            lines.append(_attribute(i4, "timing_type", "combinational"))
+            lines.append(_attribute(i4, "timing_type", arc.get("timing_type", "combinational")))
+            if arc.get("when"):
+                lines.append(_attribute(i4, "when", arc["when"]))
             for kind in TABLE_ORDER:
-                lines.append(_table(i4, kind, arc["index_1_s"], arc["index_2_f"], arc["tables"][kind]))
+                if kind in arc["tables"]:
+                    lines.append(_table(i4, kind, arc["index_1_s"], arc["index_2_f"], arc["tables"][kind]))
+            lines.append(f"{i3}}}\n")
+        for constraint in checks_by_pin.get(name, []):
+            lines.append(f"{i3}timing () {{\n")
+            lines.append(_attribute(i4, "related_pin", constraint["related_pin"]))
+            lines.append(_attribute(i4, "timing_type", constraint["timing_type"]))
+            lines.append(_attribute(i4, "violation_delay_degrade_pct", constraint["degrade_pct"]))
+            for kind in CONSTRAINT_ORDER:
+                if kind in constraint["tables"]:
+                    lines.append(_constraint_table(i4, kind, constraint))
             lines.append(f"{i3}}}\n")
         lines.append(f"{i2}}}\n")
     lines.append(f"{i1}}}\n")
     return "".join(lines)
+
+
+def _finite(values):
+    return all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in values)
+
+
+def _axis(values):
+    # a slew axis: finite and strictly ascending
+    return isinstance(values, list) and bool(values) and _finite(values) and \
+        all(later > earlier for earlier, later in zip(values, values[1:]))
+
+
+def _check_grid(where, kind, table, rows, columns):
+    if not isinstance(table, list) or len(table) != rows or \
+            any(not isinstance(row, list) or len(row) != columns for row in table):
+        raise LibertyError(f"{where}: {kind} is not {rows} by {columns}")
+    if not all(_finite(row) for row in table):
+        raise LibertyError(f"{where}: {kind} holds a value that is not finite")
+
+
+def _check_arc(cell, arc):
+    where = f"{cell}: {arc['related_pin']} to {arc['pin']}"
+    timing_type = arc.get("timing_type", "combinational")
+    expected = DELAY_TABLES.get(timing_type)
+    if expected is None:
+        raise LibertyError(f"{where}: helvchar writes no {timing_type} delay arc")
+    if not arc["tables"]:
+        raise LibertyError(f"{where}: the arc has no table")
+    if sorted(arc["tables"]) != sorted(expected):
+        raise LibertyError(f"{where}: a {timing_type} arc carries {', '.join(expected)}, "
+                           f"not {', '.join(sorted(arc['tables']))}")
+    for kind, table in arc["tables"].items():
+        _check_grid(where, kind, table, len(arc["index_1_s"]), len(arc["index_2_f"]))
+
+
+def _check_constraint(cell, constraint):
+    timing_type = constraint["timing_type"]
+    where = f"{cell}: {timing_type} of {constraint['pin']} from {constraint['related_pin']}"
+    if timing_type not in CONSTRAINT_TYPES:
+        raise LibertyError(f"{where}: helvchar writes no {timing_type} check")
+    related, constrained = constraint["index_1_s"], constraint["index_2_s"]
+    axes = [related] if timing_type == PULSE_WIDTH else [related, constrained]
+    if (timing_type == PULSE_WIDTH and constrained is not None) or not all(_axis(axis) for axis in axes):
+        raise LibertyError(f"{where}: the slew axes are not those of a {timing_type} table")
+    degrade = constraint["degrade_pct"]
+    if not _finite([degrade]) or degrade < 0:
+        raise LibertyError(f"{where}: degrade_pct {degrade!r} is not a percentage")
+    tables = constraint["tables"] or {}
+    if not tables or any(kind not in CONSTRAINT_ORDER for kind in tables):
+        raise LibertyError(f"{where}: tables {sorted(tables)} are not one or both of {', '.join(CONSTRAINT_ORDER)}")
+    for kind, table in tables.items():
+        if constrained is not None:
+            _check_grid(where, kind, table, len(related), len(constrained))
+            continue
+        if not isinstance(table, list) or len(table) != len(related) or not _finite(table):
+            raise LibertyError(f"{where}: {kind} is not {len(related)} finite values")
+        if any(value <= 0 for value in table):
+            raise LibertyError(f"{where}: {kind} holds a pulse width that is not positive")
 
 
 def check_record(record, corner):
@@ -203,17 +360,14 @@ def check_record(record, corner):
         raise LibertyError(f"{record.get('cell')}: record of corner {record.get('corner')} "
                            f"given to a {corner.name} library")
     for arc in record["arcs"]:
-        if not arc["converged"]:
-            continue
-        rows, columns = len(arc["index_1_s"]), len(arc["index_2_f"])
-        for kind in TABLE_ORDER:
-            table = arc["tables"].get(kind)
-            if table is None or len(table) != rows or any(len(row) != columns for row in table):
-                raise LibertyError(f"{record['cell']}: {kind} of {arc['related_pin']} to {arc['pin']} "
-                                   f"is not {rows} by {columns}")
-            if not all(math.isfinite(value) for row in table for value in row):
-                raise LibertyError(f"{record['cell']}: {kind} of {arc['related_pin']} to {arc['pin']} "
-                                   "holds a value that is not finite")
+        if arc["converged"]:
+            _check_arc(record["cell"], arc)
+    checks = record.get("constraints") or []
+    for constraint in checks:
+        _check_constraint(record["cell"], constraint)
+    keys = [(entry["pin"], entry["related_pin"], entry["timing_type"]) for entry in checks]
+    if len(set(keys)) != len(keys):
+        raise LibertyError(f"{record['cell']}: a timing check is given twice")
     for pin, capacitance in record["capacitance_f"].items():
         if not all(math.isfinite(value) and value > 0 for value in capacitance.values()):
             raise LibertyError(f"{record['cell']}: capacitance of {pin} is not a positive number")
@@ -223,14 +377,27 @@ def shapes_of(record):
     return sorted({(len(arc["index_1_s"]), len(arc["index_2_f"])) for arc in record["arcs"]})
 
 
+def constraint_shapes_of(record):
+    # (rows, columns) of a setup-style table, (points,) of a pulse width
+    return sorted({(len(entry["index_1_s"]),) if entry["index_2_s"] is None
+                   else (len(entry["index_1_s"]), len(entry["index_2_s"]))
+                   for entry in record.get("constraints") or []})
+
+
 def library_text(header, corner, library_name, cells):
     """A whole library: cells is a list of (view, record)."""
     for _, record in cells:
         check_record(record, corner)
     slews = sorted({slew for _, record in cells for arc in record["arcs"] for slew in arc["index_1_s"]})
     parts = [header_text(header, corner, library_name, slews)]
+
+    # one template a shape; ABC asserts on a table longer than its template
     shapes = sorted({shape for _, record in cells for shape in shapes_of(record)})
     parts.extend(template_text(rows, columns) for rows, columns in shapes)
+    checks = sorted({shape for _, record in cells for shape in constraint_shapes_of(record)})
+    parts.extend(constraint_template_text(shape) for shape in checks if len(shape) == 2)
+    parts.extend(constraint_template_text(shape) for shape in checks if len(shape) == 1)
+
     parts.extend(cell_text(view, record) for view, record in sorted(cells, key=lambda item: item[0]["name"]))
     parts.append("}\n")
     return "".join(parts)

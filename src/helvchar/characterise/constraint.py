@@ -1,0 +1,350 @@
+# Setup, hold, recovery, removal and pulse width by bisection
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import combinational as comb
+from . import spice
+from .sequential import CharacteriseError, Storage
+
+# halvings of the bracket after both ends are checked
+STEPS = 14
+T0 = 10e-12
+# largest time step, as a share of the settling time
+STEP_DIVISOR = 50
+
+
+@dataclass
+class Check:
+    """One constraint table: a timing group's table of one edge of the constrained pin."""
+    timing_type: str
+    pin: str
+    related_pin: str
+    table: str
+    related_slews: list
+    constrained_slews: list | None
+
+
+@dataclass
+class Linear:
+    """A time that moves with the bisected value x: at + per_x * x + per_pulse * pa."""
+    at: float
+    per_x: float = 0.0
+    per_pulse: float = 0.0
+
+    def __add__(self, offset):
+        return Linear(self.at + offset, self.per_x, self.per_pulse)
+
+    def value(self, x, pulse=0.0):
+        return self.at + self.per_x * x + self.per_pulse * pulse
+
+    def text(self):
+        parts = [f"{self.at:.9e}"]
+        if self.per_x:
+            parts.append(f"{self.per_x:g} * x")
+        if self.per_pulse:
+            parts.append(f"{self.per_pulse:g} * pa")
+        return " + ".join(parts)
+
+
+class Source:
+    """Corners of one input's waveform, each a (Linear time, level text) pair."""
+
+    def __init__(self, level, vdd):
+        self.vdd = vdd
+        self.level = level
+        self.corners = [(Linear(0.0), f"{level * vdd:g}")]
+
+    def edge(self, start: Linear, ramp, level):
+        if level == self.level:
+            return self
+        self.corners += [(start, f"{self.level * self.vdd:g}"), (start + ramp, f"{level * self.vdd:g}")]
+        self.level = level
+        return self
+
+    def pulse(self, crossing: Linear, ramp, level, width_first):
+        """A pulse to level whose 50% crossings lie x apart, the second (or first) one fixed at crossing.
+
+        Below a width of one ramp the pulse is a triangle that does not reach the rail: pa is the time
+        from the start to the apex, ramp at full swing and (ramp + x) / 2 below it.
+        """
+        swing = (level - self.level) * self.vdd
+        base = f"{self.level * self.vdd:g}"
+        apex = f"{self.level * self.vdd:g} + {swing / ramp:.9e} * pa"
+        if width_first:
+            # first crossing fixed, the second x later
+            start = crossing + (-ramp / 2)
+            corners = [(start, base), (Linear(start.at, 0.0, 1.0), apex),
+                       (Linear(start.at + ramp, 1.0, -1.0), apex), (Linear(start.at + ramp, 1.0), base)]
+        else:
+            # second crossing fixed, the first x earlier
+            end = crossing + ramp / 2
+            corners = [(Linear(end.at - ramp, -1.0), base), (Linear(end.at - ramp, -1.0, 1.0), apex),
+                       (Linear(end.at, 0.0, -1.0), apex), (end, base)]
+        self.corners += corners
+        return self
+
+    def rendered(self):
+        return [(time.text(), level) for time, level in self.corners]
+
+    def times(self, x, pulse):
+        return [time.value(x, pulse) for time, _ in self.corners]
+
+
+@dataclass
+class Trial:
+    """Everything the deck needs for one table point."""
+    sources: dict
+    pass_end: float
+    fail_end: float
+    reference: float
+    stop: float
+    judge: str
+    output_edge: str | None = None
+    held: int | None = None
+    pulse: float | None = None
+
+
+def _edge(level):
+    return "rise" if level else "fall"
+
+
+def _ramps(thresholds, slew):
+    return {edge: thresholds.ramp(slew, edge) for edge in ("rise", "fall")}
+
+
+def plan(check: Check, storage: Storage, output, thresholds, vdd, related_slew, constrained_slew, data_slew,
+         settle, settle_fast, stored=1):
+    """Input waveforms of one point, as functions of the bisected offset or width x.
+
+    settle is the output's settling time after an edge of the related pin at its slew, settle_fast the same
+    after a clock edge at the data slew, which writes the stored state before the measured edge. stored is
+    the value that a clock pulse must store; the other checks fix it by their table.
+    """
+    related = _ramps(thresholds, related_slew)
+    constrained = _ramps(thresholds, constrained_slew if constrained_slew is not None else related_slew)
+    fast = _ramps(thresholds, data_slew)
+    share = thresholds.input_rise
+    if abs(thresholds.input_rise - thresholds.input_fall) > 1e-12:
+        raise CharacteriseError("unequal rise and fall input thresholds are not built")
+    ramp_related, ramp_constrained, ramp_fast = (max(related.values()), max(constrained.values()),
+                                                 max(fast.values()))
+
+    # bracket half-width, and the end of a first clock pulse that writes the stored state
+    width = ramp_related + ramp_constrained + 1.5 * settle
+    t0 = T0 + 0.1 * ramp_fast
+    written = t0 + 2 * ramp_fast + 2 * settle_fast
+    after_edge = (1 - share) * ramp_related + 3 * settle
+
+    clock = Source(0, vdd)
+    sources = {}
+    for pin, level in storage.inactive().items():
+        sources[pin] = Source(level, vdd)
+    kind, edge = check.timing_type, "rise" if check.table == "rise_constraint" else "fall"
+
+    def first_pulse(fall=True):
+        # write the stored value with a fast clock edge, from the data level set up by the caller
+        clock.edge(Linear(t0), fast["rise"], 1)
+        if fall:
+            clock.edge(Linear(t0 + ramp_fast + settle_fast), fast["fall"], 0)
+
+    if kind in ("setup_rising", "hold_rising"):
+        new = 1 if edge == "rise" else 0
+        data_new, data_old = storage.data_for(new), storage.data_for(1 - new)
+        pin_ramp = constrained[edge]
+        if kind == "setup_rising":
+            # stored before the edge: the old value; the data moves to the new one x before the edge
+            before, after = 1 - new, new
+            data_source = Source(data_old, vdd)
+            first_pulse()
+            reference = written + max(width + share * pin_ramp, share * related["rise"])
+            data_source.edge(Linear(reference - share * pin_ramp, -1.0), pin_ramp, data_new)
+            fail_end = -width
+        else:
+            # stored before the edge: the new value; the data goes to the old one, which the edge must
+            # store, and moves back to the new one x after the edge
+            before, after = new, 1 - new
+            data_source = Source(data_new, vdd)
+            first_pulse()
+            data_source.edge(Linear(written), fast[_edge(data_old)], data_old)
+            ready = written + ramp_fast
+            reference = ready + max(width / 2 + (1 + share) * pin_ramp, share * related["rise"])
+            data_source.edge(Linear(reference - share * pin_ramp, 1.0), pin_ramp, data_new)
+            fail_end = -width / 2
+        clock.edge(Linear(reference - share * related["rise"]), related["rise"], 1)
+        sources[storage.data] = data_source
+        judge, stop, pulse, pass_end = "capture", reference + after_edge, None, width
+
+    elif kind in ("recovery_rising", "removal_rising"):
+        if storage.clear is None or check.pin != storage.clear:
+            raise CharacteriseError(f"{check.timing_type} on {check.pin} is built for a clear pin only")
+        released = 1 - storage.clear_level
+        if edge != _edge(released):
+            raise CharacteriseError(f"{check.timing_type} {check.table} on {check.pin} is not its release edge")
+        # the clear holds the stored 0 from the start; data would store 1
+        before, after = 0, 1
+        sources[storage.data] = Source(storage.data_for(1), vdd)
+        clear = Source(storage.clear_level, vdd)
+        pin_ramp = constrained[edge]
+        reference = t0 + max(width + share * pin_ramp, share * related["rise"]) + ramp_fast
+        if kind == "recovery_rising":
+            clear.edge(Linear(reference - share * pin_ramp, -1.0), pin_ramp, released)
+            judge, stop = "capture", reference + after_edge
+        else:
+            # the release can disturb the output up to its own settling time after it
+            clear.edge(Linear(reference - share * pin_ramp, 1.0), pin_ramp, released)
+            judge, stop = "hold", reference + width + pin_ramp + 2 * settle
+        sources[storage.clear] = clear
+        clock.edge(Linear(reference - share * related["rise"]), related["rise"], 1)
+        pass_end, fail_end, pulse = width, -width, None
+
+    elif kind == "min_pulse_width" and check.pin == storage.clock:
+        ramp = related["rise"]
+        if abs(related["rise"] - related["fall"]) > 1e-15 or abs(share - 0.5) > 1e-12:
+            raise CharacteriseError("pulse widths are built for equal rise and fall ramps and 50% thresholds")
+        width = ramp + 1.5 * settle
+        before, after = 1 - stored, stored
+        data_source = Source(storage.data_for(before), vdd)
+        if edge == "rise":
+            # high pulse: its rising edge stores the value that the data took while the clock was low,
+            # with a setup margin of two settling times
+            first_pulse()
+            data_source.edge(Linear(written), fast[_edge(storage.data_for(after))], storage.data_for(after))
+            reference = written + ramp_fast + 2 * settle_fast + share * ramp
+            clock.pulse(Linear(reference), ramp, 1, width_first=True)
+            stop = reference + width + ramp + 2 * settle
+        else:
+            # low pulse: the data moves while the clock is still high after its first edge; the pulse's
+            # rising edge stores it
+            first_pulse(fall=False)
+            data_source.edge(Linear(written), fast[_edge(storage.data_for(after))], storage.data_for(after))
+            reference = written + ramp_fast + width + ramp
+            clock.pulse(Linear(reference), ramp, 0, width_first=False)
+            stop = reference + after_edge
+        sources[storage.data] = data_source
+        judge, pulse = "capture", ramp
+        pass_end, fail_end = width, 0.0
+
+    elif kind == "min_pulse_width" and check.pin == storage.clear:
+        ramp = constrained["rise"]
+        if abs(constrained["rise"] - constrained["fall"]) > 1e-15 or abs(share - 0.5) > 1e-12:
+            raise CharacteriseError("pulse widths are built for equal rise and fall ramps and 50% thresholds")
+        if edge != _edge(storage.clear_level):
+            raise CharacteriseError(f"{check.table} pulse on {check.pin} does not assert its clear")
+        width = ramp + 1.5 * settle
+        # stored 1 by a first clock pulse; the clear pulse must store 0 with the clock low
+        before, after = 1, 0
+        sources[storage.data] = Source(storage.data_for(1), vdd)
+        first_pulse()
+        clear = Source(1 - storage.clear_level, vdd)
+        reference = written + ramp_fast + share * ramp
+        clear.pulse(Linear(reference), ramp, storage.clear_level, width_first=True)
+        sources[storage.clear] = clear
+        judge, pulse = "capture", ramp
+        stop = reference + width + ramp + 2 * settle
+        pass_end, fail_end = width, 0.0
+
+    else:
+        raise CharacteriseError(f"{check.timing_type} on {check.pin} is not built")
+
+    sources[storage.clock] = clock
+    level_before, level_after = storage.output_level(output, before), storage.output_level(output, after)
+    if judge == "capture":
+        if level_before == level_after:
+            raise CharacteriseError(f"{check.timing_type}: {output} does not move")
+        trial = Trial(sources, pass_end, fail_end, reference, stop, judge, output_edge=_edge(level_after))
+    else:
+        trial = Trial(sources, pass_end, fail_end, reference, stop, judge, held=level_before)
+    trial.pulse = pulse
+    _check_order(trial)
+    return trial
+
+
+def _check_order(trial: Trial):
+    """Every source's corners keep time order at both ends of the bracket; an edge may lie past the stop."""
+    for pin, source in trial.sources.items():
+        for x in (trial.pass_end, trial.fail_end):
+            pulse = None
+            if trial.pulse is not None:
+                pulse = trial.pulse if x >= trial.pulse else (trial.pulse + x) / 2
+            times = source.times(x, pulse or 0.0)
+            if any(later < earlier - 1e-18 for earlier, later in zip(times, times[1:])):
+                raise CharacteriseError(f"stimulus of {pin} is out of order at x = {x:.4g} s")
+
+
+def deck(bench: comb.Bench, check: Check, storage: Storage, output, load, trials, steps=STEPS, degrade=10.0):
+    """One ngspice session that bisects every point of a table in turn."""
+    th, vdd = bench.thresholds, bench.vdd
+    points = []
+    for key, note, trial, step in trials:
+        level = (th.output_rise if trial.output_edge == "rise" else th.output_fall) * vdd
+        if trial.judge == "capture":
+            rail = (1 - comb.RAIL_SHARE) * vdd if trial.output_edge == "rise" else comb.RAIL_SHARE * vdd
+        else:
+            rail = comb.RAIL_SHARE * vdd if trial.held == 0 else (1 - comb.RAIL_SHARE) * vdd
+        points.append(dict(
+            key=key, note=note, pass_end=f"{trial.pass_end:.9e}", fail_end=f"{trial.fail_end:.9e}",
+            pulse=None if trial.pulse is None else f"{trial.pulse:.9e}",
+            sources=[(pin, source.rendered()) for pin, source in sorted(trial.sources.items())],
+            step=f"{step:.4e}", stop=f"{trial.stop:.9e}", end=f"{trial.stop - step:.9e}",
+            reference=f"{trial.reference:.9e}", judge=trial.judge, output=output, edge=trial.output_edge,
+            level=f"{level:g}", rail=f"{rail:g}", held=trial.held,
+            forced=f"{vdd if trial.output_edge == 'rise' else 0.0:g}"))
+    return spice.render("constraint.sp.j2", check=f"{check.timing_type} {check.table}", cell=bench.cell,
+                        pin=check.pin, related_pin=check.related_pin, corner=bench.corner, models=bench.models,
+                        netlist=bench.netlist, temp=bench.temp, options=comb.OPTIONS,
+                        supplies=sorted(bench.supplies.items()), inputs=sorted(storage.inputs()),
+                        ports=bench.ports, outputs=[output], load=f"{load:.6e}", points=points, steps=steps,
+                        degrade=degrade, tag=spice.TAG)
+
+
+RESULTS = ("pass_end", "reference", "fail_end", "limit", "bracket")
+
+
+def read_results(values, key, deck_path, judge="capture"):
+    """Limit of one point; an end that does not do what the bracket says fails the cell."""
+    found = {name: values[f"{key}:{name}"] for name in RESULTS}
+    if found["pass_end"] != 1:
+        raise CharacteriseError(f"{deck_path}: point {key} fails even at the generous end of its bracket")
+    if found["fail_end"] != 0:
+        raise CharacteriseError(f"{deck_path}: point {key} passes even at the failing end of its bracket")
+    if judge == "capture" and found["reference"] <= 0:
+        raise CharacteriseError(f"{deck_path}: point {key} has a reference delay of {found['reference']:g} s")
+    return found
+
+
+def run_check(bench: comb.Bench, check: Check, storage: Storage, output, load, data_slew, settle, run_dir, label,
+              steps=STEPS, degrade=10.0):
+    """Bisect every point of one constraint table in one session; returns the table and its resolution.
+
+    settle(pin, slew) gives the output's settling time after an edge of that pin at that slew. A clock
+    pulse is bisected for storing 1 and for storing 0, and the table holds the wider of the two.
+    """
+    stored_values = (1, 0) if check.timing_type == "min_pulse_width" and check.pin == storage.clock else (1,)
+    trials = []
+    index_2 = check.constrained_slews or [None]
+    for i, related_slew in enumerate(check.related_slews):
+        for j, constrained_slew in enumerate(index_2):
+            for stored in stored_values:
+                trial = plan(check, storage, output, bench.thresholds, bench.vdd, related_slew, constrained_slew,
+                             data_slew, settle(check.related_pin, related_slew), settle(storage.clock, data_slew),
+                             stored)
+                step = max(1e-13, settle(check.related_pin, related_slew) / STEP_DIVISOR)
+                note = (f"related slew {related_slew:.4g}"
+                        + ("" if constrained_slew is None else f", constrained slew {constrained_slew:.4g}")
+                        + (f", storing {stored}" if len(stored_values) > 1 else ""))
+                trials.append((f"p{i}_{j}_{stored}", note, trial, step))
+    text = deck(bench, check, storage, output, load, trials, steps, degrade)
+    run_dir = Path(run_dir)
+    output_text = spice.run(text, run_dir, label)
+    deck_path = run_dir / f"{label}.sp"
+    values = spice.parse(output_text, [f"{key}:{name}" for key, *_ in trials for name in RESULTS], deck=deck_path)
+    limits, resolution = {}, 0.0
+    for key, _, trial, _ in trials:
+        limits[key] = read_results(values, key, deck_path, trial.judge)["limit"]
+        resolution = max(resolution, abs(trial.pass_end - trial.fail_end) / 2 ** steps)
+    table = [[max(limits[f"p{i}_{j}_{stored}"] for stored in stored_values) for j in range(len(index_2))]
+             for i in range(len(check.related_slews))]
+    if check.constrained_slews is None:
+        table = [row[0] for row in table]
+    return table, resolution

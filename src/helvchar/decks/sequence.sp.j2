@@ -1,0 +1,44 @@
+* helvchar {{ title }}: {{ cell }} at {{ corner }}
+.include "{{ models }}"
+.include "{{ netlist }}"
+.temp {{ temp }}
+.option {{ options }}
+
+* supplies
+{% for port, level in supplies %}
+V{{ port }} {{ port }} 0 {{ level }}
+{% endfor %}
+
+* inputs, shaped for each point
+{% for port in inputs %}
+V{{ port }} {{ port }} 0 pwl(0 0 1 0)
+{% endfor %}
+
+Xdut {{ ports | join(" ") }} {{ cell }}
+{% for pin in outputs %}
+C{{ pin }} {{ pin }} 0 1f
+{% endfor %}
+{% if initial %}
+.ic {% for node, level in initial %}v({{ node }})={{ level }} {% endfor %}
+
+{% endif %}
+
+.control
+{% for point in points %}
+* point {{ point.key }}: {{ point.note }}
+{% for port, pwl in point.pwls %}
+alter @V{{ port }}[pwl] = [ {{ pwl }} ]
+{% endfor %}
+{% for pin, load in point.loads %}
+alter C{{ pin }} {{ load }}
+{% endfor %}
+tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
+{% for measure in point.measures %}
+meas tran m{{ loop.index }} {{ measure.text }}
+echo "{{ tag }} {{ point.key }}:{{ measure.name }} $&m{{ loop.index }}"
+{% endfor %}
+destroy all
+{% endfor %}
+quit
+.endc
+.end

@@ -1,0 +1,211 @@
+# Timing-check bisection and its stimulus
+
+import jinja2
+import pytest
+
+from helvchar.characterise import combinational as comb
+from helvchar.characterise import constraint, spice
+from helvchar.characterise.sequential import CharacteriseError, Storage
+
+VDD = 1.8
+NS = 1e-9
+
+# a deck whose trial is a scripted oracle: a point passes where x reaches the threshold
+ORACLE = """* bisection against a scripted oracle
+{% from "bisect.j2" import bisection %}
+R1 a 0 1k
+V1 a 0 1
+.control
+{% for key, threshold, pass_end, fail_end in points %}
+{% call bisection(key, pass_end, fail_end, steps, 10.0, tag) %}
+let late = 1
+let ok = x {{ "ge" if pass_end > fail_end else "le" }} {{ threshold }}
+{% endcall %}
+{% endfor %}
+quit
+.endc
+.end
+"""
+
+
+def run_oracle(tmp_path, points, steps):
+    environment = jinja2.Environment(loader=jinja2.ChoiceLoader([
+        jinja2.DictLoader({"oracle.sp.j2": ORACLE}), jinja2.PackageLoader("helvchar", "decks")]),
+        undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
+    deck = environment.get_template("oracle.sp.j2").render(points=points, steps=steps, tag=spice.TAG)
+    output = spice.run(deck, tmp_path, "oracle")
+    keys = [f"{point[0]}:{name}" for point in points for name in constraint.RESULTS]
+    return spice.parse(output, keys, deck="oracle")
+
+
+def test_bisection_lands_on_the_first_passing_step(tmp_path):
+    # bracket 1 wide, 10 halvings: steps of 1/1024; thresholds on a step, just past one, and mirrored
+    step = 1 / 1024
+    points = [("on", 0.5, 1.0, 0.0), ("past", 0.5 + step / 100, 1.0, 0.0), ("below", 0.25 - step / 100, 1.0, 0.0),
+              ("mirrored", -0.5 - step / 100, -1.0, 0.0)]
+    values = run_oracle(tmp_path, points, 10)
+    found = {key: constraint.read_results(values, key, "oracle") for key, *_ in points}
+    for key, value in found.items():
+        print(f"oracle {key}: limit {value['limit']:.7g}, failing neighbour {value['bracket']:.7g}")
+    assert found["on"]["limit"] == pytest.approx(0.5, abs=1e-6)
+    assert found["past"]["limit"] == pytest.approx(0.5 + step, abs=1e-6)
+    assert found["past"]["bracket"] == pytest.approx(0.5, abs=1e-6)
+    assert found["below"]["limit"] == pytest.approx(0.25, abs=1e-6)
+    assert found["mirrored"]["limit"] == pytest.approx(-0.5 - step, abs=1e-6)
+    for value in found.values():
+        assert abs(value["limit"] - value["bracket"]) == pytest.approx(step, rel=1e-3)
+
+
+def test_bracket_ends_that_lie_fail_the_cell(tmp_path):
+    values = run_oracle(tmp_path, [("all_fail", 2.0, 1.0, 0.0), ("all_pass", -1.0, 1.0, 0.0)], 4)
+    with pytest.raises(CharacteriseError, match="fails even at the generous end"):
+        constraint.read_results(values, "all_fail", "oracle")
+    with pytest.raises(CharacteriseError, match="passes even at the failing end"):
+        constraint.read_results(values, "all_pass", "oracle")
+
+
+def test_missing_or_garbled_result_fails():
+    lines = "\n".join(f"{spice.TAG} p0:{name} 1" for name in ("pass_end", "reference", "fail_end", "limit"))
+    with pytest.raises(spice.SimulationError, match="missing results p0:bracket"):
+        spice.parse(lines, [f"p0:{name}" for name in constraint.RESULTS])
+    with pytest.raises(spice.SimulationError, match="not a number"):
+        spice.parse(lines + f"\n{spice.TAG} p0:bracket 1.0E-1O", [f"p0:{name}" for name in constraint.RESULTS])
+
+
+def test_zero_reference_delay_fails():
+    values = {f"p0:{name}": value for name, value in zip(constraint.RESULTS, (1, 0.0, 0, 1e-10, 0.9e-10))}
+    with pytest.raises(CharacteriseError, match="reference delay"):
+        constraint.read_results(values, "p0", "deck")
+
+
+# Stimulus, checked by hand
+
+STORAGE = Storage("CLK", "D", False, "RESET_B", 0, {"Q": False})
+THRESHOLDS = comb.Thresholds()
+
+
+def crossing(source, x, pulse, level, after=0.0):
+    """Time of the first crossing of level (volts) after a time, from the source's corners."""
+    times = source.times(x, pulse)
+    levels = [float(eval(text.replace("pa", repr(pulse)))) for _, text in source.rendered()]
+    for (t1, v1), (t2, v2) in zip(zip(times, levels), zip(times[1:], levels[1:])):
+        if min(v1, v2) < level <= max(v1, v2) and v1 != v2:
+            time = t1 + (level - v1) / (v2 - v1) * (t2 - t1)
+            if time > after:
+                return time
+    return None
+
+
+def plan(kind, table, pin="D", related="CLK", slew=0.5 * NS, constrained=0.2 * NS):
+    check = constraint.Check(kind, pin, related, table, [slew], None if kind == "min_pulse_width" else [constrained])
+    return constraint.plan(check, STORAGE, "Q", THRESHOLDS, VDD, slew, None if kind == "min_pulse_width"
+                           else constrained, 0.01 * NS, 0.3 * NS, 0.2 * NS)
+
+
+@pytest.mark.parametrize("kind, table, pin, sign", [
+    ("setup_rising", "rise_constraint", "D", -1), ("setup_rising", "fall_constraint", "D", -1),
+    ("hold_rising", "rise_constraint", "D", 1), ("hold_rising", "fall_constraint", "D", 1),
+    ("recovery_rising", "rise_constraint", "RESET_B", -1), ("removal_rising", "rise_constraint", "RESET_B", 1)])
+def test_offset_moves_the_constrained_pin_against_the_clock(kind, table, pin, sign):
+    trial = plan(kind, table, pin)
+    rising = table == "rise_constraint"
+    for x in (0.37 * NS, -0.11 * NS):
+        clock = crossing(trial.sources["CLK"], x, 0.0, VDD / 2, after=trial.reference - 0.5 * NS)
+        moved = [time for time in trial.sources[pin].times(x, 0.0)]
+        edge = crossing(trial.sources[pin], x, 0.0, VDD / 2, after=max(moved) - 1.2 * NS)
+        print(f"{kind} {table} x={x:.3g}: clock crosses at {clock:.6g}, {pin} at {edge:.6g}")
+        assert clock == pytest.approx(trial.reference, abs=1e-15)
+        assert edge - clock == pytest.approx(sign * x, abs=1e-15)
+        # the constrained pin moves in the direction of its table
+        levels = [float(level) for _, level in trial.sources[pin].rendered()]
+        assert (levels[-1] > levels[-2]) == rising
+
+
+@pytest.mark.parametrize("width_ns", [1.2, 0.9, 0.4, 0.05])
+@pytest.mark.parametrize("table, pin, first", [("rise_constraint", "CLK", "rise"), ("fall_constraint", "CLK", "fall"),
+                                              ("fall_constraint", "RESET_B", "fall")])
+def test_pulse_width_is_the_time_between_its_crossings(table, pin, first, width_ns):
+    # ramp of a 0.5 ns slew is 0.8333 ns: 1.2 and 0.9 ns pulses reach the rail, 0.4 and 0.05 ns are triangles
+    trial = plan("min_pulse_width", table, pin, related=pin)
+    ramp = THRESHOLDS.ramp(0.5 * NS, "rise")
+    x = width_ns * NS
+    pulse = ramp if x >= ramp else (ramp + x) / 2
+    source = trial.sources[pin]
+    timed_from_end = pin == "CLK" and first == "fall"
+    start = crossing(source, x, pulse, VDD / 2, after=trial.reference - (x if timed_from_end else 0) - ramp / 2)
+    end = crossing(source, x, pulse, VDD / 2, after=start + 1e-15)
+    levels = [float(eval(text.replace("pa", repr(pulse)))) for _, text in source.rendered()]
+    apex = max(levels[-4:]) if first == "rise" else min(levels[-4:])
+    print(f"{pin} {table} width {width_ns} ns: crossings {start:.6g} and {end:.6g}, apex {apex:.4g} V")
+    assert end - start == pytest.approx(x, abs=1e-15)
+    # the clock's low pulse is timed from its rising edge, which stores the data; the others from their first
+    assert trial.reference == pytest.approx(end if timed_from_end else start, abs=1e-15)
+    expected_apex = VDD * min(1.0, (ramp + x) / (2 * ramp))
+    assert abs(apex - (expected_apex if first == "rise" else VDD - expected_apex)) < 1e-9
+
+
+def test_stimulus_keeps_time_order_over_the_bracket():
+    for kind, table, pin in [("setup_rising", "rise_constraint", "D"), ("hold_rising", "fall_constraint", "D"),
+                             ("recovery_rising", "rise_constraint", "RESET_B"),
+                             ("removal_rising", "rise_constraint", "RESET_B"),
+                             ("min_pulse_width", "fall_constraint", "CLK")]:
+        trial = plan(kind, table, pin, related=pin if kind == "min_pulse_width" else "CLK", slew=1.5 * NS,
+                     constrained=1.5 * NS)
+        for x in [trial.fail_end + (trial.pass_end - trial.fail_end) * k / 8 for k in range(9)]:
+            # the deck keeps the apex a hair short, as here
+            pulse = 0.0 if trial.pulse is None else min(trial.pulse, (trial.pulse + x) / 2) - 1e-15
+            for name, source in trial.sources.items():
+                times = source.times(x, pulse)
+                assert times == sorted(times), (kind, name, x)
+
+
+def test_checks_that_are_not_built_fail():
+    with pytest.raises(CharacteriseError, match="not its release edge"):
+        plan("recovery_rising", "fall_constraint", "RESET_B")
+    with pytest.raises(CharacteriseError, match="does not assert its clear"):
+        plan("min_pulse_width", "rise_constraint", "RESET_B", related="RESET_B")
+    with pytest.raises(CharacteriseError, match="not built"):
+        plan("skew_rising", "rise_constraint")
+    no_clear = Storage("CLK", "D", False, None, None, {"Q": False})
+    check = constraint.Check("removal_rising", "RESET_B", "CLK", "rise_constraint", [NS], [NS])
+    with pytest.raises(CharacteriseError, match="clear pin only"):
+        constraint.plan(check, no_clear, "Q", THRESHOLDS, VDD, NS, NS, 0.01 * NS, 0.3 * NS, 0.2 * NS)
+
+
+@pytest.mark.parametrize("table", ["rise_constraint", "fall_constraint"])
+@pytest.mark.parametrize("stored", [1, 0])
+def test_a_clock_pulse_stores_either_value(table, stored):
+    check = constraint.Check("min_pulse_width", "CLK", "CLK", table, [0.5 * NS], None)
+    trial = constraint.plan(check, STORAGE, "Q", THRESHOLDS, VDD, 0.5 * NS, None, 0.01 * NS, 0.3 * NS, 0.2 * NS,
+                            stored)
+    levels = [float(level) for _, level in trial.sources["D"].rendered()]
+    print(f"{table} storing {stored}: data levels {levels}, output edge {trial.output_edge}")
+    # the first pulse writes the opposite value, then the data moves to the value the pulse must store
+    assert levels[0] == VDD * (1 - stored) and levels[-1] == VDD * stored
+    assert trial.output_edge == ("rise" if stored else "fall")
+
+
+@pytest.mark.parametrize("order", [(1, 0), (0, 1)])
+def test_a_clock_pulse_table_holds_the_wider_of_both_values(monkeypatch, tmp_path, order):
+    # scripted session results: storing 1 needs 210 ps, storing 0 needs 250 ps
+    widths = {1: 210e-12, 0: 250e-12}
+    check = constraint.Check("min_pulse_width", "CLK", "CLK", "fall_constraint", [0.5 * NS], None)
+
+    def run(text, run_dir, name):
+        keys = [line.split()[2] for line in text.splitlines() if line.startswith("* point ")]
+        keys = [key.rstrip(":") for key in keys]
+        assert sorted(keys) == ["p0_0_0", "p0_0_1"]
+        lines = []
+        for key in sorted(keys, key=lambda key: order.index(int(key[-1]))):
+            stored = int(key[-1])
+            lines += [f"{spice.TAG} {key}:pass_end 1", f"{spice.TAG} {key}:reference 3e-10",
+                      f"{spice.TAG} {key}:fail_end 0", f"{spice.TAG} {key}:limit {widths[stored]:g}",
+                      f"{spice.TAG} {key}:bracket {widths[stored] - 1e-13:g}"]
+        return "\n".join(lines)
+
+    monkeypatch.setattr(spice, "run", run)
+    bench = comb.Bench("cell", ["CLK", "D", "Q"], {}, tmp_path, tmp_path, "tt_025C_1v80", VDD, 25.0, THRESHOLDS)
+    table, _ = constraint.run_check(bench, check, STORAGE, "Q", 1e-15, 0.01 * NS, lambda pin, slew: 0.3 * NS,
+                                    tmp_path, "pulse")
+    print(f"order {order}: table {table}")
+    assert table == [250e-12]

@@ -15,7 +15,7 @@ make check
 
 On a fresh clone of commit c75d024 with an empty HOME, the whole of `make`, including the installation, took 5 min 9 s on 8 cores and 7 min 46 s on 2 cores (the same machine held to two cores with `taskset`). `make -j1` took 15 min 10 s there. The three libraries were byte-identical. On 8 cores the longest single step is hd `a21oi_2` B1 to Y, whose three side states take about 4 minutes one after another.
 
-`make check` is the test command: it runs the unit tests, builds the CI sample afresh, reads every written library with yosys-abc, runs `signoff run` whole on each sign-off configuration, prints the shipped-corner median error against the kit's tables with its median for each cell and table (from the points that sign-off compared), and prints the pending list. CI (`.ci/run`) calls `make check`.
+`make check` is the test command: it runs the unit tests, builds the CI sample afresh, reads every written library with yosys-abc, maps the small design on each of them with Yosys and prints the cell counts, runs `signoff run` whole on each sign-off configuration, prints the shipped-corner median error against the kit's tables with its median for each cell and table (from the points that sign-off compared), and prints the pending list. CI (`.ci/run`) calls `make check`.
 
 ## Tools
 
@@ -23,7 +23,8 @@ On a fresh clone of commit c75d024 with an empty HOME, the whole of `make`, incl
 | --- | --- |
 | `signoff` | the project's sign-off. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`. |
 | ngspice (45) | every simulation, one thread a run |
-| yosys-abc | reading each written library as Yosys' `abc` pass does |
+| yosys-abc | reading each written library as Yosys' `abc` pass does; it skips the flip-flops, which `dfflibmap` maps |
+| Yosys | mapping the small design on each written library |
 | OpenSTA, Yosys | read by `signoff` for its Liberty checks |
 | Python 3.11 or newer | helvchar itself, with numpy, scipy, Jinja2 and liberty-parser from PyPI |
 
@@ -54,6 +55,28 @@ Each table starts from the kit's index values for that arc. At a corner whose ou
 
 Input capacitance is the charge drawn from the input source over each edge, divided by the supply, at the middle point of the kit's grid, in the side state that draws most. `rise_capacitance` and `fall_capacitance` are the two edges and `capacitance` is their mean.
 
+## Flip-flops
+
+A cell with an `ff` group (hd `dfxtp_1` and `dfrtp_4`, hdll `dfrtp_4`) gets its `ff` group and functions from the kit's view, and its arcs and timing checks from that group: `clocked_on`, `next_state` and, for `dfrtp_4`, `clear : "!RESET_B"`. Latches, presets, falling-edge clocks and cells with inputs outside the `ff` group (scan) are refused by name.
+
+| Liberty group | Pin, related pin | Tables | How it is measured |
+| --- | --- | --- | --- |
+| `rising_edge`, `non_unate` | Q, CLK | `cell_rise`, `cell_fall` and their transitions | a clock edge that stores 1, then one that stores 0 |
+| `clear`, sense from the function, `when` CLK and !CLK | Q, RESET_B | `cell_fall`, `fall_transition` | RESET_B asserted with 1 stored, slowest of the two D levels |
+| `setup_rising`, `hold_rising` | D, CLK | `rise_constraint`, `fall_constraint` | bisection of the D-to-CLK offset |
+| `recovery_rising`, `removal_rising` | RESET_B, CLK | `rise_constraint` | bisection of the RESET_B release against CLK |
+| `min_pulse_width` | CLK (high and low), RESET_B (low) | `rise_constraint`, `fall_constraint` | bisection of the pulse width; a clock pulse is the wider of storing 1 and storing 0 |
+
+Every flip-flop testbench writes the stored value with a clock edge (or holds it with the clear) before the measured edge, and checks that the output sits at the right rail just before it. The power-up state therefore does not matter: `tests/test_flipflop.py` starts hd `dfxtp_1` with Q forced low and with it forced high, and requires the same clock-to-Q within 1% (its runs here gave equal values to 0.001 ps).
+
+The delay tables are refined like the combinational ones. The clear arc is written once per clock level, because the slowest clock level changes with the RESET_B slew and the transition of the slowest level jumps where it does. The timing checks use the kit's index values (`related_pin_transition` by `constrained_pin_transition`, or `related_pin_transition` alone for pulse widths), each shape with its own template (`vio_3_3`, `constraint_3`). A check is met where clock-to-Q (RESET_B-to-Q for the clear pulse) is at most the kit's `violation_delay_degrade_pct` (10%) above its value with a generous margin, and the output ends within 10% of the supply of its new rail. Removal is met where the output stays within 10% of the supply of the rail the clear holds. One ngspice session bisects every point of a table in turn: it checks that the generous end of the bracket passes and the other end fails, then halves the bracket 14 times, and writes the end that passed. A bracket whose ends do not pass and fail as stated stops the cell. Pulse widths below the input's full ramp are triangles that do not reach the rail. Pin capacitance is the charge drawn over each edge of each input, at the middle kit slew, in the level of the other inputs that draws most.
+
+## Mapping
+
+`make map` maps the small design `designs/counter_shift.v` (a 4-bit counter with load and enable and no reset, a 4-bit shift register with an active-low reset, and some logic with a constant output) on each corner library with Yosys, using `dfflibmap`, `abc` and `hilomap` with that library alone, and prints the cell count of each mapped netlist. The netlist is kept in `build/mapping/` only if every instance is a cell of the library, no Yosys internal cell remains, no constant is left without a tie cell, and the flip-flop count equals the design's. On hdll, which has no `dfxtp_1`, Yosys maps the flip-flops without reset to `dfrtp_4` with RESET_B tied high by the library's `conb_1`. A library that lacks a cell kind the design needs (no flip-flop, or no tie cell) stops with the reason and its `helvchar:mapping:<library>` pending row, and `make map` fails.
+
+A cell of the cell list that a kit does not have (hdll `dfxtp_1`) is a missing twin. It is named when the views are written, every later step records it without simulating, and the merged library's `.excluded` list and `make`'s summary name it.
+
 ## Sign-off
 
 `signoff/hd.toml` and `signoff/hdll.toml` include the locked corner specifications `signoff/hd.limits.toml` and `signoff/hdll.limits.toml`, which are copies of the project's lock and are never edited. Every unmet figure and every part of the requirements that is not built yet stands on `signoff/pending`, one row each with its reason. `make pending` prints it and fails if an accuracy gate (the kit median or a between-point check) stands on it.
@@ -64,4 +87,4 @@ Input capacitance is the charge drawn from the input source over each edge, divi
 
 ## Benchmark
 
-`make bench` prints, for each cell and corner of the last build, the number of arcs, the ngspice runs, the characterisation time, the final grid of each arc and its worst between-point error. The arc seconds add up the time of each arc's reach and characterisation, each on one core. The wall seconds are those of the cell's two commands, whose arcs can run at the same time.
+`make bench` prints, for each cell and corner of the last build, the number of arcs and side states, the number of timing-check tables of a flip-flop, the ngspice runs, the characterisation time, the final grid of each arc and its worst between-point error. A timing-check table counts as one ngspice run, because one session bisects all of its points. A missing twin is listed with its reason and no figures. The arc seconds add up the time of each arc's reach and characterisation, each on one core. The wall seconds are those of the cell's two commands, whose arcs can run at the same time.
