@@ -53,6 +53,46 @@ def test_garbled_reference_fails(tmp_path, rows, header, message):
         figures.kit_errors(path)
 
 
+CHECKS = [
+    "sky130_fd_sc_hd__dfxtp_1,D-CLK,setup_rising,rise_constraint,0 0,60,50\n",
+    "sky130_fd_sc_hd__dfxtp_1,D-CLK,hold_rising,fall_constraint,0 0,-30,-40\n",
+    "sky130_fd_sc_hd__dfxtp_1,D-CLK,setup_rising,fall_constraint,1 0,90,100\n",
+    "sky130_fd_sc_hd__dfxtp_1,CLK-CLK,min_pulse_width,rise_constraint,2,250,200\n",
+]
+
+
+@pytest.mark.parametrize("order", ["as_written", "reversed"])
+def test_timing_checks_stand_apart_from_the_tables(tmp_path, order):
+    rows = ROWS + CHECKS if order == "as_written" else list(reversed(ROWS + CHECKS))
+    path = write(tmp_path / "reference.csv", rows)
+    tables = figures.kit_errors(path)
+    checks = figures.kit_errors(path, constraints=True)
+    lines = figures.summary_lines(checks, figures.CONSTRAINT_TYPES)
+    print("\n".join(lines))
+    assert "dfxtp_1" not in tables and sorted(tables) == ["a21oi_2", "inv_1"]
+    # setup 20% and 10% off, median 15%; hold 25%; pulse width 25%
+    assert lines[1].split() == ["dfxtp_1", "15.00%", "25.00%", "-", "-", "25.00%", "4"]
+
+
+def test_timing_checks_fail_without_points_or_with_an_unknown_type(tmp_path):
+    with pytest.raises(figures.FiguresError, match="no compared timing-check point"):
+        figures.kit_errors(write(tmp_path / "reference.csv", ROWS), constraints=True)
+    skew = "sky130_fd_sc_hd__dfxtp_1,D-CLK,skew_rising,rise_constraint,0 0,60,50\n"
+    with pytest.raises(figures.FiguresError, match="unknown timing check"):
+        figures.kit_errors(write(tmp_path / "reference.csv", ROWS + [skew]), constraints=True)
+
+
+def test_figures_command_prints_the_timing_checks_apart(tmp_path, capsys):
+    folder, path = report(tmp_path, {"kit_median_error_tt_025C_1v80_plain_pct": 8.08,
+                                     "kit_median_error_tt_025C_1v80_constraints_pct": 40.81})
+    write(folder / "models" / "reference.tt_025C_1v80.csv", ROWS + CHECKS)
+    assert cli.main(["figures", str(path)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "kit_median_error_tt_025C_1v80_constraints_pct = 40.81" in printed
+    assert "does not judge" in printed and "setup_rising" in printed
+
+
 def test_missing_reference_fails(tmp_path):
     with pytest.raises(figures.FiguresError, match="no reference file"):
         figures.kit_errors(tmp_path / "reference.csv")
@@ -66,7 +106,7 @@ def test_corner_of_figure(figure, corner):
     assert figures.corner_of(figure) == corner
 
 
-@pytest.mark.parametrize("figure", ["kit_median_error_tt_025C_1v80_constraints_pct", "kit_median_error_pct"])
+@pytest.mark.parametrize("figure", ["kit_median_error_tt_025C_1v80_setup_pct", "kit_median_error_pct"])
 def test_unread_figure_name_fails(figure):
     with pytest.raises(figures.FiguresError, match="cannot read a corner"):
         figures.corner_of(figure)

@@ -174,9 +174,17 @@ def command_figures(args):
 
             # break the figure down by cell and table, from the points sign-off compared
             corner = figures.corner_of(key)
-            errors = figures.kit_errors(path.parent / "models" / f"reference.{corner}.csv")
-            print(f"helvchar: {report.get('name')} {corner}: median error against the kit's tables")
-            for line in figures.summary_lines(errors):
+            reference = path.parent / "models" / f"reference.{corner}.csv"
+            if figures.constraints_figure(key):
+                errors = figures.kit_errors(reference, constraints=True)
+                print(f"helvchar: {report.get('name')} {corner}: median error of the timing checks against the "
+                      "kit's, which sign-off reports and does not judge")
+                lines = figures.summary_lines(errors, figures.CONSTRAINT_TYPES)
+            else:
+                errors = figures.kit_errors(reference)
+                print(f"helvchar: {report.get('name')} {corner}: median error against the kit's tables")
+                lines = figures.summary_lines(errors)
+            for line in lines:
                 print(f"  {line}")
 
 

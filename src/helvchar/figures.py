@@ -8,7 +8,9 @@ from pathlib import Path
 
 COLUMNS = ("cell", "arc", "table", "own_ps", "kit_ps")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-FIGURE = re.compile(r"^kit_median_error_(?P<corner>[a-z]+_n?\d+C_\d+v\d+)_(plain|extracted)_pct$")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+FIGURE = re.compile(r"^kit_median_error_(?P<corner>[a-z]+_n?\d+C_\d+v\d+)_(?P<kind>plain|extracted|constraints)_pct$")
 
 
 class FiguresError(ValueError):
@@ -22,14 +24,25 @@ def corner_of(figure):
     return match["corner"]
 
 
-def kit_errors(path):
-    """Relative error of every compared point of sign-off's reference file, as {cell: {table: [errors]}}."""
+def constraints_figure(figure):
+    """Whether a median figure is that of the timing checks, which sign-off reports and does not judge."""
+    corner_of(figure)
+    return FIGURE.match(figure)["kind"] == "constraints"
+
+
+def kit_errors(path, constraints=False):
+    """Relative error of every compared point of sign-off's reference file, as {cell: {table: [errors]}}.
+
+    Delay and transition points are keyed by table; with constraints, the timing-check points instead,
+    keyed by timing type.
+    """
     path = Path(path)
     if not path.is_file():
         raise FiguresError(f"{path}: no reference file; the reference check did not write it")
     with open(path, newline="") as stream:
         reader = csv.DictReader(stream)
-        missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
+        columns = COLUMNS + (("timing_type",) if constraints else ())
+        missing = [column for column in columns if column not in (reader.fieldnames or [])]
         if missing:
             raise FiguresError(f"{path}: no column {', '.join(missing)}")
         errors = {}
@@ -42,22 +55,29 @@ def kit_errors(path):
             # a slow input edge gives negative delays, so the error is taken relative to the kit's magnitude
             if not (math.isfinite(own) and math.isfinite(kit)) or kit == 0:
                 raise FiguresError(f"{path}:{number}: kit_ps must be non-zero and both finite: {own}, {kit}")
-            if row["table"] not in TABLES:
+            if row["table"] not in TABLES + CONSTRAINT_TABLES:
                 raise FiguresError(f"{path}:{number}: unknown table {row['table']!r}")
+            if (row["table"] in CONSTRAINT_TABLES) != constraints:
+                continue
+            key = row["table"]
+            if constraints:
+                key = row["timing_type"]
+                if key not in CONSTRAINT_TYPES:
+                    raise FiguresError(f"{path}:{number}: unknown timing check {key!r}")
             cell = row["cell"].split("__")[-1]
-            errors.setdefault(cell, {}).setdefault(row["table"], []).append(abs(own - kit) / abs(kit))
+            errors.setdefault(cell, {}).setdefault(key, []).append(abs(own - kit) / abs(kit))
     if not errors:
-        raise FiguresError(f"{path}: no compared point")
+        raise FiguresError(f"{path}: no compared {'timing-check ' if constraints else ''}point")
     return errors
 
 
-def summary_lines(errors):
-    """One line a cell: median error of each table in percent, and the count of points."""
+def summary_lines(errors, columns=TABLES):
+    """One line a cell: median error of each table (or timing type) in percent, and the count of points."""
     width = max(len(cell) for cell in errors)
-    lines = [f"{'cell':{width}}  " + "  ".join(f"{table:>15}" for table in TABLES) + "  points"]
+    lines = [f"{'cell':{width}}  " + "  ".join(f"{table:>15}" for table in columns) + "  points"]
     for cell in sorted(errors):
         medians = []
-        for table in TABLES:
+        for table in columns:
             values = errors[cell].get(table)
             medians.append(f"{statistics.median(values) * 100:14.2f}%" if values else f"{'-':>15}")
         count = sum(len(values) for values in errors[cell].values())
