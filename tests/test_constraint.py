@@ -78,7 +78,7 @@ def test_zero_reference_delay_fails():
         constraint.read_results(values, "p0", "deck")
 
 
-# Stimulus, checked by hand
+# Stimulus times against the crossings worked out here
 
 STORAGE = Storage("CLK", "D", False, "RESET_B", 0, {"Q": False})
 THRESHOLDS = comb.Thresholds()
