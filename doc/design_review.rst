@@ -100,7 +100,7 @@ Findings F1 to F11 are those of the design review that came with the architectur
    * - N7
      - ``make`` with no arguments ran one ngspice at a time, 7 min 6 s on 8 cores for the default library. Running the cells alone in parallel leaves the slowest cell as the wall time (hd ``a21oi_2`` took 362 s of the 847 s of reach and characterisation at ``tt_025C_0v90`` in the ``make -j1`` run of commit c75d024 on 8 cores).
      - medium
-     - The default target runs ``JOBS`` steps at a time (every core unless make is given its own ``-j``), and the arcs of one cell run in parallel on job slots borrowed from make's fifo jobserver, so the build never runs more ngspice processes than the job count. A side state still runs its points in one process, so hd ``a21oi_2`` B1 to Y (three states, 237 s) is now the longest step.
+     - The default target runs ``JOBS`` steps at a time (every core unless make is given its own ``-j``), and the arcs of one cell run in parallel on job slots borrowed from make's fifo jobserver, so the build never runs more ngspice processes than the job count. In that commit a side state still ran its points in one process, so hd ``a21oi_2`` B1 to Y (three states, 237 s) was the longest step. The side states of an arc have since run in parallel too, each in its own process on a borrowed slot.
      - ``tests/test_pool.py``: make at ``-j1``, ``-j3`` and ``-j8`` lends 0, 2 and 3 extra slots to four tasks; tokens go back after a failure, and results keep task order whichever ends first. Run on commit c75d024 with 8 cores: ``make -j1`` took 910 s and plain ``make`` 309 s, and the two libraries and the committed sample were byte-identical.
    * - N8
      - A timing check judged by the time the output spends on its old side of 50% after the clock edge (the integral of a comparison) moved with the largest time step, because the comparison is resolved only to the step at the crossing. In probe runs of the hold fall check of hd ``dfrtp_4`` at 1.8 V, 0.5 ns slews, the limit was -172.6, -169.7 and -169.0 ps with a largest step of 1/20, 1/50 and 1/200 of the settling time, and with the integral it had been -162.7 ps at 1/50.

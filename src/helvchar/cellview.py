@@ -29,6 +29,7 @@ TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
 DELAY_TABLES = TIMING_TABLES[:4]
 POWER_TABLES = ("rise_power", "fall_power")
 COMBINATIONAL = ("combinational", "combinational_rise", "combinational_fall")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
 LOAD_VARIABLE = "total_output_net_capacitance"
 SCALAR = "scalar"
 PG_PIN_KEYS = ("pg_type", "voltage_name", "related_bias_pin", "physical_connection")

@@ -6,10 +6,11 @@ import re
 import statistics
 from pathlib import Path
 
+from .cellview import CONSTRAINT_TYPES
+
 COLUMNS = ("cell", "arc", "table", "own_ps", "kit_ps")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
-CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
 FIGURE = re.compile(r"^kit_median_error_(?P<corner>[a-z]+_n?\d+C_\d+v\d+)_(?P<kind>plain|extracted|constraints)_pct$")
 
 

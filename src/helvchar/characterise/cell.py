@@ -6,7 +6,7 @@ from functools import partial
 from pathlib import Path
 
 from .. import netlist
-from ..cellview import load_header, load_view
+from ..cellview import CONSTRAINT_TYPES, load_header, load_view
 from ..corner import Corner
 from ..kit import library
 from . import combinational as comb
@@ -80,9 +80,6 @@ def sequential_arcs_of(view, storage):
     return found
 
 
-CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
-
-
 def constraint_checks(view):
     """Each constraint table of the kit's view, with its index values and degrade criterion."""
     checks = []
@@ -152,17 +149,8 @@ def characterise(view_dir, library_short, cell, corner: Corner, models, run_dir,
     if sequential(view):
         return characterise_sequential(view, bench, library_short, corner, run_dir, ceiling_s, started)
 
-    # one task and one run folder an arc
-    def arc_tables(pin, arc, kit_slews, kit_loads):
-        arc_started = time.time()
-        label = _label(pin, arc)
-        runner = comb.Runner(bench, Path(run_dir) / label)
-        slews = grid.extend_axis(kit_slews, ceiling_s)
-        probe = (kit_slews[len(kit_slews) // 2], kit_loads[len(kit_loads) // 2])
-        result = comb.characterise_arc(runner, arc, slews, kit_loads, label, probe)
-        return result, {"runs": runner.runs, "seconds": round(time.time() - arc_started, 1)}
-
-    arcs = pool.run_all([partial(arc_tables, *found) for found in arcs_of(view)])
+    arc_task = partial(_arc_tables, bench, run_dir, ceiling_s, comb.Runner)
+    arcs = pool.run_all([partial(arc_task, *found) for found in arcs_of(view)])
 
     capacitance = input_capacitance([(result.arc.related_pin, result.probe) for result, _ in arcs], corner.vdd)
     return {
@@ -173,6 +161,17 @@ def characterise(view_dir, library_short, cell, corner: Corner, models, run_dir,
         "wall_s": round(time.time() - started, 1), "capacitance_f": capacitance,
         "arcs": [{**_arc_record(result), **cost} for result, cost in arcs],
     }
+
+
+def _arc_tables(bench, run_dir, ceiling_s, make_runner, pin, arc, kit_slews, kit_loads):
+    """One arc on its refined grid, in its own run folder, as one task."""
+    started = time.time()
+    label = _label(pin, arc)
+    runner = make_runner(bench, Path(run_dir) / label)
+    slews = grid.extend_axis(kit_slews, ceiling_s)
+    probe = (kit_slews[len(kit_slews) // 2], kit_loads[len(kit_loads) // 2])
+    result = comb.characterise_arc(runner, arc, slews, kit_loads, label, probe)
+    return result, {"runs": runner.runs, "seconds": round(time.time() - started, 1)}
 
 
 def input_capacitance(probes, vdd):
@@ -231,17 +230,9 @@ def characterise_sequential(view, bench, library_short, corner, run_dir, ceiling
     found = sequential_arcs_of(view, storage)
     data_slew = found[0][2][0]
 
-    # one task and one run folder an arc
-    def arc_tables(pin, arc, kit_slews, kit_loads):
-        arc_started = time.time()
-        label = _label(pin, arc)
-        runner = seq.SequentialRunner(bench, Path(run_dir) / label, storage, data_slew)
-        slews = grid.extend_axis(kit_slews, ceiling_s)
-        probe = (kit_slews[len(kit_slews) // 2], kit_loads[len(kit_loads) // 2])
-        result = comb.characterise_arc(runner, arc, slews, kit_loads, label, probe)
-        return result, {"runs": runner.runs, "seconds": round(time.time() - arc_started, 1)}
-
-    arcs = pool.run_all([partial(arc_tables, *item) for item in found])
+    make_runner = partial(seq.SequentialRunner, storage=storage, data_slew=data_slew)
+    arc_task = partial(_arc_tables, bench, run_dir, ceiling_s, make_runner)
+    arcs = pool.run_all([partial(arc_task, *item) for item in found])
     record = {
         "cell": bench.cell, "library": library_short, "corner": corner.name, "vdd": corner.vdd,
         "temp": corner.temp, "extrapolated": corner.extrapolated, "ceiling_s": ceiling_s,

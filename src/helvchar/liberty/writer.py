@@ -3,6 +3,7 @@
 import math
 
 from .. import __version__
+from ..cellview import CONSTRAINT_TYPES
 
 NS = 1e-9
 PF = 1e-12
@@ -18,7 +19,6 @@ DELAY_TABLES = {
 }
 
 # timing checks, written on the constrained pin
-CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
 CONSTRAINT_ORDER = ("rise_constraint", "fall_constraint")
 PULSE_WIDTH = "min_pulse_width"
 

@@ -13,7 +13,7 @@ make check
 
 `make` installs helvchar into a local virtual environment (`.venv`), builds the default corner library `build/hd/tt_025C_0v90/sky130_fd_sc_hd__tt_025C_0v90.lib`, and ends by printing its path and the number of cells in it. It runs as many steps at a time as the machine has cores. To use fewer, give `make JOBS=4`, or give make its own `-j` (`make -j1` builds one step at a time). The arcs of one cell are characterised in parallel on job slots borrowed from make's jobserver, so the whole build never runs more ngspice processes than the job count.
 
-On a fresh clone of commit c75d024 with an empty HOME, the whole of `make`, including the installation, took 5 min 9 s on 8 cores and 7 min 46 s on 2 cores (the same machine held to two cores with `taskset`). `make -j1` took 15 min 10 s there. The three libraries were byte-identical. On 8 cores the longest single step is hd `a21oi_2` B1 to Y, whose three side states take about 4 minutes one after another.
+On a fresh clone of commit c75d024 with an empty HOME, the whole of `make`, including the installation, took 5 min 9 s on 8 cores and 7 min 46 s on 2 cores (the same machine held to two cores with `taskset`). `make -j1` took 15 min 10 s there. The three libraries were byte-identical. On 8 cores the longest single step there was hd `a21oi_2` B1 to Y, whose three side states took about 4 minutes one after another. The side states of an arc now run in parallel as well, and the default library holds the flip-flops, so those figures no longer describe the current tree; they were not measured again.
 
 `make check` is the test command: it runs the unit tests, builds the CI sample afresh, reads every written library with yosys-abc, maps the small design on each of them with Yosys and prints the cell counts, runs `signoff run` whole on each sign-off configuration, prints the shipped-corner median error against the kit's tables with its median for each cell and table (from the points that sign-off compared), and prints the pending list. CI (`.ci/run`) calls `make check`.
 
