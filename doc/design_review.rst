@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, N7 when the default build was tried on a fresh clone, and N8, N10 and N11 while the flip-flops were added, each with the run named in its row. N9 is a start-up case that the flip-flop work was asked to cover, not one seen in a run. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, N7 when the default build was tried on a fresh clone, and N8, N10 and N11 while the flip-flops were added, each with the run named in its row. N9 is a start-up case that the flip-flop work was asked to cover, not one seen in a run. H1 is the finding of a build of the CI sample at shipped corners that the project had not used, judged by ``signoff run``. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,11 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - high
      - A clock pulse is bisected for storing 1 and for storing 0 in the same session, and the table holds the wider.
      - ``tests/test_constraint.py``: the stimulus for storing either value, and the wider of two scripted widths in both orders; ``signoff run``.
+   * - H1
+     - In a build made apart from the project at hdll ss_n40C_1v44, the CI sample failed sign-off's arcs check on 23 items, every one an output rise 6 to 10% faster than sign-off's reading. helvchar ran ngspice in its default mode, and sign-off runs it from the kit's ``spinit`` (``set ngbehavior=hsa``). At tt and 25 C the two modes give the same values, so the CI corners could not show it, while every later ss and ff corner would fail for this reason alone.
+     - high
+     - Every run starts from a ``.spiceinit`` in its run folder that holds the kit's ``spinit`` as read when the run starts, then the run's own settings and an ``echo`` of each kit variable. A run whose echoed variables differ from the kit's stops with the deck's name, and so does a missing or unparsable kit ``spinit``.
+     - ``tests/test_initialisation.py``: one point of hdll ``buf_1`` at ss_n40C_1v44 through helvchar's runner lies within 0.5% of the same deck run by plain ngspice from the kit's ``spinit``, and more than 1.5% from plain ngspice without it (rise 289.133 ps, 289.133 ps and 276.819 ps; fall 222.292 ps, 222.292 ps and 216.804 ps); an init file without the kit's lines, short of one of them or with another mode fails the run, and a missing or garbled kit ``spinit`` fails it before ngspice starts.
    * - C1
      - ``conb_1`` has no input, so no pattern makes its outputs move, no VDDmin onset is found, the cell is undecided and left out, and mapping and timed paths are skipped while CI passes.
      - high

@@ -1,9 +1,6 @@
 # Delay deck against an independent deck, one point
 
-import os
 import re
-import shutil
-import subprocess
 import time
 
 import numpy as np
@@ -14,6 +11,7 @@ from helvchar.characterise import cell, combinational as comb
 from helvchar.corner import make_corner
 from helvchar.kit import REFERENCE_CORNER, library
 
+import plainspice
 from kitcut import write_cut_views
 
 pytestmark = pytest.mark.slow
@@ -99,16 +97,9 @@ quit
 
 
 def run_independent(deck, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice not found on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    output = result.stdout + result.stderr
-    errors = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-    if result.returncode != 0 or errors or not (folder / "waves.txt").is_file():
-        pytest.fail(f"{folder}/deck.sp: ngspice exit {result.returncode}: {errors[:5]}\n{output[-2000:]}")
+    plainspice.run(folder, deck)
+    if not (folder / "waves.txt").is_file():
+        pytest.fail(f"{folder}/deck.sp: ngspice wrote no waves.txt")
     data = np.loadtxt(folder / "waves.txt", skiprows=1)
     return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
 

@@ -1,9 +1,6 @@
 # Model include: section lines, failures, and the same delays as the kit's full .lib section (F11)
 
-import os
 import re
-import shutil
-import subprocess
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,23 +10,15 @@ import pytest
 
 from helvchar import kit, models, netlist
 
+import plainspice
+
 SEED = 7
 
 
 def run_ngspice(deck: str) -> str:
-    # one ngspice run in its own folder; any error fails the calling test
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice not found on PATH")
+    # one ngspice run in a folder of its own
     with tempfile.TemporaryDirectory(prefix="helvchar-ngspice-") as folder:
-        Path(folder, "deck.sp").write_text(deck)
-        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"})
-    output = result.stdout + result.stderr
-    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
-    if result.returncode != 0 or errors:
-        pytest.fail(f"ngspice exit {result.returncode}: {errors[:5]}\n{output[-2000:]}")
-    return output
+        return plainspice.run(folder, deck)
 
 
 def measured(output: str, name: str) -> float:

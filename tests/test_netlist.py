@@ -121,6 +121,18 @@ def test_narrow_nfet_simulates(include_dir):
     assert all(abs(value) > 1e-5 for value in currents)
 
 
+@pytest.mark.slow
+@pytest.mark.parametrize("width, length", [(0.41, 0.18), (0.42, 0.15)])
+def test_special_nfet_has_no_bin_at_its_top_edges(width, length, include_dir):
+    # from the kit's initialisation ngspice bins as min <= value < max, so the converter stops below both tops
+    deck = "\n".join(["* special nfet at a top edge", f'.include "{include_dir / "tt.spice"}"', "VD d 0 1.8",
+                      f"X1 d d 0 0 sky130_fd_pr__special_nfet_01v8 w={width} l={length} m=1 mult=1",
+                      OPTIONS, ".control", "op", "print all", ".endc", ".end"]) + "\n"
+    with pytest.raises(pytest.fail.Exception, match="could not find a valid modelname") as error:
+        run_ngspice(deck)
+    print(f"w={width} l={length}: {str(error.value).splitlines()[0]}")
+
+
 def test_write_cell_netlist(tmp_path):
     hdll = kit.library("hdll")
     path = netlist.write_cell_netlist(hdll, "conb_1", tmp_path / "sub" / "conb_1.sp")
@@ -145,6 +157,7 @@ GARBLED = [
     ("absent.cdl", "cdl", "good_1", "not found"),
     ("narrow.cdl", "cdl", "too_narrow", "no model for sky130_fd_pr__nfet_01v8 at w=0.35 l=0.15"),
     ("narrow.cdl", "cdl", "too_long", "no model for sky130_fd_pr__nfet_01v8 at w=0.36 l=0.19"),
+    ("narrow.cdl", "cdl", "at_length_edge", "no model for sky130_fd_pr__nfet_01v8 at w=0.41 l=0.18"),
     ("garbled.spice", "spice", "few_nodes", "needs 4 nodes, found 3"),
     ("garbled.spice", "spice", "bad_model", "unknown device model 'sky130_fd_pr__nfet_99v9'"),
     ("garbled.spice", "spice", "m_device", "unsupported device line"),

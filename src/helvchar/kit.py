@@ -61,5 +61,9 @@ def models_dir() -> Path:
     return pdk_root() / "sky130A/libs.tech/combined"
 
 
+def spinit() -> Path:
+    return models_dir() / "spinit"
+
+
 # reference corner whose Liberty gives functions, units and grids
 REFERENCE_CORNER = "tt_025C_1v80"

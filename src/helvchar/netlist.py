@@ -27,7 +27,9 @@ CDL_MOS_DROP = ("topography", "area", "perim")
 # w=0.36 l=0.15 flip-flop transistors special_nfet_01v8, whose model takes that size; the same
 # name is used here for nfet_01v8 narrower than 0.42 um.
 NARROW_NFET = (PRIMITIVE_PREFIX + "nfet_01v8", 0.42, PRIMITIVE_PREFIX + "special_nfet_01v8")
-# w from hd's narrowest use of the special model up to nfet_01v8's first bin; l within the special model's one bin
+# w from hd's narrowest use of the special model up to nfet_01v8's first bin; l within the special model's one bin.
+# Both ranges exclude their top: under the kit's initialisation ngspice bins as min <= value < max, and
+# finds no model at l=0.18 or w=0.42.
 SPECIAL_NFET_SIZE = ((0.36, 0.42), (0.15, 0.18))
 
 # The CDL gives res_generic_po no w or l. The model then takes w=1 and l=0, so r = 0 and its
@@ -173,7 +175,7 @@ def _cdl_mos(cell: str, library: Library, text: str) -> tuple[str, str]:
     width, length = float(params["w"]), float(params["l"])
     if model == NARROW_NFET[0] and width < NARROW_NFET[1]:
         (w_low, w_high), (l_low, l_high) = SPECIAL_NFET_SIZE
-        if not (w_low <= width < w_high and l_low <= length <= l_high):
+        if not (w_low <= width < w_high and l_low <= length < l_high):
             raise NetlistError(f"{cell}: no model for {model} at w={params['w']} l={params['l']}: {text}")
         model = NARROW_NFET[2]
     for key in CDL_MOS_KEEP:

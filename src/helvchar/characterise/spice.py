@@ -8,8 +8,14 @@ from pathlib import Path
 
 import jinja2
 
+from .. import kit
+
 TAG = "HVC"
+# the run's own settings, after the kit's initialisation
 SPICEINIT = "set num_threads=1\nset noaskquit\n"
+# lines that the init file echoes back, one a kit variable
+INIT_TAG = "HVC-INIT"
+_SETTING = re.compile(r"^set\s+([A-Za-z_]\w*)\s*(?:=\s*(\S+))?$")
 
 _environment = jinja2.Environment(
     loader=jinja2.PackageLoader("helvchar", "decks"),
@@ -37,14 +43,70 @@ def render(template: str, **values) -> str:
     return _environment.get_template(template).render(**values)
 
 
+def kit_initialisation(path=None):
+    """The text of the kit's spinit and the variables that it sets (None for a flag)."""
+    path = Path(path) if path is not None else kit.spinit()
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SimulationError(f"{path}: the kit's ngspice initialisation is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SimulationError(f"{path}: the kit's ngspice initialisation can't be read: {error}") from None
+
+    settings = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        match = _SETTING.match(stripped)
+        if not match:
+            raise SimulationError(f"{path}:{number}: unparsed line in the kit's ngspice initialisation: {stripped}")
+        settings[match.group(1)] = match.group(2)
+    if not settings:
+        raise SimulationError(f"{path}: the kit's ngspice initialisation sets nothing")
+    return text, settings
+
+
+def _expected(value):
+    # ngspice echoes $?name as 1 for a flag that is set
+    return "1" if value is None else value
+
+
+def init_text(kit_text: str, settings: dict) -> str:
+    """The run folder's .spiceinit: the kit's lines as they stand, the run's own, and an echo of each kit variable."""
+    echoes = "".join(f'echo "{INIT_TAG} {name} ${"?" if value is None else ""}{name}"\n'
+                     for name, value in settings.items())
+    return kit_text.rstrip("\n") + "\n" + SPICEINIT + echoes
+
+
+def check_initialisation(output: str, settings: dict, deck="deck"):
+    """Every variable of the kit's initialisation must come back from the run with the kit's value."""
+    seen = {}
+    for line in output.splitlines():
+        if not line.startswith(INIT_TAG + " "):
+            continue
+        # a variable that is not set echoes as nothing
+        fields = line.split()
+        if len(fields) not in (2, 3):
+            raise SimulationError(f"{deck}: unparsed initialisation line: {line.strip()}")
+        seen[fields[1]] = fields[2] if len(fields) == 3 else ""
+    for name, value in settings.items():
+        if seen.get(name) != _expected(value):
+            found = "not echoed" if name not in seen else "unset" if not seen[name] else f"{seen[name]!r}"
+            raise SimulationError(f"{deck}: ngspice did not start from the kit's initialisation ({kit.spinit()}): "
+                                  f"{name} is {found}, the kit sets {_expected(value)!r}")
+
+
 def run(deck: str, run_dir, name: str = "deck") -> str:
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck_path = run_dir / f"{name}.sp"
     deck_path.write_text(deck)
 
-    # one thread a run, from the run folder's own init file
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    # Start from the kit's spinit, read afresh every run, as sign-off does: in ngspice's default mode
+    # the ss models at -40 C come out several percent fast. One thread a run.
+    kit_text, settings = kit_initialisation()
+    (run_dir / ".spiceinit").write_text(init_text(kit_text, settings))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, env=environment,
@@ -55,6 +117,7 @@ def run(deck: str, run_dir, name: str = "deck") -> str:
     (run_dir / f"{name}.out").write_text(output)
     if result.returncode != 0:
         raise SimulationError(f"{deck_path}: ngspice exited with {result.returncode}: {_first_error(output)}")
+    check_initialisation(output, settings, deck_path)
     return output
 
 

@@ -22,13 +22,13 @@ On a fresh clone of commit c75d024 with an empty HOME, the whole of `make`, incl
 | Tool | Used for |
 | --- | --- |
 | `signoff` | the project's sign-off. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`. |
-| ngspice (45) | every simulation, one thread a run |
+| ngspice (45) | every simulation, one thread a run, each started from the kit's ngspice initialisation |
 | yosys-abc | reading each written library as Yosys' `abc` pass does; it skips the flip-flops, which `dfflibmap` maps |
 | Yosys | mapping the small design on each written library |
 | OpenSTA, Yosys | read by `signoff` for its Liberty checks |
 | Python 3.11 or newer | helvchar itself, with numpy, scipy, Jinja2 and liberty-parser from PyPI |
 
-The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A` (models, hd netlists and Liberty) and `sky130_fd_sc_hdll` (CDL netlists and gzipped Liberty).
+The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A` (models and their ngspice initialisation, hd netlists and Liberty) and `sky130_fd_sc_hdll` (CDL netlists and gzipped Liberty).
 
 ## How a library is made
 
@@ -48,6 +48,8 @@ The flow for one library and corner is run by make, one command a step.
 Timing sense and side states are derived from each output's function, never copied. A side state is a level of every other input under which the output follows the arc's input. An input whose effect changes sign with the other inputs (mux2i_1's S) gets a `positive_unate` and a `negative_unate` timing group, each with its own side states. Before any transient, one deck per arc sets each side state and runs an operating point with the input low and with it high. The output must then sit within 10% of the supply of the rails that the sense gives, or the cell stops with the name of the state that does not sensitise the arc.
 
 Every side state is simulated at every table point. The kit writes these tables without `when`, and so does helvchar: at each point and output edge the table holds the delay of the slowest state and that state's transition. The file `<arc>_slowest.csv` in the arc's run folder (`build/<lib>/<corner>/run/<cell>/<arc>/`) lists which state that was, point by point.
+
+Every ngspice run starts from a `.spiceinit` in its own run folder. It holds the kit's `libs.tech/combined/spinit` as it stands when the run starts (`set ngbehavior=hsa` and `set ng_nomodcheck` in this kit), then one thread and no prompt, and an `echo` of each variable that the kit's file sets. A run in which one of them does not come back with the kit's value stops with the deck's name, and so does a missing or unreadable kit file. Sign-off runs its decks from the same file. ngspice's default mode makes the ss models at -40 C fast: hdll `buf_1` at ss_n40C_1v44 and the kit's middle slew and load gives 276.8 ps rise and 216.8 ps fall in it, against 289.1 ps and 222.3 ps from the kit's initialisation, as a run of `tests/test_initialisation.py` prints them.
 
 The points of one side state of an arc run in one ngspice process, which loops over them with `alter`. The input is a straight ramp whose threshold-to-threshold time, derated by the library's `slew_derate_from_library`, is the table slew (hd 1.0, hdll 0.75, both with 20 and 80% thresholds). Delays are measured at 50%. A failed measure, a missing or non-finite result or any ngspice error stops the cell with the deck's name.
 
