@@ -90,8 +90,8 @@ Findings F1 to F11 are those of the design review that came with the architectur
    * - N5
      - The hdll CDL draws flip-flop transistors as ``nfet_01v8`` with w = 0.36 um, below the continuous model's narrowest bin (0.42 um), so ngspice finds no model.
      - medium
-     - Such devices are mapped to ``special_nfet_01v8``, the name that hd's CDL gives its own 0.36 um flip-flop transistors; anything narrower or longer stops the conversion.
-     - ``tests/test_netlist.py`` (hdll ``dfrtp_4`` simulates an operating point); the CI build characterises hdll ``dfrtp_4`` at both corners.
+     - Such devices are mapped to ``special_nfet_01v8``, the name that hd's CDL gives its own 0.36 um flip-flop transistors, for w from 0.36 up to 0.42 um and l from 0.15 up to 0.18 um, tops excluded; anything else stops the conversion. The tops are excluded because ngspice, run from the kit's initialisation, bins as min <= value < max and finds no model at l = 0.18 um or w = 0.42 um, where its default mode had found one.
+     - ``tests/test_netlist.py``: hdll ``dfrtp_4`` simulates an operating point, the converted devices just inside the range conduct, a device at l = 0.18 um stops the conversion, and ngspice finds no special nfet model at either top; the CI build characterises hdll ``dfrtp_4`` at both corners.
    * - N6
      - A side state that does not sensitise its arc (hd ``a21oi_2`` B1 to Y with A1 and A2 high, where Y stays low) makes every delay measure of the pilot fail. The pilot takes that for an edge not yet crossed, doubles its window, and after 8 runs stops with "the output did not settle", which names no state. The 8 runs took 10.7 s in a probe run of ``Runner.pilot``, whose code is that of commit 54a8fe2.
      - medium
@@ -123,10 +123,10 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - A clock pulse is bisected for storing 1 and for storing 0 in the same session, and the table holds the wider.
      - ``tests/test_constraint.py``: the stimulus for storing either value, and the wider of two scripted widths in both orders; ``signoff run``.
    * - H1
-     - In a build made apart from the project at hdll ss_n40C_1v44, the CI sample failed sign-off's arcs check on 23 items, every one an output rise 6 to 10% faster than sign-off's reading. helvchar ran ngspice in its default mode, and sign-off runs it from the kit's ``spinit`` (``set ngbehavior=hsa``). At tt and 25 C the two modes give the same values, so the CI corners could not show it, while every later ss and ff corner would fail for this reason alone.
+     - In a build made apart from the project at hdll ss_n40C_1v44, the CI sample failed sign-off's arcs check on 23 items, every one an output rise 6 to 10% faster than sign-off's reading. helvchar ran ngspice in its default mode, and sign-off runs it with the kit's ``spinit`` settings (``set ngbehavior=hsa``). The default mode also counts a model bin's top edge as inside the bin, where the kit's mode counts it as outside, so a device on an edge gets other model parameters. hdll's pull-ups (``pfet_01v8_hvt``, l = 0.18 um) sit on such an edge, and hd's tables at tt did not move.
      - high
      - Every run starts from a ``.spiceinit`` in its run folder that holds the kit's ``spinit`` as read when the run starts, then the run's own settings and an ``echo`` of each kit variable. A run whose echoed variables differ from the kit's stops with the deck's name, and so does a missing or unparsable kit ``spinit``.
-     - ``tests/test_initialisation.py``: one point of hdll ``buf_1`` at ss_n40C_1v44 through helvchar's runner lies within 0.5% of the same deck run by plain ngspice from the kit's ``spinit``, and more than 1.5% from plain ngspice without it (rise 289.133 ps, 289.133 ps and 276.819 ps; fall 222.292 ps, 222.292 ps and 216.804 ps); an init file without the kit's lines, short of one of them or with another mode fails the run, and a missing or garbled kit ``spinit`` fails it before ngspice starts.
+     - ``tests/test_initialisation.py``: one point of hdll ``buf_1`` at ss_n40C_1v44 through helvchar's runner lies within 0.5% of the same deck run by plain ngspice from the kit's ``spinit``, and more than 1.5% from plain ngspice without it (rise 289.133 ps, 289.133 ps and 276.819 ps; fall 222.292 ps, 222.292 ps and 216.804 ps). An init file without the kit's lines, short of one of them or with another mode fails the run, and a missing or garbled kit ``spinit`` fails it before ngspice starts. The CI sample rebuilt with the runner of commit 9316443 was compared with the samples of commit 767c43e at the grid points that both hold. hd was as it was (two values of hd ``nand2_1`` at 1.8 V moved in the sixth digit). hdll's combinational rise tables (``cell_rise`` and ``rise_transition``) moved by 0.25 to 0.64% at the median at 1.8 V and by 2.5 to 4.0% at 0.9 V, its fall tables by at most 0.33% and 1.06% at the median, and its pin capacitances by under 0.6%. ``signoff run`` passed both configurations on it. A scratch build of hdll at ss_n40C_1v44 with the same runner passed sign-off's arcs check on 135 of 135 items.
    * - C1
      - ``conb_1`` has no input, so no pattern makes its outputs move, no VDDmin onset is found, the cell is undecided and left out, and mapping and timed paths are skipped while CI passes.
      - high

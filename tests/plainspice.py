@@ -19,7 +19,7 @@ def run(folder, deck: str, spinit: bool = True) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
 
-    # start from the kit's spinit, as helvchar and sign-off do, or from ngspice's default mode
+    # start from the kit's spinit, as helvchar does, or from ngspice's default mode
     if spinit:
         shutil.copy(kit.spinit(), folder / ".spiceinit")
 

@@ -103,8 +103,8 @@ def run(deck: str, run_dir, name: str = "deck") -> str:
     deck_path = run_dir / f"{name}.sp"
     deck_path.write_text(deck)
 
-    # Start from the kit's spinit, read afresh every run, as sign-off does: in ngspice's default mode
-    # the ss models at -40 C come out several percent fast. One thread a run.
+    # Start from the kit's spinit, read afresh every run. ngspice's default mode bins a device on a bin's top
+    # edge differently and makes the ss models at -40 C several percent fast. One thread a run.
     kit_text, settings = kit_initialisation()
     (run_dir / ".spiceinit").write_text(init_text(kit_text, settings))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
