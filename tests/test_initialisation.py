@@ -29,7 +29,6 @@ APART_BOUND = 0.015
 RC_DECK = RC_TEMPLATE.format(level=0.5)
 
 
-
 def require_ngspice():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not found on PATH")
