@@ -38,6 +38,19 @@ def test_worst_check_is_furthest_past_the_limits(tmp_path, order):
     assert row[10] == "2.90% 2.90 ps (0.97 of the limit)"
 
 
+# scores: 4% of 100 ps is 1.33; 50% of 1 ps is 0.5 (the largest relative error);
+# 2% of 1000 ps, 20 ps, is 0.67 (the largest absolute error)
+@pytest.mark.parametrize("order", ["winner_first", "winner_last"])
+def test_worst_check_ranks_by_score_not_by_either_error(tmp_path, order):
+    arcs = [arc(100.0, 104.0), arc(1.0, 1.5), arc(1000.0, 1020.0)]
+    if order == "winner_last":
+        arcs.reverse()
+    write_build(tmp_path, arcs)
+    (row,) = bench.rows(tmp_path, ["hd"], ["tt_025C_1v80"])
+    print(order, row)
+    assert row[10] == "4.00% 4.00 ps (1.33 of the limit)"
+
+
 def test_flip_flop_counts_its_check_tables(tmp_path):
     write_build(tmp_path, [arc(1.0, 1.0)])
     path = tmp_path / "hd" / "tt_025C_1v80" / "cells" / "sky130_fd_sc_hd__a21oi_2.json"

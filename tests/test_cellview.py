@@ -263,30 +263,96 @@ def numbers_of(data, path=""):
 INDEX_KEYS = ("index_1", "index_2", "index_3", "max_capacitance_index")
 
 
+def index_lists(data, path=""):
+    # (path, key, list) of every grid list in the view
+    if isinstance(data, dict):
+        for key, value in data.items():
+            if key in INDEX_KEYS:
+                yield f"{path}/{key}", key, value
+            else:
+                yield from index_lists(value, f"{path}/{key}")
+    elif isinstance(data, list):
+        for number, value in enumerate(data):
+            yield from index_lists(value, f"{path}/{number}")
+
+
+def kit_numbers_in(data, cell_text):
+    """Where a view holds a number that is not the kit's area, a whole kit grid or a 0/1 side state."""
+    found = [path for path, key in keys_of(data) if key in NUMBER_KEYS]
+    numbers = list(numbers_of(data))
+    found += [path for path, _ in numbers
+              if not (path == "/area" or path.rsplit("/", 1)[-1] in INDEX_KEYS or "/side_states/" in path)]
+    found += [path for path, number in numbers if "/side_states/" in path and number not in (0, 1)]
+    kit_area = [float(value) for value in re.findall(r"^\s*area :\s*([-0-9.e]+);", cell_text, re.M)]
+    if [number for path, number in numbers if path == "/area"] != kit_area[:1] or len(kit_area) != 1:
+        found.append("/area")
+    kit_grids = {key: {tuple(row) for row in kit_lists(cell_text, key)} for key in ("index_1", "index_2", "index_3")}
+    last_loads = {row[-1] for row in kit_grids["index_2"]}
+    for path, key, value in index_lists(data):
+        if value is None:
+            continue
+        whole = value in last_loads if key == "max_capacitance_index" else tuple(value) in kit_grids[key]
+        if not whole:
+            found.append(path)
+    return found
+
+
 @pytest.mark.parametrize("short", LIBRARIES)
 @pytest.mark.parametrize("cell", CELLS)
 def test_no_table_value_in_view(views, short, cell):
     data = view(views, short, cell)
-    assert not [path for path, key in keys_of(data) if key in NUMBER_KEYS]
     cell_text = fixture_cell_text(short, cell)
-    kit_index = {value for key in ("index_1", "index_2") for row in kit_lists(cell_text, key) for value in row}
     # every number of the cell's values(...) tables and value/capacitance/transition attributes
     kit_values = {value for row in kit_lists(cell_text, "values") for value in row}
     kit_values |= {float(number) for number in re.findall(
         r"\b(?:value|capacitance|rise_capacitance|fall_capacitance|max_transition|cell_leakage_power) : ([-0-9.e]+);",
         cell_text)}
-    assert len(kit_values) > 100 and len(kit_index) > 10
-    numbers = list(numbers_of(data))
-    # a view holds numbers only as the area, grid points and 0/1 side states
-    places = {path for path, _ in numbers}
-    assert all(path == "/area" or path.rsplit("/", 1)[-1] in INDEX_KEYS or "/side_states/" in path
-               for path in places), sorted(places)
-    grid = {number for path, number in numbers if path.rsplit("/", 1)[-1] in INDEX_KEYS}
-    assert grid <= kit_index
-    # a table value may equal a grid point (max_transition 1.5 is the last input slew), nothing else
-    shared = grid & kit_values
-    print(f"{short} {cell}: {len(grid)} grid points in the view; equal to some kit table value: {sorted(shared)}")
-    assert shared <= kit_index
+    grids = [value for _, key, value in index_lists(data) if key != "max_capacitance_index" and value is not None]
+    assert len(kit_values) > 100 and len(grids) > 3
+    # a grid point may equal a table value (max_transition 1.5 is the last input slew) where the whole
+    # list is one of the kit's grids under the same name
+    shared = {number for grid in grids for number in grid} & kit_values
+    print(f"{short} {cell}: {len(grids)} grids in the view; points equal to some kit table value: {sorted(shared)}")
+    assert kit_numbers_in(data, cell_text) == []
+
+
+def a_table_value_as_side_state(data, cell_text):
+    arc = output(data)["arcs"][0]
+    arc["side_states"][0][next(iter(arc["side_states"][0]))] = kit_lists(cell_text, "values")[0][3]
+
+
+def slews_and_loads_swapped(data, cell_text):
+    arc = output(data)["arcs"][0]
+    arc["index_1"], arc["index_2"] = arc["index_2"], arc["index_1"]
+
+
+def a_grid_point_from_the_values(data, cell_text):
+    output(data)["arcs"][1]["index_2"][2] = kit_lists(cell_text, "values")[1][2]
+
+
+def last_load_from_the_values(data, cell_text):
+    output(data)["max_capacitance_index"] = kit_lists(cell_text, "values")[0][-1]
+
+
+def area_from_a_table(data, cell_text):
+    data["area"] = kit_lists(cell_text, "values")[0][0]
+
+
+def a_leakage_value(data, cell_text):
+    data["cell_leakage_power"] = 1.0
+
+
+@pytest.mark.parametrize("change", [a_table_value_as_side_state, slews_and_loads_swapped, a_grid_point_from_the_values,
+                                    last_load_from_the_values, area_from_a_table, a_leakage_value],
+                         ids=lambda change: change.__name__)
+@pytest.mark.parametrize("short", LIBRARIES)
+def test_kit_numbers_in_a_changed_view_are_found(views, short, change):
+    data = view(views, short, "a21oi_2")
+    cell_text = fixture_cell_text(short, "a21oi_2")
+    change(data, cell_text)
+    found = kit_numbers_in(data, cell_text)
+    print(f"{short} a21oi_2 {change.__name__}: found at {found}")
+    assert found
 
 
 @pytest.mark.parametrize("short", LIBRARIES)

@@ -72,10 +72,18 @@ def test_missing_or_garbled_result_fails():
         spice.parse(lines + f"\n{spice.TAG} p0:bracket 1.0E-1O", [f"p0:{name}" for name in constraint.RESULTS])
 
 
-def test_zero_reference_delay_fails():
-    values = {f"p0:{name}": value for name, value in zip(constraint.RESULTS, (1, 0.0, 0, 1e-10, 0.9e-10))}
+@pytest.mark.parametrize("reference", [0.0, -1e-15, -2e-10])
+def test_zero_or_negative_reference_delay_fails(reference):
+    values = {f"p0:{name}": value for name, value in zip(constraint.RESULTS, (1, reference, 0, 1e-10, 0.9e-10))}
+    print(f"reference delay {reference:g} s")
     with pytest.raises(CharacteriseError, match="reference delay"):
         constraint.read_results(values, "p0", "deck")
+
+
+def test_smallest_positive_reference_delay_passes():
+    values = {f"p0:{name}": value for name, value in zip(constraint.RESULTS, (1, 1e-15, 0, 1e-10, 0.9e-10))}
+    print("reference delay 1 fs")
+    assert constraint.read_results(values, "p0", "deck")["limit"] == 1e-10
 
 
 # Stimulus times against the crossings worked out here
@@ -185,10 +193,11 @@ def test_a_clock_pulse_stores_either_value(table, stored):
     assert trial.output_edge == ("rise" if stored else "fall")
 
 
+# which stored value needs the wider pulse, and the order of the session's printed lines
 @pytest.mark.parametrize("order", [(1, 0), (0, 1)])
-def test_a_clock_pulse_table_holds_the_wider_of_both_values(monkeypatch, tmp_path, order):
-    # scripted session results: storing 1 needs 210 ps, storing 0 needs 250 ps
-    widths = {1: 210e-12, 0: 250e-12}
+@pytest.mark.parametrize("widths", [{1: 210e-12, 0: 250e-12}, {1: 250e-12, 0: 210e-12}],
+                         ids=["storing_0_wider", "storing_1_wider"])
+def test_a_clock_pulse_table_holds_the_wider_of_both_values(monkeypatch, tmp_path, order, widths):
     check = constraint.Check("min_pulse_width", "CLK", "CLK", "fall_constraint", [0.5 * NS], None)
 
     def run(text, run_dir, name):
@@ -207,5 +216,5 @@ def test_a_clock_pulse_table_holds_the_wider_of_both_values(monkeypatch, tmp_pat
     bench = comb.Bench("cell", ["CLK", "D", "Q"], {}, tmp_path, tmp_path, "tt_025C_1v80", VDD, 25.0, THRESHOLDS)
     table, _ = constraint.run_check(bench, check, STORAGE, "Q", 1e-15, 0.01 * NS, lambda pin, slew: 0.3 * NS,
                                     tmp_path, "pulse")
-    print(f"order {order}: table {table}")
+    print(f"storing 1 {widths[1]:g} s, storing 0 {widths[0]:g} s, order {order}: table {table}")
     assert table == [250e-12]

@@ -189,6 +189,51 @@ def test_worst_table_of_several():
     assert step.xs == [1.0, 1.5, 2.0] and step.ys == [1.0, 2.0]
 
 
+# three misses, scored against the limits of 3% and 1 ps: a 10 ps table missed by 20% (1.67 ps) scores 1.67,
+# a 1000 ps table missed by 4% (38 ps) 1.33, a 1 ps table missed by 50% (0.33 ps) 0.33
+FIGURES = {"highest_score": (10e-12, 0.20), "largest_error": (1000e-12, 0.04), "largest_relative": (1e-12, 0.50)}
+NAMES = ("cell_fall", "cell_rise", "rise_transition")
+
+
+@pytest.mark.parametrize("turn", range(3))
+def test_worst_table_is_the_highest_score_not_the_largest_error(turn):
+    xs, ys = [1.0, 2.0], [1.0, 2.0]
+    kinds = list(FIGURES)[turn:] + list(FIGURES)[:turn]
+    held = dict(zip(NAMES, kinds))
+    values = {point: {name: FIGURES[held[name]][0] for name in NAMES} for point in flat_values(xs, ys)}
+    values[(1.5, 1.5)] = {name: miss_by(*FIGURES[held[name]]) for name in NAMES}
+    step = grid.refine_step(xs, ys, values)
+    print(f"tables {held}: worst {step.worst.table}, {step.worst.relative:.1%}, {step.worst.error * 1e12:.2f} ps")
+    assert held[step.worst.table] == "highest_score"
+    assert step.worst.relative == pytest.approx(0.20, rel=1e-9)
+
+
+def ramp_values(xs, ys, levels):
+    # one table, level by x point and flat along y, at every grid point, centre and edge midpoint
+    table = [[level] * len(ys) for level in levels]
+    return {point: {"cell_rise": grid.bilinear(xs, ys, table, *point)} for point in flat_values(xs, ys)}
+
+
+# the three misses at the centres 1.5, 3.5 and 5.5 of one table, in turn; the centres between them
+# lie on the interpolated table
+@pytest.mark.parametrize("turn", range(3))
+def test_worst_centre_is_the_highest_score_not_the_largest_error(turn):
+    xs, ys = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], [1.0, 2.0]
+    kinds = list(FIGURES)[turn:] + list(FIGURES)[:turn]
+    centres = dict(zip((1.5, 3.5, 5.5), kinds))
+    values = ramp_values(xs, ys, [FIGURES[kind][0] for kind in kinds for _ in range(2)])
+    for middle, kind in centres.items():
+        values[(middle, 1.5)] = {"cell_rise": miss_by(*FIGURES[kind])}
+    (chosen,) = [middle for middle, kind in centres.items() if kind == "highest_score"]
+    step = grid.refine_step(xs, ys, values)
+    errors = [f"{miss.x}: {miss.relative:.0%} {miss.error * 1e12:.2f} ps" for miss in step.misses]
+    print(f"centres {centres}: misses {errors}; worst at {step.worst.x}; xs {step.xs}")
+    # 0.33 ps is under the 1 ps floor, so two centres miss
+    assert len(step.misses) == 2
+    assert step.worst.x == chosen and step.worst.relative == pytest.approx(0.20, rel=1e-9)
+    assert step.xs == sorted(xs + [chosen]) and step.ys == ys
+
+
 def test_missing_check_value_fails():
     xs, ys = [1.0, 2.0], [1.0, 2.0]
     values = flat_values(xs, ys)

@@ -97,16 +97,21 @@ KIT_SLEWS = [value * NS for value in (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2
 KIT_LOADS = [value * PF for value in (0.0005, 0.00126022, 0.00317632, 0.00800574, 0.0201780, 0.0508576, 0.128184)]
 
 
-@pytest.mark.parametrize("order", ["kit", "reversed"])
-def test_slowest_state_changes_across_the_grid(tmp_path, order):
-    states = [{"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
-    if order == "reversed":
-        states.reverse()
+def scripted_arc(tmp_path, figures, states, order):
+    # characterise B1 to Y of a21oi over the kit grid from scripted figures, states in either order
+    states = list(states) if order == "kit" else list(reversed(states))
     arc = comb.Arc("Y", "B1", "negative_unate", states)
-    runner = Scripted(CROSSING, tmp_path)
+    runner = Scripted(figures, tmp_path)
     result = comb.characterise_arc(runner, arc, KIT_SLEWS, KIT_LOADS, "B1_Y_negative", (KIT_SLEWS[3], KIT_LOADS[3]))
     print(f"{order}: {result.rounds} rounds, {len(result.slews)} by {len(result.loads)}, converged {result.converged}")
     assert result.converged
+    return runner, result
+
+
+@pytest.mark.parametrize("order", ["kit", "reversed"])
+def test_slowest_state_changes_across_the_grid(tmp_path, order):
+    states = [{"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+    runner, result = scripted_arc(tmp_path, CROSSING, states, order)
 
     # every point holds the larger delay and that state's transition
     for row, slew in enumerate(result.slews):
@@ -126,6 +131,39 @@ def test_slowest_state_changes_across_the_grid(tmp_path, order):
     assert used == {"!A1&A2", "A1&!A2"}
     small = [row["when"] for row in rows if float(row["slew_ns"]) == 0.01 and float(row["load_pf"]) == 0.0005]
     assert small == ["!A1&A2", "!A1&A2"]
+
+
+def edges_apart(rise_delay, fall_delay, rise_transition, fall_transition):
+    # each figure its own base in ps, growing with slew and load
+    def figure(slew, load):
+        grow = 0.3 * slew + 1.5e3 * load
+        return {"delay_rise": rise_delay * PS + grow, "delay_fall": fall_delay * PS + grow,
+                "transition_rise": rise_transition * PS + grow, "transition_fall": fall_transition * PS + grow,
+                "charge_rise": 1 * FF, "charge_fall": 1 * FF}
+    return figure
+
+
+# state A1 high is the slower on the rising output, A2 high on the falling one; each slower state has the
+# smaller transition on its own edge
+APART = {(("A1", 1), ("A2", 0)): edges_apart(20, 10, 5, 30),
+         (("A1", 0), ("A2", 1)): edges_apart(15, 12, 25, 8)}
+
+
+@pytest.mark.parametrize("order", ["kit", "reversed"])
+def test_each_edge_takes_its_own_slowest_state(tmp_path, order):
+    rise_state, fall_state = {"A1": 1, "A2": 0}, {"A1": 0, "A2": 1}
+    runner, result = scripted_arc(tmp_path, APART, [rise_state, fall_state], order)
+    for row, slew in enumerate(result.slews):
+        for column, load in enumerate(result.loads):
+            rise, fall = runner.values(rise_state, (slew, load)), runner.values(fall_state, (slew, load))
+            assert result.tables["cell_rise"][row][column] == rise["delay_rise"]
+            assert result.tables["rise_transition"][row][column] == rise["transition_rise"]
+            assert result.tables["cell_fall"][row][column] == fall["delay_fall"]
+            assert result.tables["fall_transition"][row][column] == fall["transition_fall"]
+    with open(tmp_path / "B1_Y_negative_slowest.csv") as stream:
+        used = {(row["edge"], row["when"]) for row in csv.DictReader(stream)}
+    print(f"{order}: slowest states {sorted(used)}")
+    assert used == {("rise", "A1&!A2"), ("fall", "!A1&A2")}
 
 
 # ngspice runs of hd a21oi_2

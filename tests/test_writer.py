@@ -5,6 +5,7 @@ import shutil
 import subprocess
 
 import pytest
+from liberty.parser import parse_liberty
 
 from helvchar.cellview import load_header, load_view, write_views
 from helvchar.characterise import grid
@@ -74,11 +75,16 @@ def cell_record(cell, view, corner):
     }
 
 
-def library_of(views, corner, change=None):
-    header, cells = views
-    records = {cell: cell_record(cell, cells[cell], corner) for cell in CELLS}
+def records_of(views, corner, change=None):
+    records = {cell: cell_record(cell, views[1][cell], corner) for cell in CELLS}
     if change is not None:
         change(records)
+    return records
+
+
+def library_of(views, corner, change=None, records=None):
+    header, cells = views
+    records = records or records_of(views, corner, change)
     name = f"sky130_fd_sc_hd__{corner.name}"
     return writer.library_text(header, corner, name, [(cells[cell], records[cell]) for cell in CELLS])
 
@@ -130,6 +136,87 @@ def test_every_table_names_its_own_shape(views):
     print(f"{count} tables of {arcs} arcs use {sorted(used)}")
     assert count == arcs * len(writer.TABLE_ORDER)
     assert used == {"del_1_7_7", "del_1_8_7", "del_1_9_7"}
+
+
+# Values read back
+
+def fall_above_rise(records):
+    # one input whose fall capacitance is the larger, beside inputs whose rise is
+    records["a21oi_2"]["capacitance_f"]["B1"] = {"rise": 1.2e-15, "fall": 2.9e-15}
+
+
+def read_back(views, corner, change=None):
+    """Parsed cells of the written library, by the short cell name, with their records."""
+    records = records_of(views, corner, change)
+    top = parse_liberty(library_of(views, corner, records=records))
+    parsed = {str(group.args[0]).strip('"').split("__")[-1]: group for group in top.get_groups("cell")}
+    return parsed, records
+
+
+def pins_of(cell_group):
+    return {str(pin.args[0]).strip('"'): pin for pin in cell_group.get_groups("pin")}
+
+
+def test_input_capacitance_read_back(views):
+    parsed, records = read_back(views, make_corner("tt", 1.8, 25), fall_above_rise)
+    larger = []
+    for cell in CELLS:
+        pins = pins_of(parsed[cell])
+        assert sorted(records[cell]["capacitance_f"]) == sorted(views[1][cell]["inputs"])
+        for name, measured in records[cell]["capacitance_f"].items():
+            rise, fall = measured["rise"] / PF, measured["fall"] / PF
+            written = {key: float(pins[name][key]) for key in ("capacitance", "rise_capacitance", "fall_capacitance")}
+            print(f"{cell} {name}: rise {rise:.5f}, fall {fall:.5f} pF; written {written}")
+            assert written["rise_capacitance"] == pytest.approx(rise, rel=1e-6)
+            assert written["fall_capacitance"] == pytest.approx(fall, rel=1e-6)
+            # the mean of both edges, neither the larger nor the smaller
+            assert written["capacitance"] == pytest.approx((rise + fall) / 2, rel=1e-6)
+            larger.append("rise" if rise > fall else "fall")
+    assert set(larger) == {"rise", "fall"}
+
+
+def test_combinational_tables_read_back(views):
+    parsed, records = read_back(views, make_corner("tt", 1.8, 25))
+    count = 0
+    for cell in CELLS:
+        # a non-unate pin has a positive and a negative arc: key by the sense too
+        groups_by_arc = {}
+        for name, pin in pins_of(parsed[cell]).items():
+            for timing in pin.get_groups("timing"):
+                key = (name, str(timing["related_pin"]).strip('"'), str(timing["timing_sense"]).strip('"'))
+                assert key not in groups_by_arc, key
+                groups_by_arc[key] = timing
+        assert len(groups_by_arc) == len(records[cell]["arcs"])
+        for arc in records[cell]["arcs"]:
+            timing = groups_by_arc[(arc["pin"], arc["related_pin"], arc["timing_sense"])]
+            for kind in writer.TABLE_ORDER:
+                table = timing.get_group(kind)
+                slews, loads = table.get_array("index_1")[0], table.get_array("index_2")[0]
+                values = table.get_array("values")
+                assert list(slews) == pytest.approx([slew / NS for slew in arc["index_1_s"]], rel=1e-6)
+                assert list(loads) == pytest.approx([load / PF for load in arc["index_2_f"]], rel=1e-6)
+                expected = [[value / NS for value in row] for row in arc["tables"][kind]]
+                assert [list(row) for row in values] == [pytest.approx(row, rel=1e-6) for row in expected], \
+                    (cell, arc["related_pin"], kind)
+                count += 1
+    print(f"{count} tables read back equal to their records")
+    assert count == sum(len(records[cell]["arcs"]) for cell in CELLS) * len(writer.TABLE_ORDER)
+
+
+@pytest.mark.parametrize("longer", [0, 1], ids=["first_arc_longer", "second_arc_longer"])
+def test_input_max_transition_is_the_longest_slew_axis(views, longer):
+    # mux2i_1 S drives Y through two arcs; one of them gets an eighth slew
+    def extend(records):
+        arc = [arc for arc in records["mux2i_1"]["arcs"] if arc["related_pin"] == "S"][longer]
+        arc["index_1_s"] = grid.extend_axis(arc["index_1_s"], arc["index_1_s"][-1] * 1.001)
+        for table in arc["tables"].values():
+            table.append([value * 1.1 for value in table[-1]])
+    parsed, records = read_back(views, make_corner("tt", 1.8, 25), extend)
+    ends = [arc["index_1_s"][-1] / NS for arc in records["mux2i_1"]["arcs"] if arc["related_pin"] == "S"]
+    written = float(pins_of(parsed["mux2i_1"])["S"]["max_transition"])
+    print(f"S arcs end at {ends} ns; max_transition {written}")
+    assert len(ends) == 2 and ends[longer] > ends[1 - longer]
+    assert written == pytest.approx(ends[longer], rel=1e-6)
 
 
 # Corner in the header

@@ -180,6 +180,36 @@ def test_clear_has_only_its_fall_tables(views):
     assert "max_transition : 0.28;" in text and "max_capacitance : 0.3;" in text
 
 
+def largest_in_the_last_clear_arc(view, record):
+    # the largest transition of Q inside the !CLK clear arc's fall_transition, away from its last corner
+    record["arcs"][2]["tables"]["fall_transition"][1][2] = 0.61 * NS
+
+
+def test_max_transition_of_q_is_the_largest_of_all_its_arcs(views):
+    for change, expected in ((None, "0.28"), (largest_in_the_last_clear_arc, "0.61")):
+        text = pin_body(cell_body(library_with_flop(views, change), "sky130_fd_sc_hd__dfrtp_4"), "Q")
+        print(f"{change.__name__ if change else 'as made'}: max_transition {expected} expected")
+        assert f"max_transition : {expected};" in text
+
+
+def d_fall_above_rise(view, record):
+    record["capacitance_f"]["D"] = {"rise": 1.9e-15, "fall": 2.6e-15}
+
+
+def test_capacitance_of_the_flop_pins_read_back(views):
+    top = LibertyParser().parse_liberty(library_with_flop(views, d_fall_above_rise))
+    (cell,) = [group for group in top.get_groups("cell") if "dfrtp_4" in str(group.args[0])]
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+    # CLK and RESET_B rise above fall, D the other way
+    expected = {"CLK": (1.8e-3, 1.7e-3), "D": (1.9e-3, 2.6e-3), "RESET_B": (3.1e-3, 3.0e-3)}
+    for name, (rise, fall) in expected.items():
+        written = {key: float(pins[name][key]) for key in ("capacitance", "rise_capacitance", "fall_capacitance")}
+        print(f"{name}: {written}")
+        assert written["rise_capacitance"] == pytest.approx(rise, rel=1e-6)
+        assert written["fall_capacitance"] == pytest.approx(fall, rel=1e-6)
+        assert written["capacitance"] == pytest.approx((rise + fall) / 2, rel=1e-6)
+
+
 def test_pins_of_the_flop(views):
     text = cell_body(library_with_flop(views), "sky130_fd_sc_hd__dfrtp_4")
     clock, data, reset = (pin_body(text, pin) for pin in ("CLK", "D", "RESET_B"))
