@@ -13,7 +13,7 @@ from helvchar.cellview import load_view
 from helvchar.corner import make_corner
 from helvchar.liberty import abc, writer
 from helvchar.liberty.writer import LibertyError
-from test_writer import CELLS, cell_record, groups, views  # noqa: F401 (views: the module fixture of test_writer)
+from test_writer import CELLS, cell_record, groups, pins_of, views  # noqa: F401 (views: the module fixture of test_writer)
 
 NS = 1e-9
 PF = 1e-12
@@ -199,7 +199,7 @@ def d_fall_above_rise(view, record):
 def test_capacitance_of_the_flop_pins_read_back(views):
     top = LibertyParser().parse_liberty(library_with_flop(views, d_fall_above_rise))
     (cell,) = [group for group in top.get_groups("cell") if "dfrtp_4" in str(group.args[0])]
-    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+    pins = pins_of(cell)
     # CLK and RESET_B rise above fall, D the other way
     expected = {"CLK": (1.8e-3, 1.7e-3), "D": (1.9e-3, 2.6e-3), "RESET_B": (3.1e-3, 3.0e-3)}
     for name, (rise, fall) in expected.items():
@@ -293,7 +293,7 @@ def test_liberty_parser_reads_the_library(views):
     top = LibertyParser().parse_liberty(library_with_flop(views))
     (cell,) = [group for group in top.get_groups("cell") if "dfrtp_4" in str(group.args[0])]
     (ff,) = cell.get_groups("ff")
-    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+    pins = pins_of(cell)
     print(f"liberty-parser: {len(top.get_groups('cell'))} cells, pins {sorted(pins)}")
     assert [str(name).strip('"') for name in ff.args] == ["IQ", "IQ_N"]
     assert len(top.get_groups("cell")) == 4
