@@ -284,7 +284,7 @@ def kit_numbers_in(data, cell_text):
               if not (path == "/area" or path.rsplit("/", 1)[-1] in INDEX_KEYS or "/side_states/" in path)]
     found += [path for path, number in numbers if "/side_states/" in path and number not in (0, 1)]
     kit_area = [float(value) for value in re.findall(r"^\s*area :\s*([-0-9.e]+);", cell_text, re.M)]
-    if [number for path, number in numbers if path == "/area"] != kit_area[:1] or len(kit_area) != 1:
+    if len(kit_area) != 1 or [number for path, number in numbers if path == "/area"] != kit_area:
         found.append("/area")
     kit_grids = {key: {tuple(row) for row in kit_lists(cell_text, key)} for key in ("index_1", "index_2", "index_3")}
     last_loads = {row[-1] for row in kit_grids["index_2"]}

@@ -5,7 +5,7 @@ import shutil
 import subprocess
 
 import pytest
-from liberty.parser import parse_liberty
+from liberty.parser import LibertyParser
 
 from helvchar.cellview import load_header, load_view, write_views
 from helvchar.characterise import grid
@@ -148,7 +148,7 @@ def fall_above_rise(records):
 def read_back(views, corner, change=None):
     """Parsed cells of the written library, by the short cell name, with their records."""
     records = records_of(views, corner, change)
-    top = parse_liberty(library_of(views, corner, records=records))
+    top = LibertyParser().parse_liberty(library_of(views, corner, records=records))
     parsed = {str(group.args[0]).strip('"').split("__")[-1]: group for group in top.get_groups("cell")}
     return parsed, records
 
