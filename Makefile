@@ -18,6 +18,8 @@ library_file = $(BUILD)/$(1)/$(2)/$(call full,$(1),$(2)).lib
 
 .PHONY: all venv test ci libraries abc-read map signoff figures pending check bench samples clean
 .DELETE_ON_ERROR:
+# keep every file a rule makes, intermediate ones too (cell views, reach and netlist records)
+.SECONDARY:
 
 # the default build runs JOBS steps at a time, unless make was given its own -j
 ifeq ($(filter -j%,$(MAKEFLAGS)),)
@@ -26,7 +28,7 @@ endif
 
 all: $(STAMP)
 	$(MAKE) --no-print-directory $(DEFAULT_JOBS) $(DEFAULT_LIB)
-	$(HELVCHAR) summary $(DEFAULT_LIB)
+	$(HELVCHAR) summary $(DEFAULT_LIB) --netlists $(BUILD)/hd/netlists/netlists.json
 
 # virtual environment
 venv: $(STAMP)
@@ -44,17 +46,22 @@ $(BUILD)/models/%.spice: $(STAMP)
 $(BUILD)/%/cellview/header.json: $(CELL_LIST) $(STAMP)
 	$(HELVCHAR) views $* --cells $(CELL_LIST) --out $(BUILD)/$*/cellview
 
+# cell netlists, one target a library: extracted by signoff, or the schematic where the layout can't be matched
+$(BUILD)/%/netlists/netlists.json: $(BUILD)/%/cellview/header.json signoff/%.toml signoff/pending
+	$(HELVCHAR) netlists $* --config signoff/$*.toml --cells $(CELL_LIST) --views $(BUILD)/$*/cellview \
+	  --pending signoff/pending --out $(BUILD)/$*/netlists
+
 # one library at one corner
 define corner_rules
-$(BUILD)/$(1)/$(2)/reach/%.json: $(BUILD)/$(1)/cellview/header.json $(BUILD)/models/$(firstword $(subst _, ,$(2))).spice corners/$(2).toml
-	$(HELVCHAR) reach $(1) corners/$(2).toml $$* --views $(BUILD)/$(1)/cellview \
+$(BUILD)/$(1)/$(2)/reach/%.json: $(BUILD)/$(1)/cellview/header.json $(BUILD)/$(1)/netlists/netlists.json $(BUILD)/models/$(firstword $(subst _, ,$(2))).spice corners/$(2).toml
+	$(HELVCHAR) reach $(1) corners/$(2).toml $$* --views $(BUILD)/$(1)/cellview --netlists $(BUILD)/$(1)/netlists \
 	  --models $(BUILD)/models/$(firstword $(subst _, ,$(2))).spice --run $(BUILD)/$(1)/$(2)/run/reach/$$* --out $$@
 
 $(BUILD)/$(1)/$(2)/ceiling.json: $(foreach cell,$(CELLS),$(BUILD)/$(1)/$(2)/reach/sky130_fd_sc_$(1)__$(cell).json)
 	$(HELVCHAR) ceiling $$^ --out $$@
 
 $(BUILD)/$(1)/$(2)/cells/%.json: $(BUILD)/$(1)/$(2)/ceiling.json
-	$(HELVCHAR) characterise $(1) corners/$(2).toml $$* --views $(BUILD)/$(1)/cellview \
+	$(HELVCHAR) characterise $(1) corners/$(2).toml $$* --views $(BUILD)/$(1)/cellview --netlists $(BUILD)/$(1)/netlists \
 	  --models $(BUILD)/models/$(firstword $(subst _, ,$(2))).spice --run $(BUILD)/$(1)/$(2)/run/$$* \
 	  --ceiling $$< --out $$@
 
@@ -89,7 +96,7 @@ signoff: $(LIBRARIES)
 	status=0; for config in $(LIBS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 figures:
-	$(HELVCHAR) figures $(foreach lib,$(LIBS),$(BUILD)/signoff/$(lib)/report.json)
+	$(HELVCHAR) figures $(foreach lib,$(LIBS),$(BUILD)/signoff/$(lib)/report.json) --configs $(foreach lib,$(LIBS),signoff/$(lib).toml)
 
 pending:
 	$(VENV)/bin/python -m helvchar.pending signoff/pending

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, N7 when the default build was tried on a fresh clone, and N8, N10 and N11 while the flip-flops were added, each with the run named in its row. N9 is a start-up case that the flip-flop work was asked to cover, not one seen in a run. H1 is the finding of a build of the CI sample at shipped corners that the project had not used, judged by ``signoff run``. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, N7 when the default build was tried on a fresh clone, and N8, N10 and N11 while the flip-flops were added, and N12 and N13 when the CI sample was first built from extracted netlists, each with the run named in its row. N9 is a start-up case that the flip-flop work was asked to cover, not one seen in a run. H1 is the finding of a build of the CI sample at shipped corners that the project had not used, judged by ``signoff run``. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. X1 to X5 are the cases of a review, by reading only, of the change to netlists extracted by ``signoff extract``; X1 did not hold for the project as built, and each row names the test or run that now covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,16 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - high
      - Every run starts from a ``.spiceinit`` in its run folder that holds the kit's ``spinit`` as read when the run starts, then the run's own settings and an ``echo`` of each kit variable. A run whose echoed variables differ from the kit's stops with the deck's name, and so does a missing or unparsable kit ``spinit``.
      - ``tests/test_initialisation.py``: one point of hdll ``buf_1`` at ss_n40C_1v44 through helvchar's runner lies within 0.5% of the same deck run by plain ngspice from the kit's ``spinit``, and more than 1.5% from plain ngspice without it (rise 289.133 ps, 289.133 ps and 276.819 ps; fall 222.292 ps, 222.292 ps and 216.804 ps). An init file without the kit's lines, short of one of them or with another mode fails the run, and a missing or garbled kit ``spinit`` fails it before ngspice starts. The CI sample rebuilt with the runner of commit 9316443 was compared with the samples of commit 767c43e at the grid points that both hold. hd was as it was (two values of hd ``nand2_1`` at 1.8 V moved in the sixth digit). hdll's combinational rise tables (``cell_rise`` and ``rise_transition``) moved by 0.25 to 0.64% at the median at 1.8 V and by 2.5 to 4.0% at 0.9 V, its fall tables by at most 0.33% and 1.06% at the median, and its pin capacitances by under 0.6%. ``signoff run`` passed both configurations on it. A scratch build of hdll at ss_n40C_1v44 with the same runner passed sign-off's arcs check on 135 of 135 items.
+   * - N12
+     - In the first build of the CI sample from extracted netlists, the hdll slew ceiling at tt_025C_0v90 rose from 42 ns to 103 ns (hdll ``inv_1``'s pull-up is slower as drawn), and the slew axes now reach 225 ns. There, hdll ``a21oi_2`` B1 to Y has three side states whose fall delays lie within 0.05% of each other (53.066, 53.067 and 53.058 ns at 201 ns and 9.3 fF), so solver noise decided the slowest state from point to point, while the fall transition of ``A1&!A2`` is 5% above the others'. The table kept switching between the two transition curves, missed 4.2% (1129 ps) between points at 25 by 14 points, and the cell was left out of the hdll library at 0.9 V.
+     - high
+     - Side states whose delays lie within 0.1% (ten times ``reltol``) of the slowest count as equally slow, and the one with the largest transition is taken, with its own delay.
+     - ``tests/test_side_states.py``: two scripted states 0.05% apart take the faster one's larger transition, and 0.11% apart the slower one's own, each with the states in both orders; the CI build, in which hdll ``a21oi_2`` is written at both corners.
+   * - N13
+     - In the same build, sign-off's arcs check failed hdll ``dfrtp_4`` at tt_025C_0v90, RESET_B to Q with the clock high, fall transition at a RESET_B slew of 161 ns and 0.5 fF: the table gave 3167 ps and sign-off's ngspice 2958 to 3005 ps. helvchar's own deck gave the same 2375 ps (before the derate) at any step and method, but the figure depends on when the clear edge comes after the clock edge that stored the value: 2103, 2264, 2368 and 2516 ps at 50 ns, 0.3, 1 and 10 us in a deck of its own, because internal stack nodes (``net144``, ``net81``) drift by leakage for microseconds at 0.9 V. At a RESET_B slew of 1.5 ns the same change moved it by 0.6%. helvchar's set-up phases grew with the measured slew (2 half periods, about 1 us at that point), so the table's slew axis carried that drift.
+     - medium
+     - In the clear arcs, the phases that write the state take the window of the arc's fastest slew and largest load, the same for every point of a table, and only the measured phase grows with the slew.
+     - ``tests/test_sequential.py``: the clock edge that stores the value and the measured clear edge lie two set-up phases apart at three slews; the CI build and ``signoff run`` on it.
    * - C1
      - ``conb_1`` has no input, so no pattern makes its outputs move, no VDDmin onset is found, the cell is undecided and left out, and mapping and timed paths are skipped while CI passes.
      - high
@@ -142,3 +152,28 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - high
      - To be built with the VDDmin stimulus: cells with asynchronous set or reset get windows that assert it against the opposite stored value in both clock phases, release it, and check that the value holds, judged by the same failure criteria.
      - Not built yet (VDDmin stimulus); the rule stands on ``signoff/pending``.
+   * - X1
+     - A model include that names only MOS files gives ``conb_1``'s poly resistors no model, so every library loses its tie cell.
+     - high as written, none as built
+     - The include already loads ``models_resistors`` and the ``parameters_res`` files of the section.
+     - ``tests/test_models.py``: the deck that compares the include with the full section for ``tt`` and ``tt_mm`` now holds hd ``conb_1`` and compares the current that its HI resistor draws (156.385 mA into 1.0 V nominal, 189.599 mA at seed 7 of ``tt_mm``, equal to every printed digit).
+   * - X2
+     - The CI budget left out costs that the plan itself measured (model loads of the sample decks, the search ladder, faults that re-simulate whole cells, the flip-flops' measured characterisation), some 230 single-core minutes in all.
+     - high
+     - Characterisation and the samples must get cheaper per point; nominal runs merge parallel fingers (X3).
+     - ``make bench`` before and after, run side by side, and the 2-core CI time, in the closing note of the extracted-netlist change. The VDDmin part is not built yet.
+   * - X3
+     - Merging parallel fingers by averaging ``ad`` and ``as`` puts a reversed finger's source area on the drain node, so the merged ``inv_8`` has the wrong output capacitance.
+     - medium
+     - ``helvchar.netlist.merge_fingers`` exchanges ``ad``/``as`` and ``pd``/``ps`` of a finger written the other way round before the average, weighted by each instance's finger count.
+     - ``tests/test_merge.py``: hd ``inv_8`` and hd ``dfrtp_4`` from their extracted netlists, merged and per finger, at one point each, agree within 0.1% in delay, transition and (``inv_8``) input charge; a 5% larger load moves the delay by over 2%. Hand-written pairs that differ in ``w``, in a node or in model stay two instances, and a reversed finger merges with its areas exchanged in both line orders.
+   * - X4
+     - A cell that stops matching after a kit or netgen update falls back to its schematic while sign-off still counts it in the extracted group, so its schematic error hides in the 10% median.
+     - medium
+     - Only a layout that does not match its schematic, or a schematic device that can't be matched, leaves a cell on its schematic. The netlist step stops unless those cells are exactly the ones that the sign-off configuration lists with ``[[cell]] netlist``, on the very file that is characterised, and each has its ``helvchar:netlist`` row on ``signoff/pending``.
+     - ``tests/test_extraction.py``: with ``signoff extract`` itself, a configuration that lacks the hdll ``a21oi_2`` entry, one that lists hd ``inv_1`` (which extracts), one that points sign-off at another file, a missing and a stale pending row; with a stand-in for the tool, any other failure, an unread line, a missing file, a wrong exit code and a garbled netlist.
+   * - X5
+     - A cell left on the hdll CDL keeps ``m=8`` as one instance with one mismatch draw, which understates the weak-inversion tail.
+     - low
+     - ``helvchar.netlist.write_run_netlist`` with ``mismatch`` (``split_fingers``) writes one instance a finger, keeping an extracted netlist's fingers as they are. No command runs mismatch yet: the VDDmin bench, which will use it, is not built.
+     - ``tests/test_mismatch_fingers.py``: the mismatch form of hdll ``inv_8`` on its CDL holds 8 pull-down and 8 pull-up instances, and at ``tt_mm`` with the gate at 0.45 V the 8 pull-down currents all differ and change with the seed, while the nominal models give 8 equal ones.

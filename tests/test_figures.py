@@ -86,7 +86,7 @@ def test_figures_command_prints_the_timing_checks_apart(tmp_path, capsys):
     folder, path = report(tmp_path, {"kit_median_error_tt_025C_1v80_plain_pct": 8.08,
                                      "kit_median_error_tt_025C_1v80_constraints_pct": 40.81})
     write(folder / "models" / "reference.tt_025C_1v80.csv", ROWS + CHECKS)
-    assert cli.main(["figures", str(path)]) == 0
+    assert cli.main(["figures", str(path), "--configs", config(tmp_path, ["a21oi_2", "inv_1"])]) == 0
     printed = capsys.readouterr().out
     print(printed)
     assert "kit_median_error_tt_025C_1v80_constraints_pct = 40.81" in printed
@@ -120,28 +120,83 @@ def report(tmp_path, reported):
     return folder, path
 
 
+def config(tmp_path, schematic=()):
+    # a sign-off configuration whose [[cell]] netlist entries name the cells on their schematic
+    path = tmp_path / "hd.toml"
+    entry = '[[cell]]\nname = "sky130_fd_sc_hd__{}"\nnetlist = "build/hd/netlists/{{cell}}.spice"\n'
+    path.write_text("".join(entry.format(cell) for cell in schematic))
+    return str(path)
+
+
 def test_figures_command_prints_the_breakdown(tmp_path, capsys):
     folder, path = report(tmp_path, {"kit_median_error_tt_025C_1v80_plain_pct": 8.08})
     write(folder / "models" / "reference.tt_025C_1v80.csv", ROWS)
-    assert cli.main(["figures", str(path)]) == 0
+    assert cli.main(["figures", str(path), "--configs", config(tmp_path, ["a21oi_2", "inv_1"])]) == 0
     printed = capsys.readouterr().out
     print(printed)
     assert "kit_median_error_tt_025C_1v80_plain_pct = 8.08" in printed
     assert "a21oi_2" in printed and "inv_1" in printed
 
 
+@pytest.mark.parametrize("schematic", [["a21oi_2"], ["inv_1"]])
+def test_figures_command_splits_the_extracted_and_plain_groups(tmp_path, capsys, schematic):
+    folder, path = report(tmp_path, {"kit_median_error_tt_025C_1v80_extracted_pct": 6.1,
+                                     "kit_median_error_tt_025C_1v80_plain_pct": 9.2})
+    write(folder / "models" / "reference.tt_025C_1v80.csv", ROWS)
+    assert cli.main(["figures", str(path), "--configs", config(tmp_path, schematic)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    extracted = printed[printed.index("extracted group"):printed.index("plain_pct")]
+    plain = printed[printed.index("plain group"):]
+    (other,) = {"a21oi_2", "inv_1"} - set(schematic)
+    assert schematic[0] in plain and other not in plain
+    assert other in extracted and schematic[0] not in extracted
+
+
+def test_figures_command_fails_on_a_group_without_points(tmp_path, capsys):
+    folder, path = report(tmp_path, {"kit_median_error_tt_025C_1v80_plain_pct": 9.2})
+    write(folder / "models" / "reference.tt_025C_1v80.csv", ROWS)
+    assert cli.main(["figures", str(path), "--configs", config(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "no compared point of no cell" in error
+
+
+def test_figures_command_needs_a_configuration_a_report(tmp_path):
+    _, path = report(tmp_path, {"kit_median_error_tt_025C_1v80_plain_pct": 9.2})
+    with pytest.raises(SystemExit, match="one sign-off configuration a report"):
+        cli.main(["figures", str(path), "--configs", config(tmp_path), config(tmp_path)])
+
+
 def test_figures_command_without_reference_file_fails(tmp_path, capsys):
     _, path = report(tmp_path, {"kit_median_error_tt_025C_1v80_plain_pct": 8.08})
-    assert cli.main(["figures", str(path)]) == 1
+    assert cli.main(["figures", str(path), "--configs", config(tmp_path, ["a21oi_2"])]) == 1
     assert "no reference file" in capsys.readouterr().err
 
 
 def test_figures_command_without_median_fails(tmp_path):
     _, path = report(tmp_path, {"cells": 8})
-    with pytest.raises(SystemExit):
-        cli.main(["figures", str(path)])
+    with pytest.raises(SystemExit, match="no kit_median_error figure"):
+        cli.main(["figures", str(path), "--configs", config(tmp_path)])
 
 
 def test_figures_command_without_report_fails(tmp_path):
-    with pytest.raises(SystemExit):
-        cli.main(["figures", str(tmp_path / "report.json")])
+    with pytest.raises(SystemExit, match="no sign-off report"):
+        cli.main(["figures", str(tmp_path / "report.json"), "--configs", config(tmp_path)])
+
+
+def test_comparison_table_by_cell_and_table(tmp_path):
+    # the second build halves every error of the first
+    first = write(tmp_path / "first.csv", ROWS + CHECKS)
+    halved = [(",110,100", ",105,100"), (",70,100", ",85,100"), (",105,100", ",102.5,100"), (",40,50", ",45,50"),
+              (",12,10", ",11,10"), (",-13.5,-15", ",-14.25,-15")]
+    second = write(tmp_path / "second.csv", [row.replace(*change) for row, change in zip(ROWS, halved)] + CHECKS)
+    lines = figures.comparison_lines([("one", first), ("two", second)])
+    print("\n".join(lines))
+    rows = {line.split(" | ")[0].strip("| `"): line.split(" | ")[1:] for line in lines[2:]}
+    assert rows["a21oi_2"][0] == "10.0% / 5.0%"       # cell_rise: 10, 30, 5 % and 5, 15, 2.5 %
+    assert rows["a21oi_2"][3] == "20.0% / 10.0%"      # fall_transition
+    assert rows["inv_1"][1] == "20.0% / 10.0%" and rows["inv_1"][0] == "10.0% / 5.0%"
+    assert rows["a21oi_2"][2] == "- / -"
+    assert rows["all cells"][4].rstrip(" |") == "15.0% / 7.5%"
+    assert rows["timing checks"][4].rstrip(" |") == "22.5% / 22.5%"     # 20, 25, 10 and 25 %

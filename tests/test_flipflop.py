@@ -13,6 +13,7 @@ from helvchar.corner import make_corner
 from helvchar.kit import library
 
 from kitcut import write_cut_views
+from netlists import extracted_cell
 
 pytestmark = pytest.mark.slow
 
@@ -38,7 +39,8 @@ def setup(work):
     header, view = write_cut_views("hd", CELL, work)
     include = models.write_include("tt", False, work / "models")
     name = library("hd").cell(CELL)
-    bench = cell.bench_for("hd", name, CORNER, header, view, include, work / "run")
+    source = extracted_cell("hd", CELL, work / "netlist")
+    bench = cell.bench_for("hd", name, CORNER, header, view, include, work / "run", source)
     return bench, view, seq.storage_of(view)
 
 

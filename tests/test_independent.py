@@ -6,13 +6,14 @@ import time
 import numpy as np
 import pytest
 
-from helvchar import models, netlist
+from helvchar import models
 from helvchar.characterise import cell, combinational as comb
 from helvchar.corner import make_corner
 from helvchar.kit import REFERENCE_CORNER, library
 
 import plainspice
 from kitcut import write_cut_views
+from netlists import extracted_cell
 
 pytestmark = pytest.mark.slow
 
@@ -118,10 +119,9 @@ def crossing(times, wave, level, rising, after):
     return float(np.interp(level, wave[segment][::-1], times[segment][::-1]))
 
 
-def independent_figures(short, slew, include, folder):
+def independent_figures(short, slew, include, folder, cell_netlist):
     definition = kit_header(short)
     ramp = full_ramp(definition, slew)
-    cell_netlist = netlist.write_cell_netlist(library(short), CELL, folder / f"{CELL}.spice")
     times, a, y, current = run_independent(independent_deck(short, ramp, include, cell_netlist), folder)
     vdd = CORNER.vdd
 
@@ -151,10 +151,10 @@ def independent_figures(short, slew, include, folder):
 
 # helvchar's figures
 
-def helvchar_figures(short, include, work):
+def helvchar_figures(short, include, work, source):
     header, view = write_cut_views(short, CELL, work)
     run_dir = work / f"helvchar_{short}"
-    bench = cell.bench_for(short, library(short).cell(CELL), CORNER, header, view, include, run_dir)
+    bench = cell.bench_for(short, library(short).cell(CELL), CORNER, header, view, include, run_dir, source)
     runner = comb.Runner(bench, run_dir)
     ((pin, arc, slews, loads),) = cell.arcs_of(view)
     assert (pin, arc.related_pin, arc.sense, arc.states) == ("Y", "A", "negative_unate", [{}])
@@ -184,16 +184,18 @@ def include(work):
 
 
 def both(short, include, work):
+    # both decks simulate the cell as drawn, from the same extracted file
+    source = extracted_cell(short, CELL, work / f"netlist_{short}")
     started = time.perf_counter()
-    ours = helvchar_figures(short, include, work)
+    ours = helvchar_figures(short, include, work, source)
     print(f"{short} {CELL}: helvchar ramp {ours['ramp'] / PS:.3f} ps, derate {ours['derate']}, "
           f"window {ours['window'][0] / NS:.3f} ns, step {ours['window'][1] / PS:.3f} ps "
           f"({time.perf_counter() - started:.1f} s)")
     started = time.perf_counter()
-    theirs = independent_figures(short, SLEW, include, work / f"independent_{short}")
+    theirs = independent_figures(short, SLEW, include, work / f"independent_{short}", source)
     print(f"{short} {CELL}: independent ramp {theirs['ramp'] / PS:.3f} ps, derate {theirs['derate']}, "
           f"{theirs['samples']} samples ({time.perf_counter() - started:.1f} s)")
-    return ours, theirs
+    return ours, theirs, source
 
 
 @pytest.fixture(scope="module")
@@ -225,7 +227,7 @@ def relative(a, b):
 # Tests
 
 def test_hd_delay_and_transition(hd):
-    ours, theirs = hd
+    ours, theirs, _ = hd
     failures = compare("hd", ours, theirs, TABLES, "ps", PS, DELAY_BOUND)
     assert not failures, f"outside {100 * DELAY_BOUND:.0f} %: {failures}"
 
@@ -239,19 +241,19 @@ def test_hd_delay_and_transition(hd):
 def test_hd_input_capacitance(hd):
     # Integrate the charge rather than take an AC admittance: a small-signal capacitance leaves out
     # the Miller charge of the switching output, which helvchar's figure holds.
-    ours, theirs = hd
+    ours, theirs, _ = hd
     failures = compare("hd", ours, theirs, ("capacitance_rise", "capacitance_fall"), "fF", FF, CHARGE_BOUND)
     assert not failures, f"outside {100 * CHARGE_BOUND:.0f} %: {failures}"
 
 
 def test_hdll_delay_and_derate(hdll, include, work):
-    ours, theirs = hdll
+    ours, theirs, source = hdll
     assert theirs["derate"] == HDLL_DERATE and ours["derate"] == HDLL_DERATE
     failures = compare("hdll", ours, theirs, TABLES, "ps", PS, DELAY_BOUND)
     assert not failures, f"outside {100 * DELAY_BOUND:.0f} %: {failures}"
 
     # check the derate turned over (ramp slew / derate / 0.6) falls outside the bound
-    flipped = independent_figures("hdll", SLEW / HDLL_DERATE ** 2, include, work / "independent_hdll_flipped")
+    flipped = independent_figures("hdll", SLEW / HDLL_DERATE ** 2, include, work / "independent_hdll_flipped", source)
     print(f"hdll {CELL}: flipped-derate ramp {flipped['ramp'] / PS:.3f} ps")
     for name in ("cell_rise", "cell_fall"):
         gap = relative(ours[name], flipped[name])

@@ -13,6 +13,7 @@ from helvchar.kit import library
 
 import plainspice
 from kitcut import write_cut_views
+from netlists import extracted_cell
 from test_spice import RC_DECK as RC_TEMPLATE
 
 PS = 1e-12
@@ -59,7 +60,8 @@ def test_hdll_buf_1_at_ss_n40C_matches_the_kit_initialisation(tmp_path):
     header, view = write_cut_views("hdll", CELL, tmp_path)
     include = models.write_include("ss", False, tmp_path / "models")
     run_dir = tmp_path / "helvchar"
-    bench = cell.bench_for("hdll", library("hdll").cell(CELL), CORNER, header, view, include, run_dir)
+    source = extracted_cell("hdll", CELL, tmp_path / "netlist")
+    bench = cell.bench_for("hdll", library("hdll").cell(CELL), CORNER, header, view, include, run_dir, source)
     runner = comb.Runner(bench, run_dir)
     ((pin, arc, slews, loads),) = cell.arcs_of(view)
     assert (pin, arc.related_pin, arc.sense) == ("X", "A", "positive_unate")

@@ -35,8 +35,8 @@ def kit_views(tmp_path_factory):
 
 def run(work, command, cell, *extra):
     return cli.main([command, "hdll", str(CORNER_FILE), cell, "--views", str(work / "views"),
-                     "--models", str(work / "no_models.spice"), "--run", str(work / "run" / command),
-                     "--out", str(work / command / f"{cell}.json"), *extra])
+                     "--netlists", str(work / "netlists"), "--models", str(work / "no_models.spice"),
+                     "--run", str(work / "run" / command), "--out", str(work / command / f"{cell}.json"), *extra])
 
 
 # Views
@@ -91,18 +91,16 @@ def test_a_netlist_cell_without_liberty_fails(tmp_path, monkeypatch):
     assert not (tmp_path / "views").exists()
 
 
-def test_a_liberty_cell_without_netlist_fails_at_reach(tmp_path, monkeypatch, capsys):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    monkeypatch.setenv("PDK_ROOT", str(kit_with_netlist(tmp_path / "pdk", "* no cell\n")))
+def test_a_cell_without_its_netlist_fails_at_reach(tmp_path, capsys):
     write_views("hd", ["nand3_1"], tmp_path / "views")
-    print("nand3_1: in the Liberty, not in the netlist")
+    print("nand3_1: in the views, no file of the netlist step")
     code = cli.main(["reach", "hd", str(CORNER_FILE), "sky130_fd_sc_hd__nand3_1", "--views", str(tmp_path / "views"),
-                     "--models", str(tmp_path / "no_models.spice"), "--run", str(tmp_path / "run"),
-                     "--out", str(tmp_path / "reach.json")])
+                     "--netlists", str(tmp_path / "netlists"), "--models", str(tmp_path / "no_models.spice"),
+                     "--run", str(tmp_path / "run"), "--out", str(tmp_path / "reach.json")])
     error = capsys.readouterr().err
     print(error)
     assert code == 1
-    assert "sky130_fd_sc_hd__nand3_1: no such cell in" in error
+    assert "sky130_fd_sc_hd__nand3_1: no netlist" in error and "run the netlist step" in error
     assert not (tmp_path / "reach.json").exists()
 
 

@@ -1,4 +1,4 @@
-# Model include: section lines, failures, and the same delays as the kit's full .lib section (F11)
+# Model include: section lines, failures, and the same figures as the kit's full .lib section (F11, X1)
 
 import re
 import tempfile
@@ -38,8 +38,8 @@ OPTIONS = f".option num_threads=1 seed={SEED}"
 
 def delay_deck(model_line: str) -> str:
     hd = kit.library("hd")
-    cells = netlist.cell_subckt(hd, "inv_1") + netlist.cell_subckt(hd, "dfxtp_1")
-    return f"""* inverter and flip-flop delay
+    cells = netlist.cell_subckt(hd, "inv_1") + netlist.cell_subckt(hd, "dfxtp_1") + netlist.cell_subckt(hd, "conb_1")
+    return f"""* inverter and flip-flop delay, tie cell current
 {model_line}
 {cells}
 {OPTIONS}
@@ -51,9 +51,12 @@ VCK ck 0 PULSE(0 1.8 200p 50p 50p 450p 1n)
 VD d 0 PWL(0 0 600p 0 650p 1.8)
 X2 ck d 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 C2 q 0 5f
+X3 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
+VHI hi 0 1.0
 .tran 1p 2n
 .meas tran tphl trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
 .meas tran tcq trig v(ck) val=0.9 rise=2 targ v(q) val=0.9 rise=1
+.meas tran ihi find i(VHI) at=1n
 .end
 """
 
@@ -137,16 +140,18 @@ def test_include_matches_full_section(tmp_path):
 
     delays = {}
     for (source, section), (output, seconds) in results.items():
-        delays[source, section] = {name: measured(output, name) for name in ("tphl", "tcq")}
+        delays[source, section] = {name: measured(output, name) for name in ("tphl", "tcq", "ihi")}
         print(f"{source:7s} {section:5s} {seconds:5.2f} s  "
-              + "  ".join(f"{name}={value * 1e12:.4f} ps" for name, value in delays[source, section].items()))
+              + "  ".join(f"{name}={value * 1e12:.4f} ps" for name, value in delays[source, section].items()
+                          if name != "ihi")
+              + f"  ihi={delays[source, section]['ihi'] * 1e6:.4f} uA")
     for section in ("tt", "tt_mm"):
-        for name in ("tphl", "tcq"):
+        for name in ("tphl", "tcq", "ihi"):
             small, full = delays["include", section][name], delays["full", section][name]
             assert abs(small - full) <= 1e-3 * abs(full), (section, name, small, full)
-    # the mismatch run must move each delay by more than the 0.1 % agreement, so that an include
+    # the mismatch run must move each figure by more than the 0.1 % agreement, so that an include
     # that lost the mismatch (giving the nominal delay) would fail the check above
-    for name in ("tphl", "tcq"):
+    for name in ("tphl", "tcq", "ihi"):
         nominal, mismatch = delays["full", "tt"][name], delays["full", "tt_mm"][name]
         print(f"{name}: mismatch run moves it by {100 * (mismatch - nominal) / nominal:+.2f} %")
         assert abs(mismatch - nominal) > 1e-3 * nominal, (name, nominal, mismatch)

@@ -333,3 +333,72 @@ def test_multiplier_sigma(include_dir):
     z = stats.norm.ppf((1 + CONFIDENCE) / 2)
     error = (sigma["m4"] ** 2 / N_SAMPLES + sigma["4 x m1"] ** 2 / N_SAMPLES) ** 0.5
     assert abs(mean["m4"] - mean["4 x m1"]) < z * error
+
+
+# Netlists as the netlist step keeps them
+
+EXTRACTED = (CASES / "extracted.spice").read_text()
+GOOD = "helvtest__good_1"
+GARBLED_EXTRACTED = [
+    ("Cw0 A Y 4.1e-16", "Cw0 A Y", "a capacitor line is NAME NODE NODE VALUE"),
+    ("Cw0 A Y 4.1e-16", "Cw0 A Y 4.1e-16 0", "a capacitor line is NAME NODE NODE VALUE"),
+    ("Cw0 A Y 4.1e-16", "Cw0 A Y c=4.1e-16", "a capacitor line is NAME NODE NODE VALUE"),
+    ("Cw0 A Y 4.1e-16", "Cw0 A Y 4.1e-16x", "value=4.1e-16x is not a number"),
+    ("Cw0 A Y 4.1e-16", "Cw0 A Y 4.1ef", "value=4.1ef is not a number"),
+    ("Cw0 A Y 4.1e-16", "Cw0 A Y 0", "capacitance 0 must be positive"),
+    ("Cw0 A Y 4.1e-16", "Cw0 A Y -4.1e-16", "capacitance -4.1e-16 must be positive"),
+    ("Cw0 A Y 4.1e-16", "Cw0 A Y 1e999", "value=1e999 is not finite"),
+    ("Cw1 Y VGND 2.5f", "Cw0 Y VGND 2.5f", "two elements named Cw0"),
+    ("ad=0.27 pd=2.54 as=0.27 ps=2.54", "ad=0.27 pd=2.54", "all four or none"),
+    ("ad=0.27 pd=2.54", "ad=0.27 pd=x2.54", "pd=x2.54 is not a number"),
+    ("ad=0.27 pd=2.54", "ad=-0.27 pd=2.54", "ad=-0.27 must be positive"),
+    ("w=1 l=0.15", "w=1 l=0.15 nf=2", "unsupported parameter 'nf'"),
+    ("w=1 l=0.15", "w=0 l=0.15", "w=0 must be positive"),
+    ("w=1 l=0.15", "w=1 l=0.15 m=2 mult=3", "m and mult differ"),
+    ("X1 VGND A Y VNB", "X1 VGND A Y", "needs 4 nodes, found 3"),
+    ("X1 VGND A Y VNB", "R1 VGND A Y VNB", "unsupported line"),
+    (".ends helvtest__good_1", ".ends helvtest__good_1\nX9 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+     "line outside its subckt"),
+    (".ends helvtest__good_1", "", "unterminated subckt"),
+]
+
+
+def test_extracted_netlist_is_read():
+    subckt = netlist.parse_cell(EXTRACTED, GOOD, "extracted.spice")
+    print(subckt.text("read back"))
+    assert subckt.ports == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+    assert [device.name for device in subckt.devices] == ["X0", "X1"]
+    assert subckt.devices[1].get("as") == "0.169" and subckt.devices[1].get("ad") == "0"
+    assert [capacitor.line() for capacitor in subckt.capacitors] == ["Cw0 A Y 4.1e-16", "Cw1 Y VGND 2.5f"]
+    assert netlist.parse_cell(subckt.text("again"), GOOD, "written") == subckt
+
+
+@pytest.mark.parametrize("old, new, message", GARBLED_EXTRACTED)
+def test_garbled_extracted_netlist_fails(old, new, message):
+    assert old in EXTRACTED
+    with pytest.raises(netlist.NetlistError) as error:
+        netlist.parse_cell(EXTRACTED.replace(old, new, 1), GOOD, "garbled.spice")
+    print(error.value)
+    assert message in str(error.value)
+
+
+def test_missing_extracted_file_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="no netlist .*absent.spice; run the netlist step") as error:
+        netlist.read_cell(tmp_path / "absent.spice", GOOD)
+    print(error.value)
+
+
+@pytest.mark.parametrize("text, value", [("650000u", 0.65), ("0.65", 0.65), ("2.5f", 2.5e-15), ("1Meg", 1e6),
+                                         ("1m", 1e-3), ("4.1e-16", 4.1e-16), (".5", 0.5)])
+def test_spice_value(text, value):
+    assert netlist.spice_value("cell", "line", "w", text) == pytest.approx(value, rel=1e-12)
+
+
+def test_kit_spice_reads_as_a_netlist_step_file():
+    # hd's SPICE gives sizes with a scale suffix, which the nominal form keeps as written
+    hd = kit.library("hd")
+    subckt = netlist.parse_cell(netlist.cell_subckt(hd, "inv_8"), hd.cell("inv_8"), hd.netlist)
+    merged = netlist.merge_fingers(subckt)
+    print(merged.text("merged"))
+    assert len(subckt.devices) == 16 and len(merged.devices) == 2
+    assert {(device.get("w"), device.get("m")) for device in merged.devices} == {("1e+06u", "8"), ("650000u", "8")}

@@ -3,6 +3,7 @@
 import copy
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -148,3 +149,33 @@ def test_settling_time_takes_the_later_edge_off_the_grid(order):
     assert cell._settle(results, "RESET_B", 2.0, 20.0) == pytest.approx(101.0)
     with pytest.raises(comb.CharacteriseError, match="no settled delay arc"):
         cell._settle(results, "D", 2.0, 20.0)
+
+
+# Set-up phases of the clear sequence
+
+def clear_sequence(slew, half, setup=None):
+    storage = seq.storage_of(VIEW)
+    _, clear_high, _ = seq.delay_arcs(storage, "Q")
+    bench = SimpleNamespace(vdd=1.8, thresholds=comb.Thresholds(), cell=VIEW["name"])
+    runner = seq.SequentialRunner(bench, Path("unused"), storage, 0.01 * NS)
+    extra = () if setup is None else (setup,)
+    return runner._sequence(clear_high, clear_high.states[0], slew, half, *extra)
+
+
+def test_clear_edge_follows_the_set_up_phases_at_any_slew():
+    # the clock edge that stores 1 and the measured clear edge lie 2 set-up phases apart at every slew
+    starts = []
+    for slew, half in ((0.01 * NS, 1 * NS), (1.5 * NS, 5 * NS), (100 * NS, 300 * NS)):
+        sources, measured, stop = clear_sequence(slew, half, setup=2 * NS)
+        (start, edge, before, after), = measured
+        print(f"slew {slew / NS:g} ns, half {half / NS:g} ns: clear at {start / NS:.4f} ns, stop {stop / NS:.4f} ns")
+        assert (edge, before, after) == ("fall", 1, 0)
+        assert stop == pytest.approx(start + 2 * half)
+        starts.append(start - float(sources["CLK"].split()[2]))
+    assert starts == pytest.approx([4 * NS] * 3)
+
+
+def test_clear_sequence_without_set_up_phase_takes_the_half_period():
+    (start, *_), = clear_sequence(0.01 * NS, 1 * NS)[1]
+    clock_edge = float(clear_sequence(0.01 * NS, 1 * NS)[0]["CLK"].split()[2])
+    assert start - clock_edge == pytest.approx(2 * NS)

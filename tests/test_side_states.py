@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import pytest
 from test_cellview import fixture_text, make_pdk
 
-from helvchar import cellview, models
+from helvchar import cellview, models, netlist
 from helvchar.characterise import cell, combinational as comb
 from helvchar.corner import make_corner
 from helvchar.kit import library
@@ -166,6 +166,39 @@ def test_each_edge_takes_its_own_slowest_state(tmp_path, order):
     assert used == {("rise", "A1&!A2"), ("fall", "!A1&A2")}
 
 
+
+def scaled(delay_factor, transition_factor):
+    # figures in proportion, so that two states keep one relative delay difference over the grid
+    def figure(slew, load):
+        base = 20 * PS + 0.3 * slew + 1.5e3 * load
+        return {"delay_rise": delay_factor * base, "delay_fall": delay_factor * 0.8 * base,
+                "transition_rise": transition_factor * 0.5 * base, "transition_fall": transition_factor * 0.4 * base,
+                "charge_rise": 1 * FF, "charge_fall": 1 * FF}
+    return figure
+
+
+# the second state is slower by a share of its delay and has the smaller transition
+TIE_CASES = {"tied": 0.5 * comb.TIE, "just_past": 1.1 * comb.TIE}
+
+
+@pytest.mark.parametrize("order", ["kit", "reversed"])
+@pytest.mark.parametrize("case", TIE_CASES)
+def test_near_equal_delays_take_the_largest_transition(tmp_path, case, order):
+    faster, slower = {"A1": 1, "A2": 0}, {"A1": 0, "A2": 1}
+    figures = {(("A1", 1), ("A2", 0)): scaled(1.0, 1.05),
+               (("A1", 0), ("A2", 1)): scaled(1.0 + TIE_CASES[case], 1.0)}
+    runner, result = scripted_arc(tmp_path, figures, [faster, slower], order)
+
+    # tied: the faster state's larger transition, with its own delay; past the tie: the slower state's own
+    taken = faster if case == "tied" else slower
+    for row, slew in enumerate(result.slews):
+        for column, load in enumerate(result.loads):
+            values = runner.values(taken, (slew, load))
+            for edge, (delay_table, transition_table) in comb.EDGE_TABLES.items():
+                assert result.tables[delay_table][row][column] == values[f"delay_{edge}"]
+                assert result.tables[transition_table][row][column] == values[f"transition_{edge}"]
+    print(f"{case} {order}: the tables hold {comb.state_name(taken)}")
+
 # ngspice runs of hd a21oi_2
 
 class Recording(comb.Runner):
@@ -194,9 +227,12 @@ def a21oi(tmp_path_factory):
     include = models.write_include("tt", False, work / "models")
     arcs = {arc.related_pin: (arc, slews, loads) for _, arc, slews, loads in cell.arcs_of(view)}
 
+    # the kit's schematic, whose gate areas the capacitance test below adds up by hand
+    source = netlist.write_cell_netlist(library("hd"), CELL, work / "netlist" / f"{CELL}.spice")
+
     def runner(name):
         folder = work / name
-        bench = cell.bench_for("hd", CELL, CORNER, header, view, include, folder)
+        bench = cell.bench_for("hd", CELL, CORNER, header, view, include, folder, source)
         return Recording(bench, folder)
 
     return SimpleNamespace(arcs=arcs, runner=runner, work=work)

@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import cellview, figures, models, netlist
+from . import cellview, extraction, figures, models, netlist
 from .characterise import combinational
 from .characterise import cell as cellchar
 from .characterise import spice
@@ -54,6 +54,22 @@ def command_views(args):
     print(f"helvchar: wrote {len(views) - len(missing)} cell views of {lib.name} to {args.out}{note}")
 
 
+def command_netlists(args):
+    lib = library(args.library)
+    cells = [lib.cell(name) for name in _cells(args.cells)]
+    missing = [cell for cell in cells
+               if cellview.load_view(Path(args.views) / f"{cell}.json").get("kind") == "missing"]
+    record = extraction.build(args.library, args.config, cells, args.out, args.pending, missing=missing)
+    entries = record["cells"]
+    extracted = [cell for cell, entry in entries.items() if entry["source"] == "extracted"]
+    print(f"helvchar: {lib.name}: {len(extracted)} cells as drawn (signoff extract) in {args.out}")
+    for cell, entry in entries.items():
+        if entry["source"] == "schematic":
+            print(f"helvchar: {cell} on its schematic ({entry['kind']}): {entry['reason']}")
+        elif entry["source"] == "missing":
+            print(f"helvchar: {cell} missing twin: not extracted")
+
+
 def _missing_record(args, corner, **extra):
     """Write and print the record of a listed cell that the kit lacks; None for a cell to simulate."""
     view = cellview.load_view(Path(args.views) / f"{args.cell}.json")
@@ -70,7 +86,7 @@ def command_reach(args):
     corner = _corner(args.corner)
     if _missing_record(args, corner, transition_s=None):
         return
-    record = cellchar.reach(args.views, args.library, args.cell, corner, args.models, args.run)
+    record = cellchar.reach(args.views, args.netlists, args.library, args.cell, corner, args.models, args.run)
     cellchar.save(record, args.out)
     print(f"helvchar: {args.cell} at {corner.name} reaches {record['transition_s'] * 1e9:.4g} ns "
           f"({record['runs']} ngspice runs, {record['seconds']} s of arc time, {record['wall_s']} s wall)")
@@ -100,7 +116,8 @@ def command_characterise(args):
         Path(args.out).with_suffix(".lib").unlink(missing_ok=True)
         return
     ceiling = json.loads(Path(args.ceiling).read_text())["transition_s"]
-    record = cellchar.characterise(args.views, args.library, args.cell, corner, args.models, args.run, ceiling)
+    record = cellchar.characterise(args.views, args.netlists, args.library, args.cell, corner, args.models, args.run,
+                                   ceiling)
     missed = [arc for arc in record["arcs"] if not arc["converged"]]
     record["written"] = not missed
     out = Path(args.out)
@@ -160,7 +177,9 @@ def command_merge(args):
 
 
 def command_figures(args):
-    for path in args.reports:
+    if len(args.configs) != len(args.reports):
+        raise SystemExit("helvchar: error: figures needs one sign-off configuration a report, in the same order")
+    for path, config in zip(args.reports, args.configs):
         path = Path(path)
         if not path.is_file():
             raise SystemExit(f"helvchar: error: {path}: no sign-off report; run signoff first")
@@ -169,28 +188,59 @@ def command_figures(args):
         medians = {key: value for key, value in reported.items() if key.startswith("kit_median_error_")}
         if not medians:
             raise SystemExit(f"helvchar: error: {path}: no kit_median_error figure; the reference check did not run")
+
+        # the cells on their schematic make the plain group, the rest the extracted one
+        plain = {cell.split("__")[-1] for cell in extraction.schematic_cells(config)}
+        name = report.get("name")
         for key, value in sorted(medians.items()):
-            print(f"helvchar: {report.get('name')}: {key} = {value:.2f}")
+            print(f"helvchar: {name}: {key} = {value:.2f}")
 
             # break the figure down by cell and table, from the points sign-off compared
             corner = figures.corner_of(key)
             reference = path.parent / "models" / f"reference.{corner}.csv"
-            if figures.constraints_figure(key):
+            kind = figures.kind_of(key)
+            if kind == "constraints":
+                print(f"helvchar: {name} {corner}: median error of the timing checks against the kit's, which "
+                      "sign-off reports and does not judge")
                 errors = figures.kit_errors(reference, constraints=True)
-                print(f"helvchar: {report.get('name')} {corner}: median error of the timing checks against the "
-                      "kit's, which sign-off reports and does not judge")
-                lines = figures.summary_lines(errors, figures.CONSTRAINT_TYPES)
-            else:
-                errors = figures.kit_errors(reference)
-                print(f"helvchar: {report.get('name')} {corner}: median error against the kit's tables")
-                lines = figures.summary_lines(errors)
-            for line in lines:
+                groups = [("extracted", {cell for cell in errors if cell not in plain}),
+                          ("plain", {cell for cell in errors if cell in plain})]
+                for group, members in groups:
+                    if members:
+                        print(f"  {group} group:")
+                        for line in figures.summary_lines({cell: errors[cell] for cell in members},
+                                                          figures.CONSTRAINT_TYPES):
+                            print(f"    {line}")
+                continue
+            every = figures.kit_errors(reference)
+            members = {cell for cell in every if (cell in plain) == (kind == "plain")}
+            errors = figures.kit_errors(reference, cells=members)
+            print(f"helvchar: {name} {corner}: median error against the kit's tables, {kind} group "
+                  f"({len(members)} {'cell' if len(members) == 1 else 'cells'})")
+            for line in figures.summary_lines(errors):
                 print(f"  {line}")
+
+
+def command_compare(args):
+    if len(args.labels) != len(args.references):
+        raise SystemExit("helvchar: error: compare needs one label a reference file")
+    print(f"<!-- generated by helvchar compare from {', '.join(args.references)} -->")
+    for line in figures.comparison_lines(list(zip(args.labels, args.references))):
+        print(line)
 
 
 def command_summary(args):
     cells, excluded, missing = summary.summary(args.library)
     print(f"helvchar: {args.library} holds {len(cells)} cells")
+    if args.netlists:
+        entries = extraction.load(args.netlists)["cells"]
+        on_schematic = [cell for cell in cells if entries.get(cell, {}).get("source") == "schematic"]
+        unknown = [cell for cell in cells if cell not in entries]
+        if unknown:
+            raise SystemExit(f"helvchar: error: {args.netlists} does not name the netlist of {', '.join(unknown)}")
+        print(f"helvchar: {len(cells) - len(on_schematic)} of them characterised as drawn (extracted)")
+        for cell in on_schematic:
+            print(f"helvchar: {cell} characterised on its schematic: {entries[cell]['reason']}")
     if excluded:
         print(f"helvchar: {len(excluded)} cells left out ({', '.join(excluded)}), "
               f"listed in {Path(args.library).with_suffix('.excluded')}")
@@ -223,6 +273,15 @@ def main(argv=None):
     sub.add_argument("--out", required=True)
     sub.set_defaults(handler=command_views)
 
+    sub = commands.add_parser("netlists", help="extract the listed cells as drawn, or take their schematic")
+    sub.add_argument("library")
+    sub.add_argument("--config", required=True, help="the library's sign-off configuration")
+    sub.add_argument("--cells", required=True)
+    sub.add_argument("--views", required=True)
+    sub.add_argument("--pending", required=True)
+    sub.add_argument("--out", required=True)
+    sub.set_defaults(handler=command_netlists)
+
     for name, function, help_text in (("reach", command_reach, "largest output transition of a cell"),
                                       ("characterise", command_characterise, "characterise a cell")):
         sub = commands.add_parser(name, help=help_text)
@@ -230,6 +289,7 @@ def main(argv=None):
         sub.add_argument("corner")
         sub.add_argument("cell")
         sub.add_argument("--views", required=True)
+        sub.add_argument("--netlists", required=True, help="folder of the netlist step")
         sub.add_argument("--models", required=True)
         sub.add_argument("--run", required=True)
         sub.add_argument("--out", required=True)
@@ -253,10 +313,17 @@ def main(argv=None):
 
     sub = commands.add_parser("figures", help="print the kit median figures of sign-off reports")
     sub.add_argument("reports", nargs="+")
+    sub.add_argument("--configs", nargs="+", required=True, help="the sign-off configuration of each report")
     sub.set_defaults(handler=command_figures)
+
+    sub = commands.add_parser("compare", help="print a Markdown table of the kit medians of two or more builds")
+    sub.add_argument("references", nargs="+", help="sign-off's reference.CORNER.csv of each build")
+    sub.add_argument("--labels", nargs="+", required=True)
+    sub.set_defaults(handler=command_compare)
 
     sub = commands.add_parser("summary", help="print the cell count of a written library")
     sub.add_argument("library")
+    sub.add_argument("--netlists", help="netlists.json of the library's netlist step")
     sub.set_defaults(handler=command_summary)
 
     sub = commands.add_parser("abc-read", help="read libraries with yosys-abc's read_lib")
@@ -269,7 +336,7 @@ def main(argv=None):
     except (CornerError, KitError, spice.SimulationError, writer.LibertyError,
             cellview.CellViewError, models.ModelError, netlist.NetlistError,
             combinational.CharacteriseError, abc.AbcError, figures.FiguresError,
-            summary.SummaryError) as error:
+            summary.SummaryError, extraction.ExtractionError) as error:
         print(f"helvchar: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -25,17 +25,23 @@ def corner_of(figure):
     return match["corner"]
 
 
+def kind_of(figure):
+    """plain, extracted or constraints: the group of cells or points that a median figure is taken over."""
+    corner_of(figure)
+    return FIGURE.match(figure)["kind"]
+
+
 def constraints_figure(figure):
     """Whether a median figure is that of the timing checks, which sign-off reports and does not judge."""
     corner_of(figure)
     return FIGURE.match(figure)["kind"] == "constraints"
 
 
-def kit_errors(path, constraints=False):
+def kit_errors(path, constraints=False, cells=None):
     """Relative error of every compared point of sign-off's reference file, as {cell: {table: [errors]}}.
 
     Delay and transition points are keyed by table; with constraints, the timing-check points instead,
-    keyed by timing type.
+    keyed by timing type. With cells, only the points of those cells (names without the library) are taken.
     """
     path = Path(path)
     if not path.is_file():
@@ -58,17 +64,18 @@ def kit_errors(path, constraints=False):
                 raise FiguresError(f"{path}:{number}: kit_ps must be non-zero and both finite: {own}, {kit}")
             if row["table"] not in TABLES + CONSTRAINT_TABLES:
                 raise FiguresError(f"{path}:{number}: unknown table {row['table']!r}")
-            if (row["table"] in CONSTRAINT_TABLES) != constraints:
+            cell = row["cell"].split("__")[-1]
+            if (row["table"] in CONSTRAINT_TABLES) != constraints or (cells is not None and cell not in cells):
                 continue
             key = row["table"]
             if constraints:
                 key = row["timing_type"]
                 if key not in CONSTRAINT_TYPES:
                     raise FiguresError(f"{path}:{number}: unknown timing check {key!r}")
-            cell = row["cell"].split("__")[-1]
             errors.setdefault(cell, {}).setdefault(key, []).append(abs(own - kit) / abs(kit))
     if not errors:
-        raise FiguresError(f"{path}: no compared {'timing-check ' if constraints else ''}point")
+        among = "" if cells is None else f" of {', '.join(sorted(cells)) or 'no cell'}"
+        raise FiguresError(f"{path}: no compared {'timing-check ' if constraints else ''}point{among}")
     return errors
 
 
@@ -83,4 +90,43 @@ def summary_lines(errors, columns=TABLES):
             medians.append(f"{statistics.median(values) * 100:14.2f}%" if values else f"{'-':>15}")
         count = sum(len(values) for values in errors[cell].values())
         lines.append(f"{cell:{width}}  " + "  ".join(medians) + f"  {count}")
+    return lines
+
+
+def median_of(errors):
+    values = [value for tables in errors.values() for points in tables.values() for value in points]
+    return statistics.median(values)
+
+
+def comparison_lines(references, columns=TABLES):
+    """A Markdown table of two or more builds' medians by cell and table, 'a / b' in each entry.
+
+    references: (label, reference file) of each build, in column order.
+    """
+    builds = [(label, kit_errors(path)) for label, path in references]
+    checks = [(label, kit_errors(path, constraints=True)) for label, path in references]
+    labels = " / ".join(label for label, _ in builds)
+    lines = [f"| Cell ({labels}) | " + " | ".join(columns) + " | all |",
+             "| --- | " + " | ".join("---" for _ in columns) + " | --- |"]
+
+    def entry(values):
+        return " / ".join("-" if value is None else f"{value * 100:.1f}%" for value in values)
+
+    cells = sorted({cell for _, errors in builds for cell in errors})
+    for cell in cells:
+        row = []
+        for table in columns:
+            row.append(entry([statistics.median(errors[cell][table]) if table in errors.get(cell, {}) else None
+                              for _, errors in builds]))
+        whole = entry([median_of({cell: errors[cell]}) if cell in errors else None for _, errors in builds])
+        lines.append(f"| `{cell}` | " + " | ".join(row) + f" | {whole} |")
+    def table_median(errors, table):
+        values = [value for tables in errors.values() for value in tables.get(table, [])]
+        return statistics.median(values) if values else None
+
+    lines.append("| all cells | " + " | ".join(entry([table_median(errors, table) for _, errors in builds])
+                                               for table in columns)
+                 + f" | {entry([median_of(errors) for _, errors in builds])} |")
+    lines.append("| timing checks | " + " | ".join("" for _ in columns)
+                 + f" | {entry([median_of(e) for _, e in checks])} |")
     return lines

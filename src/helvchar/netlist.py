@@ -1,6 +1,7 @@
 # Cell netlists in ngspice form
 
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -251,6 +252,231 @@ def cell_subckt(library: Library, cell: str) -> str:
 
 def write_cell_netlist(library: Library, cell: str, path) -> Path:
     text = cell_subckt(library, cell)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+# Cell netlists as the netlist step writes them: extracted, or converted from the schematic
+
+MOS_AREAS = (("ad", "as"), ("pd", "ps"))
+MOS_PARAMS = ("w", "l", "ad", "as", "pd", "ps", "m", "mult") + CDL_MOS_KEEP
+RESISTOR_PARAMS = ("w", "l")
+# a value, then at most one SPICE scale suffix and nothing else
+SPICE_NUMBER = re.compile(r"^(?P<mantissa>[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(?P<scale>meg|[tgkmunpfa])?$", re.I)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+          "a": 1e-18}
+
+
+def spice_value(cell: str, text: str, key: str, value: str) -> float:
+    match = SPICE_NUMBER.match(value)
+    if not match:
+        raise NetlistError(f"{cell}: {key}={value} is not a number in: {text}")
+    number = float(match["mantissa"]) * SCALES.get((match["scale"] or "").lower(), 1.0)
+    if not math.isfinite(number):
+        raise NetlistError(f"{cell}: {key}={value} is not finite in: {text}")
+    return number
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    nodes: tuple[str, ...]
+    model: str
+    params: tuple[tuple[str, str], ...]
+
+    def get(self, key, default=None):
+        return dict(self.params).get(key, default)
+
+    def line(self) -> str:
+        return " ".join([self.name, *self.nodes, self.model] + [f"{key}={value}" for key, value in self.params])
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    nodes: tuple[str, str]
+    value: str
+
+    def line(self) -> str:
+        return " ".join([self.name, *self.nodes, self.value])
+
+
+@dataclass(frozen=True)
+class Subckt:
+    cell: str
+    ports: tuple[str, ...]
+    devices: tuple[Device, ...]
+    capacitors: tuple[Capacitor, ...] = ()
+
+    def text(self, note: str) -> str:
+        lines = [f"* {self.cell}: {note}", " ".join([".subckt", self.cell, *self.ports])]
+        lines += [device.line() for device in self.devices]
+        lines += [capacitor.line() for capacitor in self.capacitors]
+        lines.append(f".ends {self.cell}")
+        return "\n".join(lines) + "\n"
+
+
+def fingers(device: Device) -> int:
+    """Parallel fingers that one instance stands for: its m, which mult must equal where given."""
+    count = int(spice_value(device.name, device.line(), "m", device.get("m", "1")))
+    mult = device.get("mult")
+    if mult is not None and spice_value(device.name, device.line(), "mult", mult) != count:
+        raise NetlistError(f"{device.name}: m and mult differ in: {device.line()}")
+    return count
+
+
+def _device(cell: str, text: str) -> Device:
+    name, nodes, model, params = _split_device(cell, text)
+    if model not in DEVICE_MODELS:
+        raise NetlistError(f"{cell}: unknown device model '{model}' in: {text}")
+    if len(nodes) != DEVICE_MODELS[model]:
+        raise NetlistError(f"{cell}: {model} needs {DEVICE_MODELS[model]} nodes, found {len(nodes)} in: {text}")
+    allowed = MOS_PARAMS if model in MOS_MODELS else RESISTOR_PARAMS
+    for key, value in params.items():
+        if key not in allowed:
+            raise NetlistError(f"{cell}: unsupported parameter '{key}' in: {text}")
+        number = spice_value(cell, text, key, value)
+        # sizes and multipliers are positive, diffusion areas and perimeters may be zero
+        if number < 0 or (number == 0 and key not in ("ad", "as", "pd", "ps")):
+            raise NetlistError(f"{cell}: {key}={value} must be positive in: {text}")
+        if key in ("m", "mult") and number != int(number):
+            raise NetlistError(f"{cell}: {key}={value} must be a whole number in: {text}")
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"{cell}: device without {key}: {text}")
+    given = [key for pair in MOS_AREAS for key in pair if key in params]
+    if given and len(given) != 4:
+        raise NetlistError(f"{cell}: diffusion areas and perimeters must be given all four or none: {text}")
+    device = Device(name, tuple(nodes), model, tuple(params.items()))
+    fingers(device)
+    return device
+
+
+def _capacitor(cell: str, text: str) -> Capacitor:
+    words = text.split()
+    if len(words) != 4 or any("=" in word for word in words):
+        raise NetlistError(f"{cell}: a capacitor line is NAME NODE NODE VALUE: {text}")
+    value = spice_value(cell, text, "value", words[3])
+    if value <= 0:
+        raise NetlistError(f"{cell}: capacitance {words[3]} must be positive in: {text}")
+    return Capacitor(words[0], (words[1], words[2]), words[3])
+
+
+def parse_cell(text: str, cell: str, where) -> Subckt:
+    """The one subckt of a netlist step's file; any other line than comments fails."""
+    lines = _logical_lines(text, strip_dollar=False)
+    block = _find_block(lines, cell, where)
+    inside = {id(line) for line in block}
+    for line in lines:
+        if id(line) not in inside and line.text and not line.text.startswith("*"):
+            raise NetlistError(f"{cell}: line outside its subckt in {where}: {line.text}")
+    ports = block[0].text.split()[2:]
+    if not ports:
+        raise NetlistError(f"{cell}: subckt has no pins in {where}")
+    devices, capacitors, names = [], [], set()
+    for line in block[1:-1]:
+        if not line.text or line.text.startswith("*"):
+            continue
+        letter = line.text[0].lower()
+        if letter == "x":
+            element = _device(cell, line.text)
+            devices.append(element)
+        elif letter == "c":
+            element = _capacitor(cell, line.text)
+            capacitors.append(element)
+        else:
+            raise NetlistError(f"{cell}: unsupported line in {where}: {line.text}")
+        if element.name.lower() in names:
+            raise NetlistError(f"{cell}: two elements named {element.name} in {where}")
+        names.add(element.name.lower())
+    if not devices:
+        raise NetlistError(f"{cell}: subckt has no devices in {where}")
+    return Subckt(cell, tuple(ports), tuple(devices), tuple(capacitors))
+
+
+def read_cell(path, cell: str) -> Subckt:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise NetlistError(f"{cell}: no netlist {path}; run the netlist step (make) first") from None
+    return parse_cell(text, cell, path)
+
+
+def _number_text(value: float) -> str:
+    return f"{value:.10g}"
+
+
+def merge_fingers(subckt: Subckt) -> Subckt:
+    """Nominal form: parallel fingers of one model and size on the same four nodes as one instance.
+
+    A finger with drain and source the other way round has its ad/as and pd/ps exchanged, so that each
+    area stays on its node, and the areas are averaged over the fingers, which keeps every junction
+    capacitance; m and mult become the number of fingers.
+    """
+    groups: dict[tuple, list[tuple[Device, bool]]] = {}
+    for device in subckt.devices:
+        if device.model not in MOS_MODELS:
+            groups[("own", device.name)] = [(device, False)]
+            continue
+        drain, gate, source, bulk = device.nodes
+        values = {key: spice_value(device.name, device.line(), key, value) for key, value in device.params
+                  if key not in ("ad", "as", "pd", "ps", "m", "mult")}
+        key = ("mos", device.model, gate, bulk, frozenset((drain, source)), tuple(sorted(values.items())),
+               device.get("ad") is not None)
+        group = groups.setdefault(key, [])
+        reversed_ = bool(group) and drain != group[0][0].nodes[0]
+        group.append((device, reversed_))
+
+    merged = []
+    for members in groups.values():
+        first = members[0][0]
+        if len(members) == 1:
+            merged.append(first)
+            continue
+        counts = [fingers(device) for device, _ in members]
+        total = sum(counts)
+        params = [(key, value) for key, value in first.params if key not in ("ad", "as", "pd", "ps", "m", "mult")]
+        if first.get("ad") is not None:
+            for pair in MOS_AREAS:
+                for index, key in enumerate(pair):
+                    mean = 0.0
+                    for (device, reversed_), count in zip(members, counts):
+                        taken = pair[1 - index] if reversed_ else key
+                        mean += count * spice_value(device.name, device.line(), taken, device.get(taken))
+                    params.append((key, _number_text(mean / total)))
+        params += [("m", str(total)), ("mult", str(total))]
+        merged.append(Device(first.name, first.nodes, first.model, tuple(params)))
+    return Subckt(subckt.cell, subckt.ports, tuple(merged), subckt.capacitors)
+
+
+def split_fingers(subckt: Subckt) -> Subckt:
+    """Mismatch form: one instance a finger, so that each finger draws its own threshold shift."""
+    split, names = [], {device.name.lower() for device in subckt.devices}
+    for device in subckt.devices:
+        count = fingers(device)
+        params = tuple((key, value) for key, value in device.params if key not in ("m", "mult"))
+        if count == 1:
+            split.append(Device(device.name, device.nodes, device.model, params))
+            continue
+        for index in range(1, count + 1):
+            name = f"{device.name}_{index}"
+            if name.lower() in names:
+                raise NetlistError(f"{subckt.cell}: splitting {device.name} makes the name {name} twice")
+            names.add(name.lower())
+            split.append(Device(name, device.nodes, device.model, params))
+    return Subckt(subckt.cell, subckt.ports, tuple(split), subckt.capacitors)
+
+
+def write_run_netlist(source, cell: str, path, mismatch: bool = False) -> Path:
+    """The netlist a run simulates: merged fingers for nominal runs, one instance a finger for mismatch runs."""
+    subckt = read_cell(source, cell)
+    if mismatch:
+        text = split_fingers(subckt).text(f"from {source}, one instance a finger for mismatch runs")
+    else:
+        text = merge_fingers(subckt).text(f"from {source}, parallel fingers merged for nominal runs")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

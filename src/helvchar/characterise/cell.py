@@ -17,11 +17,12 @@ NS = 1e-9
 PF = 1e-12
 
 
-def bench_for(library_short, cell, corner: Corner, header, view, models, run_dir):
-    lib = library(library_short)
+def bench_for(library_short, cell, corner: Corner, header, view, models, run_dir, source):
+    """The bench of one cell; source is its netlist as the netlist step keeps it, run with merged fingers."""
+    library(library_short)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    netlist_path = netlist.write_cell_netlist(lib, cell, run_dir / f"{cell}.spice")
+    netlist_path = netlist.write_run_netlist(source, cell, run_dir / f"{cell}.spice")
     ports = comb.subckt_ports(netlist_path.read_text(), cell)
     thresholds = comb.Thresholds.from_header({**header["thresholds"],
                                               "slew_derate_from_library": header["slew_derate_from_library"]})
@@ -102,17 +103,18 @@ def constraint_checks(view):
     return checks
 
 
-def _bench(view_dir, library_short, cell, corner, models, run_dir):
+def _bench(view_dir, netlist_dir, library_short, cell, corner, models, run_dir):
     view_dir = Path(view_dir)
     header = load_header(view_dir / "header.json")
     view = load_view(view_dir / f"{cell}.json")
-    return view, bench_for(library_short, cell, corner, header, view, models, run_dir)
+    source = Path(netlist_dir) / f"{cell}.spice"
+    return view, bench_for(library_short, cell, corner, header, view, models, run_dir, source)
 
 
-def reach(view_dir, library_short, cell, corner: Corner, models, run_dir):
+def reach(view_dir, netlist_dir, library_short, cell, corner: Corner, models, run_dir):
     """Largest output transition of the cell at its largest kit slew and load, for the corner's slew axis."""
     started = time.time()
-    view, bench = _bench(view_dir, library_short, cell, corner, models, run_dir)
+    view, bench = _bench(view_dir, netlist_dir, library_short, cell, corner, models, run_dir)
 
     if sequential(view):
         storage = seq.storage_of(view)
@@ -142,10 +144,10 @@ def reach(view_dir, library_short, cell, corner: Corner, models, run_dir):
             "wall_s": round(time.time() - started, 1)}
 
 
-def characterise(view_dir, library_short, cell, corner: Corner, models, run_dir, ceiling_s):
+def characterise(view_dir, netlist_dir, library_short, cell, corner: Corner, models, run_dir, ceiling_s):
     """Every arc of the cell on its refined grid, and its input capacitances."""
     started = time.time()
-    view, bench = _bench(view_dir, library_short, cell, corner, models, run_dir)
+    view, bench = _bench(view_dir, netlist_dir, library_short, cell, corner, models, run_dir)
     if sequential(view):
         return characterise_sequential(view, bench, library_short, corner, run_dir, ceiling_s, started)
 

@@ -15,6 +15,8 @@ POINTS_PER_DECK = 150
 OPTIONS = "reltol=1e-4"
 # a sensitising state drives the output to within this share of the supply of each rail
 RAIL_SHARE = 0.1
+# relative delay difference under which two side states count as equally slow (ten times reltol)
+TIE = 1e-3
 
 
 class CharacteriseError(RuntimeError):
@@ -188,7 +190,7 @@ class Runner:
         return name
 
     def simulate(self, arc: Arc, state: dict, points, windows, label, charge_points=()):
-        """points: (slew, load) pairs in seconds and farads; windows: (half, step) for each.
+        """points: (slew, load) pairs in seconds and farads; windows: (half, step[, set-up half]) for each.
 
         At charge_points the input charge of each edge is measured too, with a step fine enough to
         resolve the input ramp, whose current pulse a coarse step integrates badly.
@@ -198,7 +200,7 @@ class Runner:
         for first in range(0, len(points), POINTS_PER_DECK):
             chunk = points[first:first + POINTS_PER_DECK]
             entries = []
-            for number, ((slew, load), (half, step)) in enumerate(zip(chunk, windows[first:first + len(chunk)])):
+            for number, ((slew, load), (half, step, *_)) in enumerate(zip(chunk, windows[first:first + len(chunk)])):
                 # the input rises at t0 and falls at t0 + half
                 ramp = self.bench.thresholds.ramp(slew, "rise")
                 ramp_fall = self.bench.thresholds.ramp(slew, "fall")
@@ -334,7 +336,11 @@ def characterise_arc(runner: Runner, arc: Arc, slews, loads, label, probe_point)
     ramp = runner.bench.thresholds.ramp
 
     def run_state(index, missing):
-        windows = [_window(models[index], s, ramp(s, "rise"), c) for s, c in missing]
+        # a sequence's set-up phases take the window of the fastest input and the largest load, the same
+        # for every point, so that the state before the measured edge does not change along the table
+        model = models[index]
+        setup = _window(model, slews[0], ramp(slews[0], "rise"), loads[-1])[0]
+        windows = [(*_window(model, s, ramp(s, "rise"), c), setup) for s, c in missing]
         return index, runner.simulate(arc, arc.states[index], missing, windows, f"{label}_s{index}",
                                       charge_points={probe_point})
 
@@ -374,12 +380,19 @@ def characterise_arc(runner: Runner, arc: Arc, slews, loads, label, probe_point)
 
 
 def _envelope(arc, cache, points):
-    """Per point and output edge, the side state with the largest delay, with its transition."""
+    """Per point and output edge, the side state with the largest delay, with its transition.
+
+    States whose delays lie within TIE of the largest count as equally slow, and of those the one with the
+    largest transition is taken, so that solver noise in near-equal delays can't switch the transition table
+    between states from point to point.
+    """
     envelope, slowest = {}, {}
     for point in set(points):
         merged = {}
         for edge in arc.edges:
-            index = max(range(len(arc.states)), key=lambda i: (cache[i][point][f"delay_{edge}"], -i))
+            delays = [cache[i][point][f"delay_{edge}"] for i in range(len(arc.states))]
+            tied = [i for i, delay in enumerate(delays) if delay >= max(delays) - TIE * abs(max(delays))]
+            index = max(tied, key=lambda i: (cache[i][point][f"transition_{edge}"], -i))
             merged[f"delay_{edge}"] = cache[index][point][f"delay_{edge}"]
             merged[f"transition_{edge}"] = cache[index][point][f"transition_{edge}"]
             slowest[(point, edge)] = index

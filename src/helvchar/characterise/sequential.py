@@ -139,8 +139,12 @@ class SequentialRunner(comb.Runner):
         ramp = self.bench.thresholds.ramp
         return {"rise": ramp(slew, "rise"), "fall": ramp(slew, "fall")}
 
-    def _sequence(self, arc, state, slew, half):
-        """Input edges, the measured edge's start, and the stored value before and after it."""
+    def _sequence(self, arc, state, slew, half, setup=None):
+        """Input edges, the measured edge's start, and the stored value before and after it.
+
+        half is the measured edge's phase; setup, where given, that of each phase which writes the state.
+        """
+        setup = half if setup is None else setup
         storage, vdd = self.storage, self.bench.vdd
         clock, data = self._ramps(slew), self._ramps(self.data_slew)
         t0 = 10e-12 + 0.1 * max(clock["rise"], data["rise"])
@@ -162,15 +166,16 @@ class SequentialRunner(comb.Runner):
             # edge 0 stores 1; the clock and data then go to the side state; the clear pin pulses
             level_clock, level_data = state[storage.clock], state[storage.data]
             asserted = storage.clear_level
-            sources[storage.clock] = _pwl(0, [(t0, data["rise"], 1), (t0 + half, data["fall"], level_clock)], vdd)
+            sources[storage.clock] = _pwl(0, [(t0, data["rise"], 1), (t0 + setup, data["fall"], level_clock)], vdd)
             sources[storage.data] = _pwl(storage.data_for(1), [
-                (t0 + 1.5 * half, data[_edge(level_data)], level_data)], vdd)
+                (t0 + 1.5 * setup, data[_edge(level_data)], level_data)], vdd)
             pulse = self._ramps(slew)
+            start = t0 + 2 * setup
             sources[storage.clear] = _pwl(1 - asserted, [
-                (t0 + 2 * half, pulse[_edge(asserted)], asserted),
-                (t0 + 3 * half, pulse[_edge(1 - asserted)], 1 - asserted)], vdd)
-            measured = [(t0 + 2 * half, _edge(asserted), 1, 0)]
-            return sources, measured, t0 + 4 * half
+                (start, pulse[_edge(asserted)], asserted),
+                (start + half, pulse[_edge(1 - asserted)], 1 - asserted)], vdd)
+            measured = [(start, _edge(asserted), 1, 0)]
+            return sources, measured, start + 2 * half
         raise CharacteriseError(f"{self.bench.cell}: no delay sequence for {arc.timing_type}")
 
     def _measures(self, arc, measured):
@@ -199,14 +204,15 @@ class SequentialRunner(comb.Runner):
         return measures
 
     def simulate(self, arc, state, points, windows, label, charge_points=()):
-        """points: (slew, load) pairs; windows: (half, step) for each. No input charge is taken here."""
+        """points: (slew, load) pairs; windows: (half, step[, set-up half]) for each. No input charge here."""
         bench = self.bench
         results = {}
         for first in range(0, len(points), comb.POINTS_PER_DECK):
             chunk = points[first:first + comb.POINTS_PER_DECK]
             entries, expected = [], []
-            for number, ((slew, load), (half, step)) in enumerate(zip(chunk, windows[first:first + len(chunk)])):
-                sources, moved, stop = self._sequence(arc, state, slew, half)
+            for number, ((slew, load), window) in enumerate(zip(chunk, windows[first:first + len(chunk)])):
+                half, step = window[:2]
+                sources, moved, stop = self._sequence(arc, state, slew, half, *window[2:])
                 measures = self._measures(arc, moved)
                 if self.initial:
                     # the power-up level, before the first clock edge writes the stored value

@@ -1,6 +1,6 @@
 # helvchar
 
-helvchar characterises the sky130 standard cells of sky130_fd_sc_hd and sky130_fd_sc_hdll at supply corners that the kit does not ship. It reads the kit's transistor netlists and device models, runs ngspice, and writes one Liberty file per cell and corner and a merged corner library. Every number in a written library comes from helvchar's own ngspice runs; the kit's Liberty gives only names, functions, units, thresholds and index grids.
+helvchar characterises the sky130 standard cells of sky130_fd_sc_hd and sky130_fd_sc_hdll at supply corners that the kit does not ship. It simulates each cell as drawn, from the netlist that `signoff extract` writes from the kit's layout, with the kit's device models in ngspice, and writes one Liberty file per cell and corner and a merged corner library. Every number in a written library comes from helvchar's own ngspice runs; the kit's Liberty gives only names, functions, units, thresholds and index grids.
 
 ## Setting up
 
@@ -15,13 +15,13 @@ make check
 
 On a fresh clone of commit c75d024 with an empty HOME, the whole of `make`, including the installation, took 5 min 9 s on 8 cores and 7 min 46 s on 2 cores (the same machine held to two cores with `taskset`). `make -j1` took 15 min 10 s there. The three libraries were byte-identical. On 8 cores the longest single step there was hd `a21oi_2` B1 to Y, whose three side states took about 4 minutes one after another. The side states of an arc now run in parallel as well, and the default library holds the flip-flops, so those figures no longer describe the current tree; they were not measured again.
 
-`make check` is the test command: it runs the unit tests, builds the CI sample afresh, reads every written library with yosys-abc, maps the small design on each of them with Yosys and prints the cell counts, runs `signoff run` whole on each sign-off configuration, prints the shipped-corner median error against the kit's tables with its median for each cell and table (from the points that sign-off compared), and prints the pending list. CI (`.ci/run`) calls `make check`.
+`make check` is the test command: it runs the unit tests, builds the CI sample afresh, reads every written library with yosys-abc, maps the small design on each of them with Yosys and prints the cell counts, runs `signoff run` whole on each sign-off configuration, prints the shipped-corner median error against the kit's tables of the extracted cells and of the cells on their schematic, each with its median for each cell and table (from the points that sign-off compared), and prints the pending list. CI (`.ci/run`) calls `make check`.
 
 ## Tools
 
 | Tool | Used for |
 | --- | --- |
-| `signoff` | the project's sign-off. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`. |
+| `signoff` | the project's sign-off. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`. `signoff extract` (Magic and Netgen underneath) also writes the cell netlists that helvchar characterises. |
 | ngspice (45) | every simulation, one thread a run, each started from the kit's ngspice initialisation |
 | yosys-abc | reading each written library as Yosys' `abc` pass does; it skips the flip-flops, which `dfflibmap` maps |
 | Yosys | mapping the small design on each written library |
@@ -40,6 +40,7 @@ The flow for one library and corner is run by make, one command a step.
 | --- | --- | --- |
 | Model include | `helvchar models` | `build/models/tt.spice`: only the MOS and poly-resistor model files of the kit's `tt` section, which ngspice loads many times faster than the whole section |
 | Cell views | `helvchar views` | `build/<lib>/cellview/*.json`: pins, functions, area and index grids from the kit's `tt_025C_1v80` Liberty; no table value is read |
+| Netlists | `helvchar netlists` | `build/<lib>/netlists/<cell>.spice`, each cell as drawn (or on its schematic, see below), and `netlists.json` naming the source of each |
 | Reach | `helvchar reach` | the largest output transition of each cell at its largest kit slew and load |
 | Ceiling | `helvchar ceiling` | the largest reach of the corner's cells |
 | Characterise | `helvchar characterise` | `build/<lib>/<corner>/cells/<cell>.json` and `.lib` |
@@ -47,7 +48,7 @@ The flow for one library and corner is run by make, one command a step.
 
 Timing sense and side states are derived from each output's function, never copied. A side state is a level of every other input under which the output follows the arc's input. An input whose effect changes sign with the other inputs (mux2i_1's S) gets a `positive_unate` and a `negative_unate` timing group, each with its own side states. Before any transient, one deck per arc sets each side state and runs an operating point with the input low and with it high. The output must then sit within 10% of the supply of the rails that the sense gives, or the cell stops with the name of the state that does not sensitise the arc.
 
-Every side state is simulated at every table point. The kit writes these tables without `when`, and so does helvchar: at each point and output edge the table holds the delay of the slowest state and that state's transition. The file `<arc>_slowest.csv` in the arc's run folder (`build/<lib>/<corner>/run/<cell>/<arc>/`) lists which state that was, point by point.
+Every side state is simulated at every table point. The kit writes these tables without `when`, and so does helvchar: at each point and output edge the table holds the delay of the slowest state and that state's transition. States whose delays lie within 0.1% of the slowest count as equally slow, and the one of them with the largest transition is taken. Without this, solver noise in near-equal delays switched hdll `a21oi_2` B1 to Y between states whose fall transitions differ by 5%, at input slews of 160 to 225 ns at 0.9 V, and no table could follow it. The file `<arc>_slowest.csv` in the arc's run folder (`build/<lib>/<corner>/run/<cell>/<arc>/`) lists which state that was, point by point.
 
 Every ngspice run starts from a `.spiceinit` in its own run folder. It holds the kit's `libs.tech/combined/spinit` as it stands when the run starts (`set ngbehavior=hsa` and `set ng_nomodcheck` in this kit), then one thread and no prompt, and an `echo` of each variable that the kit's file sets. A run in which one of them does not come back with the kit's value stops with the deck's name, and so does a missing or unreadable kit file. Sign-off's own decks run with the same two settings (its `.spiceinit` lies under `build/signoff/<config>/spice/`). ngspice's default mode makes the ss models at -40 C fast: hdll `buf_1` at ss_n40C_1v44 and the kit's middle slew and load gives 276.8 ps rise and 216.8 ps fall in it, against 289.1 ps and 222.3 ps from the kit's initialisation, as a run of `tests/test_initialisation.py` prints them.
 
@@ -56,6 +57,21 @@ The points of one side state of an arc run in one ngspice process, which loops o
 Each table starts from the kit's index values for that arc. At a corner whose outputs are slower than the kit's largest slew, points are appended to the slew axis, at the axis' own last ratio, until it covers the corner's ceiling. The table is then refined: the centre of every rectangle of the grid is simulated and compared with bilinear interpolation, and where it misses by more than 3% and 1 ps, the rectangle's edge midpoints are simulated and the axis along which they miss worse gains the midpoint. One interval an axis is split a round, worst first, up to 25 points an axis. A table that still misses is not written; its cell is left out of the library and listed with its error.
 
 Input capacitance is the charge drawn from the input source over each edge, divided by the supply, at the middle point of the kit's grid, in the side state that draws most. `rise_capacitance` and `fall_capacitance` are the two edges and `capacitance` is their mean.
+
+## Netlists
+
+The kit's tables were made from drawn cells, and a schematic netlist carries neither diffusion areas nor wiring capacitance. Built from the kit's schematics, the flip-flops came out 20 to 50% too fast against the kit's tables and their clock pins a quarter too light. helvchar therefore characterises the netlist that `signoff extract` writes for each cell: Magic extracts the kit's GDS (capacitance only, no resistance), Netgen matches it with the kit's schematic, and the flat netlist keeps the schematic's port order. It holds every transistor with its `ad`, `as`, `pd` and `ps`, and a capacitor for the wiring between each pair of nets. Sign-off's configurations set `parasitics = "c"`, so `signoff run` simulates the very same extraction.
+
+`helvchar netlists` runs `signoff extract` on the library's sign-off configuration for the cells of the cell list and keeps each netlist as `build/<lib>/netlists/<cell>.spice`. A cell stays on its schematic only when `signoff extract` reports that its layout does not match its schematic, or that a device of its schematic can't be matched. Any other failure (a missing tool, a crash, an unread line, a missing file) stops the build. The step also stops unless the cells on their schematic are exactly the cells that the sign-off configuration lists with `[[cell]] netlist`, pointing at the file that helvchar characterises, and unless each has a `helvchar:netlist:<cell>` row on `signoff/pending` with the reason that `signoff extract` printed. A cell that stops matching after a kit update therefore can't pass for a drawn one. Sign-off judges the cells on their schematic apart, against the looser bound of a plain netlist.
+
+| Library | Cell on its schematic | Reason given by `signoff extract` |
+| --- | --- | --- |
+| hdll | `a21oi_2` | The layout holds 5 `nfet_01v8` and one more net where the CDL holds 3. |
+| hdll | `conb_1` | The CDL gives its poly resistors no width. |
+
+On its schematic, an hd cell is the kit's SPICE as written. An hdll cell is converted from the kit's CDL: `M` devices become `X` instances of `sky130_fd_pr__<model>`, sizes stay in microns, `sa`, `sb` and `sd` are kept, and CDL-only keys are dropped. An `nfet_01v8` narrower than 0.42 um, below the model's narrowest bin, becomes `special_nfet_01v8` (as hd's SPICE names its own 0.36 um flip-flop transistors), and `conb_1`'s resistors get the width and length of the cell's poly resistor marker in the kit's GDS (0.48 by 0.045 um, hd's figures). The extracted netlists need neither: Magic already names the narrow devices `special_nfet_01v8` and measures every resistor.
+
+Each run folder holds the netlist that its decks include, written from the netlist step's file. For nominal runs, parallel fingers (transistors of one model and size on the same four nodes, drain and source in either order) are merged into one instance with `m` and `mult` equal to their count and their areas and perimeters averaged, which keeps every current and junction capacitance. A finger written with drain and source the other way round has its `ad` and `as`, and its `pd` and `ps`, exchanged before the average. hd `inv_8`, 16 instances as extracted, runs as 2. Mismatch runs keep every finger and split a device with `m` above 1 into that many instances, because the models draw one threshold shift per instance. No command runs mismatch yet.
 
 ## Flip-flops
 
@@ -69,7 +85,7 @@ A cell with an `ff` group (hd `dfxtp_1` and `dfrtp_4`, hdll `dfrtp_4`) gets its 
 | `recovery_rising`, `removal_rising` | RESET_B, CLK | `rise_constraint` | bisection of the RESET_B release against CLK |
 | `min_pulse_width` | CLK (high and low), RESET_B (low) | `rise_constraint`, `fall_constraint` | bisection of the pulse width; a clock pulse is the wider of storing 1 and storing 0 |
 
-Every flip-flop testbench writes the stored value with a clock edge (or holds it with the clear) before the measured edge, and checks that the output sits at the right rail just before it. The power-up state therefore does not matter: `tests/test_flipflop.py` starts hd `dfxtp_1` with Q forced low and with it forced high, and requires the same clock-to-Q within 1% (its runs here gave equal values to 0.001 ps).
+Every flip-flop testbench writes the stored value with a clock edge (or holds it with the clear) before the measured edge, and checks that the output sits at the right rail just before it. In the clear arcs, the phases that write the state last as long as the arc's window at its fastest clear slew and largest load, the same for every point of a table, and only the measured phase grows with the slew. At 0.9 V some internal stack nodes of hdll `dfrtp_4` settle by leakage over microseconds, and at a RESET_B slew of 161 ns its Q fall transition grew by 20% when the measured edge came 10 us instead of 50 ns after the clock edge. A set-up that grew with the slew would put that drift on the slew axis. The power-up state therefore does not matter: `tests/test_flipflop.py` starts hd `dfxtp_1` with Q forced low and with it forced high, and requires the same clock-to-Q within 1% (its runs here gave equal values to 0.001 ps).
 
 The delay tables are refined like the combinational ones. The clear arc is written once per clock level, because the slowest clock level changes with the RESET_B slew and the transition of the slowest level jumps where it does. The timing checks use the kit's index values (`related_pin_transition` by `constrained_pin_transition`, or `related_pin_transition` alone for pulse widths), each shape with its own template (`vio_3_3`, `constraint_3`). A check is met where clock-to-Q (RESET_B-to-Q for the clear pulse) is at most the kit's `violation_delay_degrade_pct` (10%) above its value with a generous margin, and the output ends within 10% of the supply of its new rail. Removal is met where the output stays within 10% of the supply of the rail the clear holds. One ngspice session bisects every point of a table in turn: it checks that the generous end of the bracket passes and the other end fails, then halves the bracket 14 times, and writes the end that passed. A bracket whose ends do not pass and fail as stated stops the cell. Pulse widths below the input's full ramp are triangles that do not reach the rail. Pin capacitance is the charge drawn over each edge of each input, at the middle kit slew, in the level of the other inputs that draws most.
 
@@ -81,7 +97,7 @@ A cell of the cell list that a kit does not have (hdll `dfxtp_1`) is a missing t
 
 ## Sign-off
 
-`signoff/hd.toml` and `signoff/hdll.toml` include the locked corner specifications `signoff/hd.limits.toml` and `signoff/hdll.limits.toml`, which are copies of the project's lock and are never edited. Every unmet figure and every part of the requirements that is not built yet stands on `signoff/pending`, one row each with its reason. `make pending` prints it and fails if an accuracy gate (the kit median or a between-point check) stands on it.
+`signoff/hd.toml` and `signoff/hdll.toml` set `parasitics = "c"`, so that sign-off simulates the same extraction that helvchar characterises, and give each cell on its schematic its `[[cell]] netlist`. They include the locked corner specifications `signoff/hd.limits.toml` and `signoff/hdll.limits.toml`, which are copies of the project's lock and are never edited. Every unmet figure and every part of the requirements that is not built yet stands on `signoff/pending`, one row each with its reason. `make pending` prints it and fails if an accuracy gate (the kit median or a between-point check) stands on it.
 
 ## Committed samples
 
