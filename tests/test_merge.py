@@ -13,6 +13,7 @@ from helvchar.kit import library
 
 import plainspice
 from netlists import extracted_cell
+from test_independent import crossing
 
 NS = 1e-9
 PS = 1e-12
@@ -162,20 +163,6 @@ def timed_run(folder, text):
     if not (folder / "waves.txt").is_file():
         pytest.fail(f"{folder}/deck.sp: ngspice wrote no waves.txt")
     return np.loadtxt(folder / "waves.txt", skiprows=1), wall, cpu
-
-
-def crossing(times, wave, level, rising, after):
-    # first crossing of level in the given direction after a time, interpolated between samples
-    side = wave >= level if rising else wave <= level
-    start = int(np.searchsorted(times, after))
-    found = np.flatnonzero(side[start + 1:] & ~side[start:-1])
-    if not found.size:
-        pytest.fail(f"no {'rising' if rising else 'falling'} crossing of {level} V after {after:.3e} s")
-    index = start + 1 + found[0]
-    segment = slice(index - 1, index + 1)
-    if rising:
-        return float(np.interp(level, wave[segment], times[segment]))
-    return float(np.interp(level, wave[segment][::-1], times[segment][::-1]))
 
 
 def edge(times, related, related_rising, output, rising, after):

@@ -5,9 +5,10 @@ import time
 
 import pytest
 
-from helvchar import kit, models, netlist
+from helvchar import kit, netlist
 
 import plainspice
+from test_netlist import include_dir  # noqa: F401 (a fixture)
 
 CELL = "inv_8"
 FINGERS = 8
@@ -26,14 +27,6 @@ def source(tmp_path_factory):
     path = tmp_path_factory.mktemp("cdl") / f"{CELL}.spice"
     path.write_text(netlist.cell_subckt(library, CELL))
     return library.cell(CELL), path
-
-
-@pytest.fixture(scope="module")
-def include_dir(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("models")
-    for mismatch in (False, True):
-        models.write_include("tt", mismatch, folder)
-    return folder
 
 
 def pull_downs(subckt):

@@ -227,7 +227,7 @@ def a21oi(tmp_path_factory):
     include = models.write_include("tt", False, work / "models")
     arcs = {arc.related_pin: (arc, slews, loads) for _, arc, slews, loads in cell.arcs_of(view)}
 
-    # the kit's schematic, whose gate areas the capacitance test below adds up by hand
+    # the kit's schematic, whose gate areas the capacitance test below turns into its oxide estimate
     source = netlist.write_cell_netlist(library("hd"), CELL, work / "netlist" / f"{CELL}.spice")
 
     def runner(name):

@@ -33,8 +33,7 @@ def kind_of(figure):
 
 def constraints_figure(figure):
     """Whether a median figure is that of the timing checks, which sign-off reports and does not judge."""
-    corner_of(figure)
-    return FIGURE.match(figure)["kind"] == "constraints"
+    return kind_of(figure) == "constraints"
 
 
 def kit_errors(path, constraints=False, cells=None):

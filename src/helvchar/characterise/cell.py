@@ -19,7 +19,8 @@ PF = 1e-12
 
 def bench_for(library_short, cell, corner: Corner, header, view, models, run_dir, source):
     """The bench of one cell; source is its netlist as the netlist step keeps it, run with merged fingers."""
-    library(library_short)
+    if not cell.startswith(library(library_short).name + "__"):
+        raise comb.CharacteriseError(f"{cell} is not a cell of {library(library_short).name}")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     netlist_path = netlist.write_run_netlist(source, cell, run_dir / f"{cell}.spice")
