@@ -223,3 +223,13 @@ def test_configured_cell_outside_the_cell_list_stops(tmp_path, hdll_rows):
         extraction.build("hdll", "signoff/hdll.toml", [INV, A21OI], "build/hdll/netlists",
                          pending_file(tmp_path, hdll_rows), root=root)
     print(caught.value)
+
+
+@pytest.mark.parametrize("text, message", [(None, "no netlist step record"), ("{", "not JSON"),
+                                           ('{"library": "x"}', "no cells")])
+def test_missing_or_garbled_record_fails(tmp_path, text, message):
+    path = tmp_path / "netlists.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(extraction.ExtractionError, match=message):
+        extraction.load(path)

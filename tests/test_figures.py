@@ -85,12 +85,13 @@ def test_timing_checks_fail_without_points_or_with_an_unknown_type(tmp_path):
 def test_figures_command_prints_the_timing_checks_apart(tmp_path, capsys):
     folder, path = report(tmp_path, {"kit_median_error_tt_025C_1v80_plain_pct": 8.08,
                                      "kit_median_error_tt_025C_1v80_constraints_pct": 40.81})
-    write(folder / "models" / "reference.tt_025C_1v80.csv", ROWS + CHECKS)
+    write(folder / "models" / "reference.tt_025C_1v80.csv", ROWS + CHECKS + CLOCK_TO_Q)
     assert cli.main(["figures", str(path), "--configs", config(tmp_path, ["a21oi_2", "inv_1"])]) == 0
     printed = capsys.readouterr().out
     print(printed)
     assert "kit_median_error_tt_025C_1v80_constraints_pct = 40.81" in printed
     assert "does not judge" in printed and "setup_rising" in printed
+    assert "dfxtp_1    cell_fall at kit index 2 4: 1.101 of the kit's  outside 10% of the kit's" in printed
 
 
 def test_missing_reference_fails(tmp_path):
@@ -200,3 +201,38 @@ def test_comparison_table_by_cell_and_table(tmp_path):
     assert rows["a21oi_2"][2] == "- / -"
     assert rows["all cells"][4].rstrip(" |") == "15.0% / 7.5%"
     assert rows["timing checks"][4].rstrip(" |") == "22.5% / 22.5%"     # 20, 25, 10 and 25 %
+
+
+# Clock-to-Q against the kit's at its third clock slew and third and fifth loads
+
+CLOCK_TO_Q = [
+    "sky130_fd_sc_hd__dfxtp_1,CLK-Q,rising_edge,cell_rise,2 2,109.9,100\n",
+    "sky130_fd_sc_hd__dfxtp_1,CLK-Q,rising_edge,cell_fall,2 4,110.1,100\n",
+    "sky130_fd_sc_hd__dfxtp_1,CLK-Q,rising_edge,cell_fall,2 2,89.8,100\n",
+    "sky130_fd_sc_hd__dfxtp_1,CLK-Q,rising_edge,cell_rise,2 3,150,100\n",
+    "sky130_fd_sc_hd__dfxtp_1,CLK-Q,rising_edge,rise_transition,2 2,150,100\n",
+]
+
+
+@pytest.mark.parametrize("order", ["as_written", "reversed"])
+def test_clock_to_q_ratios_and_the_ten_percent_mark(tmp_path, order):
+    rows = ROWS + CLOCK_TO_Q if order == "as_written" else list(reversed(ROWS + CLOCK_TO_Q))
+    found = figures.clock_to_q(write(tmp_path / "reference.csv", rows))
+    lines = figures.clock_to_q_lines(found)
+    print("\n".join(lines))
+    assert [(table, index) for _, table, index, _ in found] == [("cell_fall", "2 2"), ("cell_fall", "2 4"),
+                                                                ("cell_rise", "2 2")]
+    marked = {(table, index): "outside 10%" in line for (_, table, index, _), line in zip(found, lines)}
+    assert marked == {("cell_fall", "2 2"): True, ("cell_fall", "2 4"): True, ("cell_rise", "2 2"): False}
+
+
+@pytest.mark.parametrize("rows, message", [
+    (ROWS, "no clock-to-Q point"),
+    (ROWS + [CLOCK_TO_Q[0].replace("109.9", "fast")], "cannot read own_ps"),
+    (ROWS + [CLOCK_TO_Q[0].replace(",100\n", ",0\n")], "must be positive"),
+])
+def test_clock_to_q_fails_without_points_or_on_garbled_ones(tmp_path, rows, message):
+    with pytest.raises(figures.FiguresError, match=message):
+        figures.clock_to_q(write(tmp_path / "reference.csv", rows))
+    with pytest.raises(figures.FiguresError, match="no reference file"):
+        figures.clock_to_q(tmp_path / "absent.csv")

@@ -1,5 +1,6 @@
 # Cell count printed at the end of the default build
 
+import json
 import re
 import shutil
 from pathlib import Path
@@ -88,3 +89,28 @@ def test_a_missing_or_garbled_library_fails(tmp_path, capsys, damage, message):
         summary.summary(path)
     assert cli.main(["summary", str(path)]) == 1
     assert message in capsys.readouterr().err
+
+
+def netlist_record(tmp_path, cells, schematic):
+    entries = {f"sky130_fd_sc_hd__{cell}": {"source": "extracted"} for cell in cells}
+    entries.update({f"sky130_fd_sc_hd__{cell}": {"source": "schematic", "reason": f"{cell} reason"}
+                    for cell in schematic})
+    path = tmp_path / "netlists.json"
+    path.write_text(json.dumps({"cells": entries}))
+    return path
+
+
+def test_cells_on_their_schematic_are_named_with_the_reason(tmp_path, capsys):
+    listed = [line.split("#")[0].strip() for line in CELLS.read_text().splitlines() if line.split("#")[0].strip()]
+    record = netlist_record(tmp_path, [cell for cell in listed if cell != "a21oi_2"], ["a21oi_2"])
+    assert cli.main(["summary", str(library(tmp_path)), "--netlists", str(record)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert f"helvchar: {len(listed) - 1} of them characterised as drawn (extracted)" in printed
+    assert "helvchar: sky130_fd_sc_hd__a21oi_2 characterised on its schematic: a21oi_2 reason" in printed
+
+
+def test_a_cell_the_netlist_record_does_not_name_fails(tmp_path):
+    record = netlist_record(tmp_path, ["inv_1"], [])
+    with pytest.raises(SystemExit, match="does not name the netlist of sky130_fd_sc_hd__"):
+        cli.main(["summary", str(library(tmp_path)), "--netlists", str(record)])

@@ -211,6 +211,10 @@ def command_figures(args):
                         for line in figures.summary_lines({cell: errors[cell] for cell in members},
                                                           figures.CONSTRAINT_TYPES):
                             print(f"    {line}")
+                print(f"helvchar: {name} {corner}: clock-to-Q against the kit's, at its third clock slew and its "
+                      "third and fifth loads")
+                for line in figures.clock_to_q_lines(figures.clock_to_q(reference)):
+                    print(f"  {line}")
                 continue
             every = figures.kit_errors(reference)
             members = {cell for cell in every if (cell in plain) == (kind == "plain")}

@@ -129,3 +129,40 @@ def comparison_lines(references, columns=TABLES):
     lines.append("| timing checks | " + " | ".join("" for _ in columns)
                  + f" | {entry([median_of(e) for _, e in checks])} |")
     return lines
+
+
+# kit grid points of the flip-flop check: the kit's third clock slew, its third and fifth loads
+CLOCK_TO_Q_POINTS = ("2 2", "2 4")
+CLOCK_TO_Q_BOUND = 0.10
+
+
+def clock_to_q(path):
+    """own/kit of each rising_edge delay at CLOCK_TO_Q_POINTS, as [(cell, table, index, ratio)]."""
+    path = Path(path)
+    if not path.is_file():
+        raise FiguresError(f"{path}: no reference file; the reference check did not write it")
+    found = []
+    with open(path, newline="") as stream:
+        for number, row in enumerate(csv.DictReader(stream), start=2):
+            if row.get("timing_type") != "rising_edge" or row.get("table") not in ("cell_rise", "cell_fall"):
+                continue
+            if row.get("index") not in CLOCK_TO_Q_POINTS:
+                continue
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except (TypeError, ValueError):
+                raise FiguresError(f"{path}:{number}: cannot read own_ps and kit_ps") from None
+            if not (math.isfinite(own) and math.isfinite(kit)) or kit <= 0:
+                raise FiguresError(f"{path}:{number}: kit_ps must be positive and both finite: {own}, {kit}")
+            found.append((row["cell"].split("__")[-1], row["table"], row["index"], own / kit))
+    if not found:
+        raise FiguresError(f"{path}: no clock-to-Q point at the kit's indices {', '.join(CLOCK_TO_Q_POINTS)}")
+    return sorted(found)
+
+
+def clock_to_q_lines(found):
+    lines = []
+    for cell, table, index, ratio in found:
+        miss = "" if abs(ratio - 1) <= CLOCK_TO_Q_BOUND else f"  outside {CLOCK_TO_Q_BOUND:.0%} of the kit's"
+        lines.append(f"{cell:10s} {table:9s} at kit index {index}: {ratio:.3f} of the kit's{miss}")
+    return lines
