@@ -128,10 +128,10 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - Every run starts from a ``.spiceinit`` in its run folder that holds the kit's ``spinit`` as read when the run starts, then the run's own settings and an ``echo`` of each kit variable. A run whose echoed variables differ from the kit's stops with the deck's name, and so does a missing or unparsable kit ``spinit``.
      - ``tests/test_initialisation.py``: one point of hdll ``buf_1`` at ss_n40C_1v44 through helvchar's runner lies within 0.5% of the same deck run by plain ngspice from the kit's ``spinit``, and more than 1.5% from plain ngspice without it (rise 289.133 ps, 289.133 ps and 276.819 ps; fall 222.292 ps, 222.292 ps and 216.804 ps). An init file without the kit's lines, short of one of them or with another mode fails the run, and a missing or garbled kit ``spinit`` fails it before ngspice starts. The CI sample rebuilt with the runner of commit 9316443 was compared with the samples of commit 767c43e at the grid points that both hold. hd was as it was (two values of hd ``nand2_1`` at 1.8 V moved in the sixth digit). hdll's combinational rise tables (``cell_rise`` and ``rise_transition``) moved by 0.25 to 0.64% at the median at 1.8 V and by 2.5 to 4.0% at 0.9 V, its fall tables by at most 0.33% and 1.06% at the median, and its pin capacitances by under 0.6%. ``signoff run`` passed both configurations on it. A scratch build of hdll at ss_n40C_1v44 with the same runner passed sign-off's arcs check on 135 of 135 items.
    * - N12
-     - In the first build of the CI sample from extracted netlists, the hdll slew ceiling at tt_025C_0v90 rose from 42 ns to 103 ns (hdll ``inv_1``'s pull-up is slower as drawn), and the slew axes now reach 225 ns. There, hdll ``a21oi_2`` B1 to Y has three side states whose fall delays lie within 0.05% of each other (53.066, 53.067 and 53.058 ns at 201 ns and 9.3 fF), so solver noise decided the slowest state from point to point, while the fall transition of ``A1&!A2`` is 5% above the others'. The table kept switching between the two transition curves, missed 4.2% (1129 ps) between points at 25 by 14 points, and the cell was left out of the hdll library at 0.9 V.
+     - In the first build of the CI sample from extracted netlists, the hdll slew ceiling at tt_025C_0v90 rose from 42 ns to 103 ns (hdll ``inv_1``'s pull-up is slower as drawn), and the slew axes, extended at their last ratio past the ceiling, reached 225 ns. There, hdll ``a21oi_2`` B1 to Y has three side states whose fall delays lie within 0.05% of each other (53.066, 53.067 and 53.058 ns at 201 ns and 9.3 fF), so solver noise decided the slowest state from point to point, while the fall transition of ``A1&!A2`` is 5% above the others'. The table kept switching between the two transition curves, missed 4.2% (1129 ps) between points at 25 by 14 points, and the cell was left out of the hdll library at 0.9 V.
      - high
-     - Side states whose delays lie within 0.1% (ten times ``reltol``) of the slowest count as equally slow, and the one with the largest transition is taken, with its own delay.
-     - ``tests/test_side_states.py``: two scripted states 0.05% apart take the faster one's larger transition, and 0.11% apart the slower one's own, each with the states in both orders; the CI build, in which hdll ``a21oi_2`` is written at both corners.
+     - Side states whose delays lie within 0.1% (ten times ``reltol``) of the slowest count as equally slow, and the one with the largest transition is taken, with its own delay. The slew axis now ends at the ceiling itself (103 ns there) instead of the first point past it.
+     - ``tests/test_side_states.py``: two scripted states 0.05% apart take the faster one's larger transition, and 0.11% apart the slower one's own, each with the states in both orders; ``tests/test_grid.py``: the axis ends at the ceiling, just past and just short of a ratio step; the CI build, in which hdll ``a21oi_2`` is written at both corners.
    * - N13
      - In the same build, sign-off's arcs check failed hdll ``dfrtp_4`` at tt_025C_0v90, RESET_B to Q with the clock high, fall transition at a RESET_B slew of 161 ns and 0.5 fF: the table gave 3167 ps and sign-off's ngspice 2958 to 3005 ps. helvchar's own deck gave the same 2375 ps (before the derate) at any step and method, but the figure depends on when the clear edge comes after the clock edge that stored the value: 2103, 2264, 2368 and 2516 ps at 50 ns, 0.3, 1 and 10 us in a deck of its own, because internal stack nodes (``net144``, ``net81``) drift by leakage for microseconds at 0.9 V. At a RESET_B slew of 1.5 ns the same change moved it by 0.6%. helvchar's set-up phases grew with the measured slew (2 half periods, about 1 us at that point), so the table's slew axis carried that drift.
      - medium

@@ -245,11 +245,11 @@ def test_missing_check_value_fails():
 
 # Axis extension
 
-def test_extend_covers_the_ceiling():
+def test_extend_ends_at_the_ceiling():
     axis = [1.0, 2.0, 4.0]
     extended = grid.extend_axis(axis, 10.0)
     print(f"{axis} to 10 -> {extended}")
-    assert extended == [1.0, 2.0, 4.0, 8.0, 16.0]
+    assert extended == [1.0, 2.0, 4.0, 8.0, 10.0]
     assert axis == [1.0, 2.0, 4.0]
 
 
@@ -262,17 +262,17 @@ def test_extend_keeps_the_kit_ratio():
     print(f"ratio {ratio:.4f}; added {[f'{value * 1e9:.4g}' for value in added]} ns")
     assert extended[:len(kit)] == kit
     assert len(added) == 2
-    ratios = [later / earlier for earlier, later in zip(extended[len(kit) - 1:], extended[len(kit):])]
-    assert ratios == pytest.approx([ratio] * len(added), rel=1e-12)
-    assert extended[-1] >= ceiling > extended[-2]
+    ratios = [later / earlier for earlier, later in zip(extended[len(kit) - 1:-1], extended[len(kit):-1])]
+    assert ratios == pytest.approx([ratio] * (len(added) - 1), rel=1e-12)
+    assert extended[-1] == ceiling and ceiling / extended[-2] <= ratio
 
 
-@pytest.mark.parametrize("ceiling, length", [(4.0, 3), (3.0, 3), (4.0001, 4), (8.0, 4), (8.0001, 5)])
-def test_extend_at_the_ceiling(ceiling, length):
-    extended = grid.extend_axis([1.0, 2.0, 4.0], ceiling)
-    print(f"ceiling {ceiling} -> {extended}")
-    assert len(extended) == length
-    assert extended[-1] >= ceiling
+@pytest.mark.parametrize("ceiling, extended", [
+    (4.0, [1.0, 2.0, 4.0]), (3.0, [1.0, 2.0, 4.0]), (4.0001, [1.0, 2.0, 4.0, 4.0001]),
+    (8.0, [1.0, 2.0, 4.0, 8.0]), (8.0001, [1.0, 2.0, 4.0, 8.0, 8.0001]), (7.9999, [1.0, 2.0, 4.0, 7.9999])])
+def test_extend_at_the_ceiling(ceiling, extended):
+    print(f"ceiling {ceiling} -> {grid.extend_axis([1.0, 2.0, 4.0], ceiling)}")
+    assert grid.extend_axis([1.0, 2.0, 4.0], ceiling) == extended
 
 
 @pytest.mark.parametrize("axis", [[1.0, 2.0, 2.0], [2.0, 1.0], [1.0, 3.0, 2.0], [4.0, 1.0, 2.0]],

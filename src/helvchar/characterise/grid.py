@@ -33,15 +33,16 @@ def bilinear(xs, ys, table, x, y):
 
 
 def extend_axis(axis, ceiling):
-    """Append points at the axis' own last ratio until the ceiling is covered."""
+    """Append points at the axis' own last ratio while they stay below the ceiling, then the ceiling itself."""
     axis = list(axis)
     if len(axis) < 2 or any(later <= earlier for earlier, later in zip(axis, axis[1:])) or axis[0] <= 0:
         raise GridError(f"an axis must be positive and increase strictly: {axis}")
     if ceiling <= axis[-1]:
         return axis
     ratio = axis[-1] / axis[-2]
-    while axis[-1] < ceiling:
+    while axis[-1] * ratio < ceiling:
         axis.append(axis[-1] * ratio)
+    axis.append(ceiling)
     return axis
 
 

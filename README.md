@@ -48,13 +48,13 @@ The flow for one library and corner is run by make, one command a step.
 
 Timing sense and side states are derived from each output's function, never copied. A side state is a level of every other input under which the output follows the arc's input. An input whose effect changes sign with the other inputs (mux2i_1's S) gets a `positive_unate` and a `negative_unate` timing group, each with its own side states. Before any transient, one deck per arc sets each side state and runs an operating point with the input low and with it high. The output must then sit within 10% of the supply of the rails that the sense gives, or the cell stops with the name of the state that does not sensitise the arc.
 
-Every side state is simulated at every table point. The kit writes these tables without `when`, and so does helvchar: at each point and output edge the table holds the delay of the slowest state and that state's transition. States whose delays lie within 0.1% of the slowest count as equally slow, and the one of them with the largest transition is taken. Without this, solver noise in near-equal delays switched hdll `a21oi_2` B1 to Y between states whose fall transitions differ by 5%, at input slews of 160 to 225 ns at 0.9 V, and no table could follow it. The file `<arc>_slowest.csv` in the arc's run folder (`build/<lib>/<corner>/run/<cell>/<arc>/`) lists which state that was, point by point.
+Every side state is simulated at every table point. The kit writes these tables without `when`, and so does helvchar: at each point and output edge the table holds the delay of the slowest state and that state's transition. States whose delays lie within 0.1% of the slowest count as equally slow, and the one of them with the largest transition is taken. Without this, solver noise in near-equal delays switched hdll `a21oi_2` B1 to Y between states whose fall transitions differ by 5%, at input slews of 56 to 225 ns at 0.9 V, and no table could follow it. The file `<arc>_slowest.csv` in the arc's run folder (`build/<lib>/<corner>/run/<cell>/<arc>/`) lists which state that was, point by point.
 
 Every ngspice run starts from a `.spiceinit` in its own run folder. It holds the kit's `libs.tech/combined/spinit` as it stands when the run starts (`set ngbehavior=hsa` and `set ng_nomodcheck` in this kit), then one thread and no prompt, and an `echo` of each variable that the kit's file sets. A run in which one of them does not come back with the kit's value stops with the deck's name, and so does a missing or unreadable kit file. Sign-off's own decks run with the same two settings (its `.spiceinit` lies under `build/signoff/<config>/spice/`). ngspice's default mode makes the ss models at -40 C fast: hdll `buf_1` at ss_n40C_1v44 and the kit's middle slew and load gives 276.8 ps rise and 216.8 ps fall in it, against 289.1 ps and 222.3 ps from the kit's initialisation, as a run of `tests/test_initialisation.py` prints them.
 
 The points of one side state of an arc run in one ngspice process, which loops over them with `alter`. The input is a straight ramp whose threshold-to-threshold time, derated by the library's `slew_derate_from_library`, is the table slew (hd 1.0, hdll 0.75, both with 20 and 80% thresholds). Delays are measured at 50%. A failed measure, a missing or non-finite result or any ngspice error stops the cell with the deck's name.
 
-Each table starts from the kit's index values for that arc. At a corner whose outputs are slower than the kit's largest slew, points are appended to the slew axis, at the axis' own last ratio, until it covers the corner's ceiling. The table is then refined: the centre of every rectangle of the grid is simulated and compared with bilinear interpolation, and where it misses by more than 3% and 1 ps, the rectangle's edge midpoints are simulated and the axis along which they miss worse gains the midpoint. One interval an axis is split a round, worst first, up to 25 points an axis. A table that still misses is not written; its cell is left out of the library and listed with its error.
+Each table starts from the kit's index values for that arc. At a corner whose outputs are slower than the kit's largest slew, points are appended to the slew axis at the axis' own last ratio while they stay below the corner's ceiling, and the ceiling itself ends the axis. The table is then refined: the centre of every rectangle of the grid is simulated and compared with bilinear interpolation, and where it misses by more than 3% and 1 ps, the rectangle's edge midpoints are simulated and the axis along which they miss worse gains the midpoint. One interval an axis is split a round, worst first, up to 25 points an axis. A table that still misses is not written; its cell is left out of the library and listed with its error.
 
 Input capacitance is the charge drawn from the input source over each edge, divided by the supply, at the middle point of the kit's grid, in the side state that draws most. `rise_capacitance` and `fall_capacitance` are the two edges and `capacitance` is their mean.
 
@@ -72,6 +72,48 @@ The kit's tables were made from drawn cells, and a schematic netlist carries nei
 On its schematic, an hd cell is the kit's SPICE as written. An hdll cell is converted from the kit's CDL: `M` devices become `X` instances of `sky130_fd_pr__<model>`, sizes stay in microns, `sa`, `sb` and `sd` are kept, and CDL-only keys are dropped. An `nfet_01v8` narrower than 0.42 um, below the model's narrowest bin, becomes `special_nfet_01v8` (as hd's SPICE names its own 0.36 um flip-flop transistors), and `conb_1`'s resistors get the width and length of the cell's poly resistor marker in the kit's GDS (0.48 by 0.045 um, hd's figures). The extracted netlists need neither: Magic already names the narrow devices `special_nfet_01v8` and measures every resistor.
 
 Each run folder holds the netlist that its decks include, written from the netlist step's file. For nominal runs, parallel fingers (transistors of one model and size on the same four nodes, drain and source in either order) are merged into one instance with `m` and `mult` equal to their count and their areas and perimeters averaged, which keeps every current and junction capacitance. A finger written with drain and source the other way round has its `ad` and `as`, and its `pd` and `ps`, exchanged before the average. hd `inv_8`, 16 instances as extracted, runs as 2. Mismatch runs keep every finger and split a device with `m` above 1 into that many instances, because the models draw one threshold shift per instance. No command runs mismatch yet.
+
+### Kit median at tt_025C_1v80, schematic and extracted
+
+Both builds were made here on 2026-12-21 and judged by `signoff run`. The schematic build is commit 767c43e, built in a worktree of its own with `make ci`. The extracted build is commit 0a5faa6, whose libraries are the samples in `lib/`. Each entry gives the median error against the kit's table, schematic / extracted, over the points that sign-off compared. The tables below were printed by `helvchar compare` from sign-off's two `reference.tt_025C_1v80.csv` files. The row "all cells" takes every compared point of the library, while sign-off's own figures take each group apart.
+
+| Library | Schematic build (sign-off) | Extracted build (sign-off) | Timing checks |
+| --- | --- | --- | --- |
+| hd | 8.66% | extracted group 6.08% | 40.8% / 10.6% |
+| hdll | 12.46% | extracted group 7.00%, plain group (`a21oi_2`) 15.81% | 30.9% / 7.3% |
+
+hd:
+
+| Cell (schematic / extracted) | cell_rise | cell_fall | rise_transition | fall_transition | all |
+| --- | --- | --- | --- | --- | --- |
+| `a21oi_2` | 8.6% / 2.0% | 6.1% / 9.2% | 8.3% / 1.2% | 4.4% / 3.9% | 6.6% / 3.6% |
+| `buf_1` | 15.8% / 11.6% | 7.3% / 10.0% | 12.1% / 15.9% | 15.8% / 1.9% | 13.0% / 9.9% |
+| `dfrtp_4` | 33.3% / 2.0% | 18.7% / 1.2% | 16.1% / 2.0% | 19.5% / 7.0% | 19.6% / 2.7% |
+| `dfxtp_1` | 28.4% / 3.1% | 37.9% / 3.8% | 13.6% / 14.6% | 15.0% / 4.2% | 24.7% / 5.2% |
+| `inv_1` | 20.6% / 26.6% | 13.2% / 4.0% | 8.0% / 13.1% | 5.5% / 3.6% | 11.1% / 9.5% |
+| `inv_8` | 7.9% / 2.6% | 8.7% / 7.8% | 10.1% / 4.4% | 10.0% / 2.5% | 9.1% / 4.4% |
+| `mux2i_1` | 5.2% / 5.9% | 13.6% / 4.4% | 5.5% / 5.7% | 10.0% / 4.1% | 8.7% / 4.8% |
+| `nand2_1` | 10.2% / 17.9% | 6.9% / 5.0% | 6.4% / 14.4% | 4.2% / 7.0% | 6.2% / 8.9% |
+| `nand3_1` | 6.7% / 10.4% | 8.3% / 8.5% | 10.0% / 7.5% | 8.0% / 10.3% | 8.0% / 9.1% |
+| all cells | 9.2% / 7.2% | 9.8% / 5.7% | 8.4% / 7.1% | 7.4% / 4.9% | 8.7% / 6.1% |
+| timing checks |  |  |  |  | 40.8% / 10.6% |
+
+hdll:
+
+| Cell (schematic / extracted) | cell_rise | cell_fall | rise_transition | fall_transition | all |
+| --- | --- | --- | --- | --- | --- |
+| `a21oi_2` | 21.1% / 21.6% | 10.9% / 10.5% | 19.4% / 19.9% | 7.0% / 7.2% | 15.6% / 15.8% |
+| `buf_1` | 10.6% / 14.0% | 12.1% / 13.0% | 7.6% / 15.8% | 10.6% / 1.2% | 10.9% / 12.6% |
+| `dfrtp_4` | 32.9% / 4.2% | 20.7% / 2.6% | 22.4% / 3.1% | 25.7% / 3.7% | 23.2% / 2.9% |
+| `inv_1` | 7.1% / 24.5% | 4.9% / 3.7% | 8.9% / 19.2% | 5.3% / 2.6% | 6.9% / 7.4% |
+| `inv_8` | 22.2% / 3.4% | 11.0% / 6.6% | 21.8% / 9.3% | 9.9% / 4.4% | 17.6% / 5.8% |
+| `mux2i_1` | 17.8% / 6.5% | 5.7% / 4.1% | 21.1% / 7.0% | 11.9% / 6.8% | 13.7% / 6.1% |
+| `nand2_1` | 5.1% / 16.3% | 8.9% / 5.7% | 4.6% / 16.6% | 9.9% / 7.3% | 7.6% / 8.5% |
+| `nand3_1` | 13.2% / 9.6% | 10.4% / 8.5% | 13.1% / 4.8% | 11.9% / 10.9% | 12.0% / 8.9% |
+| all cells | 15.9% / 12.9% | 10.4% / 6.1% | 15.5% / 10.1% | 10.3% / 6.3% | 12.5% / 8.1% |
+| timing checks |  |  |  |  | 30.9% / 7.3% |
+
+At the kit's CLK slew of 53 ps and its third and fifth loads, clock-to-Q of the extracted build lies at 1.016 to 1.073 of the kit's for hd `dfxtp_1` and at 1.049 to 1.121 for hdll `dfrtp_4`. hdll `dfrtp_4`'s falls (1.121 and 1.105) are more than 10% above the kit's and stand on `signoff/pending`.
 
 ## Flip-flops
 
