@@ -75,42 +75,42 @@ Each run folder holds the netlist that its decks include, written from the netli
 
 ### Kit median at tt_025C_1v80, schematic and extracted
 
-Both builds were made here on 2026-12-21 and judged by `signoff run`. The schematic build is commit 767c43e, built in a worktree of its own with `make ci`. The extracted build is commit 0a5faa6, whose libraries are the samples in `lib/`. Each entry gives the median error against the kit's table, schematic / extracted, over the points that sign-off compared. The tables below were printed by `helvchar compare` from sign-off's two `reference.tt_025C_1v80.csv` files. The row "all cells" takes every compared point of the library, while sign-off's own figures take each group apart.
+Both builds were made here on 2026-12-21 and judged by `signoff run`. The schematic build is commit 767c43e, built in a worktree of its own with `make ci`. The extracted build is commit 7f17c25, built in a fresh clone with `make ci`, and its libraries are the samples in `lib/`. Each entry gives the median error against the kit's table, schematic / extracted, over the points that sign-off compared. The tables below were printed by `helvchar compare` from sign-off's two `reference.tt_025C_1v80.csv` files. The row "all cells" takes every compared point of the library, while sign-off's own figures take each group apart.
 
 | Library | Schematic build (sign-off) | Extracted build (sign-off) | Timing checks |
 | --- | --- | --- | --- |
-| hd | 8.66% | extracted group 6.08% | 40.8% / 10.6% |
-| hdll | 12.46% | extracted group 7.00%, plain group (`a21oi_2`) 15.81% | 30.9% / 7.3% |
+| hd | 8.66% | extracted group 6.19% | 40.8% / 10.6% |
+| hdll | 12.46% | extracted group 6.88%, plain group (`a21oi_2`) 15.63% | 30.9% / 7.3% |
 
 hd:
 
 | Cell (schematic / extracted) | cell_rise | cell_fall | rise_transition | fall_transition | all |
 | --- | --- | --- | --- | --- | --- |
-| `a21oi_2` | 8.6% / 2.0% | 6.1% / 9.2% | 8.3% / 1.2% | 4.4% / 3.9% | 6.6% / 3.6% |
-| `buf_1` | 15.8% / 11.6% | 7.3% / 10.0% | 12.1% / 15.9% | 15.8% / 1.9% | 13.0% / 9.9% |
-| `dfrtp_4` | 33.3% / 2.0% | 18.7% / 1.2% | 16.1% / 2.0% | 19.5% / 7.0% | 19.6% / 2.7% |
-| `dfxtp_1` | 28.4% / 3.1% | 37.9% / 3.8% | 13.6% / 14.6% | 15.0% / 4.2% | 24.7% / 5.2% |
-| `inv_1` | 20.6% / 26.6% | 13.2% / 4.0% | 8.0% / 13.1% | 5.5% / 3.6% | 11.1% / 9.5% |
-| `inv_8` | 7.9% / 2.6% | 8.7% / 7.8% | 10.1% / 4.4% | 10.0% / 2.5% | 9.1% / 4.4% |
-| `mux2i_1` | 5.2% / 5.9% | 13.6% / 4.4% | 5.5% / 5.7% | 10.0% / 4.1% | 8.7% / 4.8% |
-| `nand2_1` | 10.2% / 17.9% | 6.9% / 5.0% | 6.4% / 14.4% | 4.2% / 7.0% | 6.2% / 8.9% |
-| `nand3_1` | 6.7% / 10.4% | 8.3% / 8.5% | 10.0% / 7.5% | 8.0% / 10.3% | 8.0% / 9.1% |
-| all cells | 9.2% / 7.2% | 9.8% / 5.7% | 8.4% / 7.1% | 7.4% / 4.9% | 8.7% / 6.1% |
+| `a21oi_2` | 8.6% / 2.3% | 6.1% / 9.4% | 8.3% / 1.5% | 4.4% / 3.9% | 6.6% / 3.8% |
+| `buf_1` | 15.8% / 11.6% | 7.3% / 10.0% | 12.1% / 15.9% | 15.8% / 1.8% | 13.0% / 9.9% |
+| `dfrtp_4` | 33.3% / 2.0% | 18.7% / 1.2% | 16.1% / 2.0% | 19.5% / 7.2% | 19.6% / 2.7% |
+| `dfxtp_1` | 28.4% / 3.2% | 37.9% / 3.9% | 13.6% / 14.6% | 15.0% / 4.2% | 24.7% / 5.3% |
+| `inv_1` | 20.6% / 26.3% | 13.2% / 3.8% | 8.0% / 16.8% | 5.5% / 3.8% | 11.1% / 9.5% |
+| `inv_8` | 7.9% / 2.7% | 8.7% / 7.4% | 10.1% / 4.3% | 10.0% / 2.6% | 9.1% / 4.3% |
+| `mux2i_1` | 5.2% / 6.0% | 13.6% / 4.6% | 5.5% / 6.1% | 10.0% / 3.8% | 8.7% / 4.8% |
+| `nand2_1` | 10.2% / 17.6% | 6.9% / 4.9% | 6.4% / 12.9% | 4.2% / 6.8% | 6.2% / 8.6% |
+| `nand3_1` | 6.7% / 10.0% | 8.3% / 8.5% | 10.0% / 7.3% | 8.0% / 10.3% | 8.0% / 9.1% |
+| all cells | 9.2% / 7.6% | 9.8% / 5.6% | 8.4% / 7.4% | 7.4% / 4.9% | 8.7% / 6.2% |
 | timing checks |  |  |  |  | 40.8% / 10.6% |
 
 hdll:
 
 | Cell (schematic / extracted) | cell_rise | cell_fall | rise_transition | fall_transition | all |
 | --- | --- | --- | --- | --- | --- |
-| `a21oi_2` | 21.1% / 21.6% | 10.9% / 10.5% | 19.4% / 19.9% | 7.0% / 7.2% | 15.6% / 15.8% |
+| `a21oi_2` | 21.1% / 21.6% | 10.9% / 10.3% | 19.4% / 19.7% | 7.0% / 6.8% | 15.6% / 15.6% |
 | `buf_1` | 10.6% / 14.0% | 12.1% / 13.0% | 7.6% / 15.8% | 10.6% / 1.2% | 10.9% / 12.6% |
-| `dfrtp_4` | 32.9% / 4.2% | 20.7% / 2.6% | 22.4% / 3.1% | 25.7% / 3.7% | 23.2% / 2.9% |
-| `inv_1` | 7.1% / 24.5% | 4.9% / 3.7% | 8.9% / 19.2% | 5.3% / 2.6% | 6.9% / 7.4% |
-| `inv_8` | 22.2% / 3.4% | 11.0% / 6.6% | 21.8% / 9.3% | 9.9% / 4.4% | 17.6% / 5.8% |
-| `mux2i_1` | 17.8% / 6.5% | 5.7% / 4.1% | 21.1% / 7.0% | 11.9% / 6.8% | 13.7% / 6.1% |
-| `nand2_1` | 5.1% / 16.3% | 8.9% / 5.7% | 4.6% / 16.6% | 9.9% / 7.3% | 7.6% / 8.5% |
-| `nand3_1` | 13.2% / 9.6% | 10.4% / 8.5% | 13.1% / 4.8% | 11.9% / 10.9% | 12.0% / 8.9% |
-| all cells | 15.9% / 12.9% | 10.4% / 6.1% | 15.5% / 10.1% | 10.3% / 6.3% | 12.5% / 8.1% |
+| `dfrtp_4` | 32.9% / 4.2% | 20.7% / 2.7% | 22.4% / 3.0% | 25.7% / 3.7% | 23.2% / 3.0% |
+| `inv_1` | 7.1% / 24.5% | 4.9% / 3.6% | 8.9% / 20.6% | 5.3% / 2.6% | 6.9% / 7.3% |
+| `inv_8` | 22.2% / 3.5% | 11.0% / 6.6% | 21.8% / 9.3% | 9.9% / 4.4% | 17.6% / 5.9% |
+| `mux2i_1` | 17.8% / 6.6% | 5.7% / 4.1% | 21.1% / 7.0% | 11.9% / 6.8% | 13.7% / 6.2% |
+| `nand2_1` | 5.1% / 16.1% | 8.9% / 5.9% | 4.6% / 16.7% | 9.9% / 7.2% | 7.6% / 8.6% |
+| `nand3_1` | 13.2% / 9.5% | 10.4% / 8.3% | 13.1% / 4.6% | 11.9% / 10.8% | 12.0% / 8.6% |
+| all cells | 15.9% / 12.0% | 10.4% / 6.0% | 15.5% / 10.0% | 10.3% / 6.0% | 12.5% / 7.7% |
 | timing checks |  |  |  |  | 30.9% / 7.3% |
 
 At the kit's CLK slew of 53 ps and its third and fifth loads, clock-to-Q of the extracted build lies at 1.016 to 1.073 of the kit's for hd `dfxtp_1` and at 1.049 to 1.121 for hdll `dfrtp_4`. hdll `dfrtp_4`'s falls (1.121 and 1.105) are more than 10% above the kit's and stand on `signoff/pending`.
