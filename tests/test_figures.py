@@ -160,7 +160,7 @@ def test_figures_command_fails_on_a_group_without_points(tmp_path, capsys):
     assert cli.main(["figures", str(path), "--configs", config(tmp_path)]) == 1
     error = capsys.readouterr().err
     print(error)
-    assert "no compared point of no cell" in error
+    assert "no compared point of the plain group" in error
 
 
 def test_figures_command_needs_a_configuration_a_report(tmp_path):

@@ -216,11 +216,12 @@ def command_figures(args):
                 for line in figures.clock_to_q_lines(figures.clock_to_q(reference)):
                     print(f"  {line}")
                 continue
-            every = figures.kit_errors(reference)
-            members = {cell for cell in every if (cell in plain) == (kind == "plain")}
-            errors = figures.kit_errors(reference, cells=members)
+            errors = {cell: tables for cell, tables in figures.kit_errors(reference).items()
+                      if (cell in plain) == (kind == "plain")}
+            if not errors:
+                raise figures.FiguresError(f"{reference}: no compared point of the {kind} group")
             print(f"helvchar: {name} {corner}: median error against the kit's tables, {kind} group "
-                  f"({len(members)} {'cell' if len(members) == 1 else 'cells'})")
+                  f"({len(errors)} {'cell' if len(errors) == 1 else 'cells'})")
             for line in figures.summary_lines(errors):
                 print(f"  {line}")
 

@@ -104,7 +104,7 @@ def pending_row(cell, reason):
     return f"{ROW_PREFIX}{cell}  characterised on its schematic: signoff extract says: {reason}"
 
 
-def check_fallbacks(config, cells, failed, configured, rows, out, root="."):
+def check_fallbacks(config, cells, failed, configured, rows, out):
     """Stop unless the cells on their schematic are exactly those that the configuration and the pending list name."""
     for cell, reason in failed.items():
         if fallback_kind(reason) is None:
@@ -152,7 +152,7 @@ def build(library_short, config, cells, out, pending_path, missing=(), root=".")
         raise ExtractionError(f"{lib.name}: no cell to extract")
     rows = pending.read(pending_path)
     written, failed = run_extract(config, simulated, root)
-    check_fallbacks(config, simulated, failed, configured, rows, out, root)
+    check_fallbacks(config, simulated, failed, configured, rows, out)
 
     # keep each netlist as the characterisation reads it
     folder = Path(root) / out

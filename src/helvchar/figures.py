@@ -36,11 +36,11 @@ def constraints_figure(figure):
     return kind_of(figure) == "constraints"
 
 
-def kit_errors(path, constraints=False, cells=None):
+def kit_errors(path, constraints=False):
     """Relative error of every compared point of sign-off's reference file, as {cell: {table: [errors]}}.
 
     Delay and transition points are keyed by table; with constraints, the timing-check points instead,
-    keyed by timing type. With cells, only the points of those cells (names without the library) are taken.
+    keyed by timing type.
     """
     path = Path(path)
     if not path.is_file():
@@ -64,7 +64,7 @@ def kit_errors(path, constraints=False, cells=None):
             if row["table"] not in TABLES + CONSTRAINT_TABLES:
                 raise FiguresError(f"{path}:{number}: unknown table {row['table']!r}")
             cell = row["cell"].split("__")[-1]
-            if (row["table"] in CONSTRAINT_TABLES) != constraints or (cells is not None and cell not in cells):
+            if (row["table"] in CONSTRAINT_TABLES) != constraints:
                 continue
             key = row["table"]
             if constraints:
@@ -73,8 +73,7 @@ def kit_errors(path, constraints=False, cells=None):
                     raise FiguresError(f"{path}:{number}: unknown timing check {key!r}")
             errors.setdefault(cell, {}).setdefault(key, []).append(abs(own - kit) / abs(kit))
     if not errors:
-        among = "" if cells is None else f" of {', '.join(sorted(cells)) or 'no cell'}"
-        raise FiguresError(f"{path}: no compared {'timing-check ' if constraints else ''}point{among}")
+        raise FiguresError(f"{path}: no compared {'timing-check ' if constraints else ''}point")
     return errors
 
 
