@@ -103,7 +103,7 @@ def test_absolute_floor(error, split):
     step = grid.refine_step(xs, ys, values)
     print(f"centre miss {error:.3g} s ({step.worst.relative:.1%}): xs {step.xs}, ys {step.ys}")
     assert step.worst.relative > 0.09
-    assert step.worst.error == pytest.approx(error, rel=1e-9)
+    assert step.worst.error == pytest.approx(error, rel=1e-9, abs=0)
     assert step.xs == xs
     if split:
         assert step.ys == [1.0, 2.0, 2.5, 3.0]
@@ -281,3 +281,18 @@ def test_extend_non_increasing_axis_fails(axis):
     print(f"extend {axis} to 10")
     with pytest.raises(GridError):
         grid.extend_axis(axis, 10.0)
+
+
+@pytest.mark.parametrize("axis", [[0.0, 1.0, 2.0], [0.0, 1.0], [-1.0, 1.0, 2.0]],
+                         ids=["zero_start", "zero_start_two_points", "negative_start"])
+def test_extend_axis_not_positive_fails(axis):
+    print(f"extend {axis} to 5")
+    with pytest.raises(GridError, match="must be positive"):
+        grid.extend_axis(axis, 5.0)
+
+
+def test_extend_axis_just_above_zero():
+    # the smallest positive float as the first point
+    extended = grid.extend_axis([5e-324, 1.0, 2.0], 5.0)
+    print(f"[5e-324, 1.0, 2.0] to 5 -> {extended}")
+    assert extended == [5e-324, 1.0, 2.0, 4.0, 5.0]

@@ -391,7 +391,75 @@ def test_missing_extracted_file_fails(tmp_path):
 @pytest.mark.parametrize("text, value", [("650000u", 0.65), ("0.65", 0.65), ("2.5f", 2.5e-15), ("1Meg", 1e6),
                                          ("1m", 1e-3), ("4.1e-16", 4.1e-16), (".5", 0.5)])
 def test_spice_value(text, value):
-    assert netlist.spice_value("cell", "line", "w", text) == pytest.approx(value, rel=1e-12)
+    # Set abs=0 on every approx of a value in farads or square metres: pytest's default absolute
+    # tolerance of 1e-12 would pass any femto- or atto-scale value, even zero.
+    assert netlist.spice_value("cell", "line", "w", text) == pytest.approx(value, rel=1e-12, abs=0)
+
+
+# factors written out here, not read from netlist.SCALES, so that a wrong entry there shows
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+            "a": 1e-18}
+
+
+def test_every_scale_suffix_is_checked():
+    print(f"SCALES {sorted(netlist.SCALES)}")
+    assert sorted(netlist.SCALES) == sorted(SUFFIXES)
+
+
+@pytest.mark.parametrize("suffix", sorted(SUFFIXES))
+def test_scale_suffix_in_any_case(suffix):
+    for written in sorted({suffix, suffix.upper(), suffix.capitalize()}):
+        value = netlist.spice_value("cell", "line", "ad", f"1.5{written}")
+        print(f"1.5{written} -> {value:g}")
+        assert value == pytest.approx(1.5 * SUFFIXES[suffix], rel=1e-12, abs=0)
+
+
+def step_file(*lines):
+    # good_1 as the netlist step would keep it, holding these lines
+    text = "\n".join([f".subckt {GOOD} A VGND VNB VPB VPWR Y", *lines, f".ends {GOOD}"]) + "\n"
+    return netlist.parse_cell(text, GOOD, "hand.spice")
+
+
+@pytest.mark.parametrize("second", ["ad=0.171p as=0.35p pd=2.18u ps=2.6u",
+                                    "ad=171000a as=350000a pd=2180n ps=2600000p"], ids=["p", "a"])
+def test_merged_areas_with_scale_suffixes(second):
+    # the means of both fingers: ad 0.17p, as 0.3p, pd 2u, ps 2.4u
+    nfet = netlist.PRIMITIVE_PREFIX + "nfet_01v8"
+    subckt = step_file(f"X1 Y A VGND VNB {nfet} w=0.65 l=0.15 ad=0.169p as=0.25p pd=1.82u ps=2.2u",
+                       f"X2 Y A VGND VNB {nfet} w=0.65 l=0.15 {second}")
+    (device,) = netlist.merge_fingers(subckt).devices
+    print(f"merged: {device.line()}")
+    expected = {"ad": 0.17e-12, "as": 0.3e-12, "pd": 2e-6, "ps": 2.4e-6}
+    for key, value in expected.items():
+        merged = netlist.spice_value(device.name, device.line(), key, device.get(key))
+        assert merged == pytest.approx(value, rel=1e-9, abs=0), (key, merged, value)
+    assert device.get("m") == "2" and device.get("mult") == "2"
+
+
+def test_capacitor_with_a_scale_suffix():
+    assert "Cw0 A Y 4.1e-16" in EXTRACTED
+    subckt = netlist.parse_cell(EXTRACTED.replace("Cw0 A Y 4.1e-16", "Cw0 A Y 0.41p", 1), GOOD, "extracted.spice")
+    capacitor = subckt.capacitors[0]
+    value = netlist.spice_value(capacitor.name, capacitor.line(), "value", capacitor.value)
+    print(f"{capacitor.line()}: {value:g} F")
+    assert capacitor.line() == "Cw0 A Y 0.41p"
+    assert value == pytest.approx(4.1e-13, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("inserted", ["* wiring of Y", "", "* wiring of Y\n\n*"], ids=["comment", "blank", "both"])
+def test_comment_and_blank_lines_inside_the_subckt(inserted):
+    # the lines go between the devices, between the capacitors and before .ends
+    text = EXTRACTED
+    for anchor in ("X1 VGND", "Cw1 Y", ".ends "):
+        assert text.count(anchor) == 1, anchor
+        text = text.replace(anchor, f"{inserted}\n{anchor}", 1)
+    plain = netlist.parse_cell(EXTRACTED, GOOD, "extracted.spice")
+    spliced = netlist.parse_cell(text, GOOD, "spliced.spice")
+    print(f"{text.count(chr(10)) - EXTRACTED.count(chr(10))} lines inserted: "
+          f"{len(spliced.devices)} devices, {len(spliced.capacitors)} capacitors")
+    assert text != EXTRACTED
+    assert spliced == plain
+    assert [device.name for device in spliced.devices] == ["X0", "X1"]
 
 
 def test_kit_spice_reads_as_a_netlist_step_file():

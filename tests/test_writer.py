@@ -219,6 +219,24 @@ def test_input_max_transition_is_the_longest_slew_axis(views, longer):
     assert written == pytest.approx(ends[longer], rel=1e-6)
 
 
+@pytest.mark.parametrize("larger", [0, -1], ids=["first_arc_larger", "last_arc_larger"])
+def test_output_max_capacitance_is_the_largest_last_load(views, larger):
+    # mux2i_1 Y has four arcs; one of them gets an eighth load, half as large again as the kit's last
+    def extend(records):
+        arc = records["mux2i_1"]["arcs"][larger]
+        arc["index_2_f"] = arc["index_2_f"] + [arc["index_2_f"][-1] * 1.5]
+        for table in arc["tables"].values():
+            for row in table:
+                row.append(row[-1] * 1.1)
+    parsed, records = read_back(views, make_corner("tt", 1.8, 25), extend)
+    ends = [arc["index_2_f"][-1] / PF for arc in records["mux2i_1"]["arcs"]]
+    written = float(pins_of(parsed["mux2i_1"])["Y"]["max_capacitance"])
+    print(f"Y arcs end at {ends} pF; max_capacitance {written}")
+    assert len(ends) == 4
+    assert all(ends[larger] > end for index, end in enumerate(ends) if index != larger % len(ends))
+    assert written == pytest.approx(ends[larger], rel=1e-6)
+
+
 # Corner in the header
 
 @pytest.mark.parametrize("temp, extrapolated", [(130, True), (125.1, True), (-40.1, True), (125, False),

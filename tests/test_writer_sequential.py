@@ -192,6 +192,27 @@ def test_max_transition_of_q_is_the_largest_of_all_its_arcs(views):
         assert f"max_transition : {expected};" in text
 
 
+def larger_last_load(index):
+    # one arc of Q gets a fifth load of 0.5 pF, above the 0.3 pF that ends the others
+    def change(view, record):
+        arc = record["arcs"][index]
+        arc["index_2_f"] = LOADS + [0.5 * PF]
+        for table in arc["tables"].values():
+            for row in table:
+                row.append(row[-1] + 0.01 * NS)
+    change.__name__ = f"larger_last_load_in_arc_{index}"
+    return change
+
+
+@pytest.mark.parametrize("index", [0, 1, 2], ids=["clock_arc", "first_clear_arc", "last_clear_arc"])
+def test_max_capacitance_of_q_is_the_largest_last_load(views, index):
+    top = LibertyParser().parse_liberty(library_with_flop(views, larger_last_load(index)))
+    (cell,) = [group for group in top.get_groups("cell") if "dfrtp_4" in str(group.args[0])]
+    written = float(pins_of(cell)["Q"]["max_capacitance"])
+    print(f"0.5 pF last load in arc {index} of Q: max_capacitance {written}")
+    assert written == pytest.approx(0.5, rel=1e-6)
+
+
 def d_fall_above_rise(view, record):
     record["capacitance_f"]["D"] = {"rise": 1.9e-15, "fall": 2.6e-15}
 

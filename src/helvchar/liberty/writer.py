@@ -265,8 +265,7 @@ def cell_text(view, record):
                 lines.append(_attribute(i3, key, pin[key]))
         arcs = arcs_by_pin.get(name, [])
         if arcs:
-            loads = arcs[0]["index_2_f"]
-            lines.append(_attribute(i3, "max_capacitance", loads[-1] / PF))
+            lines.append(_attribute(i3, "max_capacitance", max(arc["index_2_f"][-1] for arc in arcs) / PF))
             largest = max(max(max(row) for row in arc["tables"][kind])
                           for arc in arcs for kind in TRANSITIONS if kind in arc["tables"])
             lines.append(_attribute(i3, "max_transition", largest / NS))
