@@ -18,8 +18,8 @@ V1 a 0 1
 .control
 {% for key, threshold, pass_end, fail_end in points %}
 {% call bisection(key, pass_end, fail_end, steps, 10.0, tag) %}
-let late = 1
-let ok = x {{ "ge" if pass_end > fail_end else "le" }} {{ threshold }}
+let hv_late = 1
+let hv_ok = hv_x {{ "ge" if pass_end > fail_end else "le" }} {{ threshold }}
 {% endcall %}
 {% endfor %}
 quit
@@ -95,7 +95,7 @@ THRESHOLDS = comb.Thresholds()
 def crossing(source, x, pulse, level, after=0.0):
     """Time of the first crossing of level (volts) after a time, from the source's corners."""
     times = source.times(x, pulse)
-    levels = [float(eval(text.replace("pa", repr(pulse)))) for _, text in source.rendered()]
+    levels = [float(eval(text.replace(constraint.APEX, repr(pulse)))) for _, text in source.rendered()]
     for (t1, v1), (t2, v2) in zip(zip(times, levels), zip(times[1:], levels[1:])):
         if min(v1, v2) < level <= max(v1, v2) and v1 != v2:
             time = t1 + (level - v1) / (v2 - v1) * (t2 - t1)
@@ -142,7 +142,7 @@ def test_pulse_width_is_the_time_between_its_crossings(table, pin, first, width_
     timed_from_end = pin == "CLK" and first == "fall"
     start = crossing(source, x, pulse, VDD / 2, after=trial.reference - (x if timed_from_end else 0) - ramp / 2)
     end = crossing(source, x, pulse, VDD / 2, after=start + 1e-15)
-    levels = [float(eval(text.replace("pa", repr(pulse)))) for _, text in source.rendered()]
+    levels = [float(eval(text.replace(constraint.APEX, repr(pulse)))) for _, text in source.rendered()]
     apex = max(levels[-4:]) if first == "rise" else min(levels[-4:])
     print(f"{pin} {table} width {width_ns} ns: crossings {start:.6g} and {end:.6g}, apex {apex:.4g} V")
     assert end - start == pytest.approx(x, abs=1e-15)

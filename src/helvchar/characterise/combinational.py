@@ -17,6 +17,10 @@ OPTIONS = "reltol=1e-4"
 RAIL_SHARE = 0.1
 # relative delay difference under which two side states count as equally slow (ten times reltol)
 TIE = 1e-3
+# ngspice 45 prints a failed measurement as " meas tran NAME ... failed!" on stdout and as
+# "Error: measure  NAME  trig(TARG) : out of interval" on stderr
+FAILED_MEASURE = re.compile(r"\bmeas\s+tran\s+(\S+)\s.*\bfailed\b|\bmeasure\s+(\S+)\s+\S+\s*:\s*out of interval",
+                            re.IGNORECASE)
 
 
 class CharacteriseError(RuntimeError):
@@ -266,27 +270,35 @@ class Runner:
         corners = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
         ramp_max = self.bench.thresholds.ramp(slews[-1], "rise")
         half = 1.5 * ramp_max + 1e-9
-        last = "never settled"
+        last, failed = "never settled", None
         for doubling in range(PILOT_DOUBLINGS):
             windows = [(half, half / self.pilot_points)] * len(corners)
             try:
                 measured = self.simulate(arc, state, corners, windows, f"{label}_pilot")
             except spice.SimulationError as error:
                 # an edge not yet crossed in the window fails its measure; anything else is fatal
-                if "meas tran" not in str(error) and "out of interval" not in str(error):
+                match = FAILED_MEASURE.search(str(error))
+                if match is None:
                     raise
-                last = error
+                last, failed = error, (match.group(1) or match.group(2), half)
                 half *= 2
                 continue
             except WindowTooShort as error:
-                last = error
+                last, failed = error, None
                 half *= 2
                 continue
+            failed = None
             settled = all(abs(m[f"delay_{edge}"]) + m[f"transition_{edge}"] < half / 2
                           for m in measured.values() for edge in arc.edges)
             if settled:
                 return measured
             half *= 2
+
+        # name the measurement that failed in the widest window; the error gives its deck and ngspice's line
+        if failed is not None:
+            name, widest = failed
+            raise CharacteriseError(f"{self.bench.cell} {arc.related_pin}->{arc.pin}: measurement {name} failed in "
+                                    f"{last} (pilot half period {widest:.4g} s, the widest of {PILOT_DOUBLINGS} tried)")
         raise CharacteriseError(f"{self.bench.cell} {arc.related_pin}->{arc.pin}: the output did not settle "
                                 f"within {PILOT_DOUBLINGS} doublings of the pilot window ({last})")
 

@@ -12,6 +12,10 @@ STEPS = 14
 T0 = 10e-12
 # largest time step, as a share of the settling time
 STEP_DIVISOR = 50
+# Deck vectors of the bisected value and the pulse apex. ngspice reads a vector before a node of the same
+# name, case aside, so every deck name carries a prefix that no kit pin starts with.
+OFFSET = "hv_x"
+APEX = "hv_pa"
 
 
 @dataclass
@@ -41,9 +45,9 @@ class Linear:
     def text(self):
         parts = [f"{self.at:.9e}"]
         if self.per_x:
-            parts.append(f"{self.per_x:g} * x")
+            parts.append(f"{self.per_x:g} * {OFFSET}")
         if self.per_pulse:
-            parts.append(f"{self.per_pulse:g} * pa")
+            parts.append(f"{self.per_pulse:g} * {APEX}")
         return " + ".join(parts)
 
 
@@ -70,7 +74,7 @@ class Source:
         """
         swing = (level - self.level) * self.vdd
         base = f"{self.level * self.vdd:g}"
-        apex = f"{self.level * self.vdd:g} + {swing / ramp:.9e} * pa"
+        apex = f"{self.level * self.vdd:g} + {swing / ramp:.9e} * {APEX}"
         if width_first:
             # first crossing fixed, the second x later
             start = crossing + (-ramp / 2)

@@ -26,33 +26,33 @@ C{{ pin }} {{ pin }} 0 {{ load }}
 {% call bisection(point.key, point.pass_end, point.fail_end, steps, degrade, tag) %}
 {% if point.pulse %}
 * apex of the pulse, kept a hair short so that no two corners share a time
-let pa = {{ point.pulse }} - 1e-15
-if x lt {{ point.pulse }}
-  let pa = ({{ point.pulse }} + x) / 2 - 1e-15
+let hv_pa = {{ point.pulse }} - 1e-15
+if hv_x lt {{ point.pulse }}
+  let hv_pa = ({{ point.pulse }} + hv_x) / 2 - 1e-15
 end
 {% endif %}
 {% for port, corners in point.sources %}
-let pw = vector({{ 2 * corners | length }})
+let hv_pw = vector({{ 2 * corners | length }})
 {% for time, level in corners %}
-let pw[{{ 2 * loop.index0 }}] = {{ time }}
-let pw[{{ 2 * loop.index0 + 1 }}] = {{ level }}
+let hv_pw[{{ 2 * loop.index0 }}] = {{ time }}
+let hv_pw[{{ 2 * loop.index0 + 1 }}] = {{ level }}
 {% endfor %}
-alter @V{{ port }}[pwl] = pw
+alter @V{{ port }}[pwl] = hv_pw
 {% endfor %}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
 {% if point.judge == "capture" %}
 * last crossing after the reference edge; the forced last sample makes one where the output never moved
-let out = v({{ point.output }})
-let out[length(out) - 1] = {{ point.forced }}
-meas tran crossing when out={{ point.level }} {{ point.edge }}=LAST from={{ point.reference }}
-let late = crossing - {{ point.reference }}
-meas tran final find v({{ point.output }}) at={{ point.end }}
-let ok = (late le limit) and (final {{ "ge" if point.edge == "rise" else "le" }} {{ point.rail }})
+let hv_out = v({{ point.output }})
+let hv_out[length(hv_out) - 1] = {{ point.forced }}
+meas tran hv_crossing when hv_out={{ point.level }} {{ point.edge }}=LAST from={{ point.reference }}
+let hv_late = hv_crossing - {{ point.reference }}
+meas tran hv_final find v({{ point.output }}) at={{ point.end }}
+let hv_ok = (hv_late le hv_limit) and (hv_final {{ "ge" if point.edge == "rise" else "le" }} {{ point.rail }})
 {% else %}
 * largest excursion from the held rail after the reference edge
-meas tran late {{ "max" if point.held == 0 else "min" }} v({{ point.output }}) from={{ point.reference }} to={{ point.stop }}
-meas tran final find v({{ point.output }}) at={{ point.end }}
-let ok = (late {{ "le" if point.held == 0 else "ge" }} {{ point.rail }}) and (final {{ "le" if point.held == 0 else "ge" }} {{ point.rail }})
+meas tran hv_late {{ "max" if point.held == 0 else "min" }} v({{ point.output }}) from={{ point.reference }} to={{ point.stop }}
+meas tran hv_final find v({{ point.output }}) at={{ point.end }}
+let hv_ok = (hv_late {{ "le" if point.held == 0 else "ge" }} {{ point.rail }}) and (hv_final {{ "le" if point.held == 0 else "ge" }} {{ point.rail }})
 {% endif %}
 {% endcall %}
 {% endfor %}

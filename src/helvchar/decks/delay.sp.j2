@@ -4,7 +4,7 @@
 .temp {{ temp }}
 .option {{ options }}
 
-.param vdd={{ vdd }}
+.param hv_vdd={{ vdd }}
 
 * supplies
 {% for port, level in supplies %}
@@ -30,15 +30,15 @@ alter Cload {{ point.load }}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
 {% for edge in edges %}
 {% set td = "" if loop.first else " td=" ~ point.second %}
-meas tran d{{ loop.index }} trig v({{ related_pin }}) val={{ edge.input_level }} {{ edge.input }}=1{{ td }} targ v({{ pin }}) val={{ edge.output_level }} {{ edge.output }}=1{{ td }}
+meas tran hv_d{{ loop.index }} trig v({{ related_pin }}) val={{ edge.input_level }} {{ edge.input }}=1{{ td }} targ v({{ pin }}) val={{ edge.output_level }} {{ edge.output }}=1{{ td }}
 {% if point.charge %}
-meas tran q{{ loop.index }} integ i(Vstim) from={{ point.start if loop.first else point.second }} to={{ point.second if loop.first else point.end }}
+meas tran hv_q{{ loop.index }} integ i(Vstim) from={{ point.start if loop.first else point.second }} to={{ point.second if loop.first else point.end }}
 {% endif %}
-meas tran t{{ loop.index }} trig v({{ pin }}) val={{ edge.slew_start }} {{ edge.output }}=1{{ td }} targ v({{ pin }}) val={{ edge.slew_end }} {{ edge.output }}=1{{ td }}
-echo "{{ tag }} {{ point.key }}:delay_{{ edge.output }} $&d{{ loop.index }}"
-echo "{{ tag }} {{ point.key }}:transition_{{ edge.output }} $&t{{ loop.index }}"
+meas tran hv_t{{ loop.index }} trig v({{ pin }}) val={{ edge.slew_start }} {{ edge.output }}=1{{ td }} targ v({{ pin }}) val={{ edge.slew_end }} {{ edge.output }}=1{{ td }}
+echo "{{ tag }} {{ point.key }}:delay_{{ edge.output }} $&hv_d{{ loop.index }}"
+echo "{{ tag }} {{ point.key }}:transition_{{ edge.output }} $&hv_t{{ loop.index }}"
 {% if point.charge %}
-echo "{{ tag }} {{ point.key }}:charge_{{ edge.input }} $&q{{ loop.index }}"
+echo "{{ tag }} {{ point.key }}:charge_{{ edge.input }} $&hv_q{{ loop.index }}"
 {% endif %}
 {% endfor %}
 destroy all

@@ -25,8 +25,8 @@ alter V{{ port }} dc = {{ level }}
 {% for name, level in (("low", 0), ("high", vdd)) %}
 alter V{{ related_pin }} dc = {{ level }}
 op
-let out = v({{ pin }})
-echo "{{ tag }} {{ state.key }}:{{ name }} $&out"
+let hv_out = v({{ pin }})
+echo "{{ tag }} {{ state.key }}:{{ name }} $&hv_out"
 {% endfor %}
 {% endfor %}
 quit

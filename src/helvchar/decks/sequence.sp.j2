@@ -34,8 +34,8 @@ alter C{{ pin }} {{ load }}
 {% endfor %}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
 {% for measure in point.measures %}
-meas tran m{{ loop.index }} {{ measure.text }}
-echo "{{ tag }} {{ point.key }}:{{ measure.name }} $&m{{ loop.index }}"
+meas tran hv_m{{ loop.index }} {{ measure.text }}
+echo "{{ tag }} {{ point.key }}:{{ measure.name }} $&hv_m{{ loop.index }}"
 {% endfor %}
 destroy all
 {% endfor %}
