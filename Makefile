@@ -10,16 +10,23 @@ JOBS ?= $(shell nproc)
 LIBS := hd hdll
 CORNERS := tt_025C_1v80 tt_025C_0v90
 CELL_LIST := cells/ci.txt
+PENDING := signoff/pending
+DESIGN := designs/counter_shift.v
 CELLS := $(shell sed -e 's/\#.*//' $(CELL_LIST))
 DEFAULT_LIB := $(BUILD)/hd/tt_025C_0v90/sky130_fd_sc_hd__tt_025C_0v90.lib
 
 full = sky130_fd_sc_$(1)__$(2)
 library_file = $(BUILD)/$(1)/$(2)/$(call full,$(1),$(2)).lib
+# the summary of each library, then the final check of what was left out against the pending list
+final_check = $(foreach library,$(1),$(HELVCHAR) summary $(library) \
+	  --netlists $(dir $(patsubst %/,%,$(dir $(library))))netlists/netlists.json && ) \
+	$(VENV)/bin/python -m helvchar.exclusions $(1) --pending $(PENDING) --design $(DESIGN)
 
 .PHONY: all venv test ci libraries abc-read map signoff figures pending check bench samples clean
 .DELETE_ON_ERROR:
-# keep every file a rule makes, intermediate ones too (cell views, reach and netlist records)
-.SECONDARY:
+# Every file a rule makes is a target of its own, never an intermediate one, so that a record that is
+# missing (a cell that failed leaves only its .failed record) is made again on the next build.
+.NOTINTERMEDIATE:
 
 # the default build runs JOBS steps at a time, unless make was given its own -j
 ifeq ($(filter -j%,$(MAKEFLAGS)),)
@@ -28,7 +35,7 @@ endif
 
 all: $(STAMP)
 	$(MAKE) --no-print-directory $(DEFAULT_JOBS) $(DEFAULT_LIB)
-	$(HELVCHAR) summary $(DEFAULT_LIB) --netlists $(BUILD)/hd/netlists/netlists.json
+	$(call final_check,$(DEFAULT_LIB))
 
 # virtual environment
 venv: $(STAMP)
@@ -42,52 +49,72 @@ $(STAMP): pyproject.toml
 $(BUILD)/models/%.spice: $(STAMP)
 	$(HELVCHAR) models --process $* --out $(BUILD)/models
 
-# cell views, one target a library
-$(BUILD)/%/cellview/header.json: $(CELL_LIST) $(STAMP)
+# Views and netlists are written by one command a library, and each cell's file only when it changes, so
+# that a cell added to the list rebuilds nothing of the others.
+$(BUILD)/%/cellview/views.stamp: $(CELL_LIST) $(STAMP)
 	$(HELVCHAR) views $* --cells $(CELL_LIST) --out $(BUILD)/$*/cellview
+	touch $@
+$(BUILD)/%/cellview/header.json: $(BUILD)/%/cellview/views.stamp ;
 
-# cell netlists, one target a library: extracted by signoff, or the schematic where the layout can't be matched
-$(BUILD)/%/netlists/netlists.json: $(BUILD)/%/cellview/header.json signoff/%.toml signoff/pending
+# cell netlists: extracted by signoff, or the schematic where the layout can't be matched
+$(BUILD)/%/netlists/netlists.stamp: $(BUILD)/%/cellview/views.stamp signoff/%.toml $(PENDING)
 	$(HELVCHAR) netlists $* --config signoff/$*.toml --cells $(CELL_LIST) --views $(BUILD)/$*/cellview \
-	  --pending signoff/pending --out $(BUILD)/$*/netlists
+	  --pending $(PENDING) --out $(BUILD)/$*/netlists
+	touch $@
+$(BUILD)/%/netlists/netlists.json: $(BUILD)/%/netlists/netlists.stamp ;
+
+# a cell's view and netlist, made by its library's step
+define library_rules
+$(BUILD)/$(1)/cellview/%.json: $(BUILD)/$(1)/cellview/views.stamp ;
+$(BUILD)/$(1)/netlists/%.spice: $(BUILD)/$(1)/netlists/netlists.stamp ;
+endef
+$(foreach lib,$(LIBS),$(eval $(call library_rules,$(lib))))
 
 # one library at one corner
 define corner_rules
-$(BUILD)/$(1)/$(2)/reach/%.json: $(BUILD)/$(1)/cellview/header.json $(BUILD)/$(1)/netlists/netlists.json $(BUILD)/models/$(firstword $(subst _, ,$(2))).spice corners/$(2).toml
+$(BUILD)/$(1)/$(2)/reach/%.json: $(BUILD)/$(1)/cellview/header.json $(BUILD)/$(1)/cellview/%.json \
+	  $(BUILD)/$(1)/netlists/%.spice $(BUILD)/models/$(firstword $(subst _, ,$(2))).spice corners/$(2).toml
 	$(HELVCHAR) reach $(1) corners/$(2).toml $$* --views $(BUILD)/$(1)/cellview --netlists $(BUILD)/$(1)/netlists \
 	  --models $(BUILD)/models/$(firstword $(subst _, ,$(2))).spice --run $(BUILD)/$(1)/$(2)/run/reach/$$* --out $$@
 
-$(BUILD)/$(1)/$(2)/ceiling.json: $(foreach cell,$(CELLS),$(BUILD)/$(1)/$(2)/reach/sky130_fd_sc_$(1)__$(cell).json)
-	$(HELVCHAR) ceiling $$^ --out $$@
+# The ceiling file holds the value alone and is rewritten only when it changes, so that every table is
+# rebuilt when a cell moves the ceiling and none when it does not.
+$(BUILD)/$(1)/$(2)/ceiling.stamp: $(CELL_LIST) $(foreach cell,$(CELLS),$(BUILD)/$(1)/$(2)/reach/sky130_fd_sc_$(1)__$(cell).json)
+	$(HELVCHAR) ceiling $$(filter %.json,$$^) --out $(BUILD)/$(1)/$(2)/ceiling.json
+	touch $$@
+$(BUILD)/$(1)/$(2)/ceiling.json: $(BUILD)/$(1)/$(2)/ceiling.stamp ;
 
-$(BUILD)/$(1)/$(2)/cells/%.json: $(BUILD)/$(1)/$(2)/ceiling.json
+$(BUILD)/$(1)/$(2)/cells/%.json: $(BUILD)/$(1)/$(2)/reach/%.json $(BUILD)/$(1)/$(2)/ceiling.json
 	$(HELVCHAR) characterise $(1) corners/$(2).toml $$* --views $(BUILD)/$(1)/cellview --netlists $(BUILD)/$(1)/netlists \
 	  --models $(BUILD)/models/$(firstword $(subst _, ,$(2))).spice --run $(BUILD)/$(1)/$(2)/run/$$* \
-	  --ceiling $$< --out $$@
+	  --reach $$< --ceiling $(BUILD)/$(1)/$(2)/ceiling.json --out $$@
 
-$(call library_file,$(1),$(2)): $(foreach cell,$(CELLS),$(BUILD)/$(1)/$(2)/cells/sky130_fd_sc_$(1)__$(cell).json)
+# The merge writes the library and its .excluded list and exits 0 whatever was left out, so that make
+# keeps the library and goes on with the other corners; the final check gives the verdict.
+$(call library_file,$(1),$(2)): $(CELL_LIST) $(BUILD)/$(1)/$(2)/ceiling.json \
+	  $(foreach cell,$(CELLS),$(BUILD)/$(1)/$(2)/cells/sky130_fd_sc_$(1)__$(cell).json)
 	$(HELVCHAR) merge $(1) corners/$(2).toml --cells $(CELL_LIST) --views $(BUILD)/$(1)/cellview \
-	  --records $(BUILD)/$(1)/$(2)/cells --out $$@
+	  --records $(BUILD)/$(1)/$(2)/cells --ceiling $(BUILD)/$(1)/$(2)/ceiling.json --out $$@
 endef
 $(foreach lib,$(LIBS),$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(lib),$(corner)))))
 
 LIBRARIES := $(foreach lib,$(LIBS),$(foreach corner,$(CORNERS),$(call library_file,$(lib),$(corner))))
 
 libraries: $(LIBRARIES)
+	$(call final_check,$(LIBRARIES))
 
 test: $(STAMP)
 	$(VENV)/bin/python -m pytest -q
 
-# the CI sample, built afresh
+# the CI sample, built afresh; make check gives the final check last
 ci: $(STAMP)
 	rm -rf $(BUILD)/hd $(BUILD)/hdll
-	$(MAKE) -j$(JOBS) libraries
+	$(MAKE) -j$(JOBS) $(LIBRARIES)
 
 abc-read: $(LIBRARIES)
 	$(HELVCHAR) abc-read $(LIBRARIES)
 
 # the small design on every corner library, with its cell counts
-DESIGN := designs/counter_shift.v
 map: $(LIBRARIES) $(DESIGN)
 	$(VENV)/bin/python -m helvchar.mapping $(LIBRARIES) --design $(DESIGN) --out $(BUILD)/mapping
 
@@ -99,9 +126,10 @@ figures:
 	$(HELVCHAR) figures $(foreach lib,$(LIBS),$(BUILD)/signoff/$(lib)/report.json) --configs $(foreach lib,$(LIBS),signoff/$(lib).toml)
 
 pending:
-	$(VENV)/bin/python -m helvchar.pending signoff/pending
+	$(VENV)/bin/python -m helvchar.pending $(PENDING)
 
 check: test ci abc-read map signoff figures pending
+	$(call final_check,$(LIBRARIES))
 
 # committed samples of the CI corners, copied from a build of this tree
 samples: $(LIBRARIES)

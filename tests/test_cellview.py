@@ -524,11 +524,20 @@ def test_full_and_base_names_and_repeats(kit_from):
         ["header.json", "sky130_fd_sc_hdll__mux2i_1.json", "sky130_fd_sc_hdll__nand3_1.json"]
 
 
+def refused(views, short, match):
+    """A cell whose kit entry is garbled is refused alone with the reason; the other listed cell keeps its view."""
+    prefix = f"sky130_fd_sc_{short}__"
+    view = views[prefix + "nand3_1"]
+    print("refused:", view.get("reason"))
+    assert view["kind"] == "refused"
+    assert re.search(match, view["reason"])
+    assert views[prefix + "a21oi_2"]["kind"] == "cell"
+
+
 def test_garbled_kit_function_fails(kit_from):
     out = kit_from("hd", replace_once('function : "(!A) | (!B) | (!C)";', 'function : "(!A) | (!B) |";'))
     print("garbled function in nand3_1")
-    with pytest.raises(CellViewError, match="sky130_fd_sc_hd__nand3_1"):
-        write_views("hd", ["nand3_1"], out)
+    refused(write_views("hd", ["nand3_1", "a21oi_2"], out), "hd", "sky130_fd_sc_hd__nand3_1")
 
 
 def test_unparsable_liberty_fails(kit_from):
@@ -547,8 +556,7 @@ def test_tables_ending_at_different_loads_fail(kit_from, last):
     out = kit_from("hd", replace_once(f'index_2("{HD_NAND3_LOADS}0.1464940000")',
                                       f'index_2("{HD_NAND3_LOADS}{last}")', count=12))
     print(f"one table ends at {last}")
-    with pytest.raises(CellViewError, match="different loads"):
-        write_views("hd", ["nand3_1"], out)
+    refused(write_views("hd", ["nand3_1", "a21oi_2"], out), "hd", "different loads")
 
 
 def test_index_not_ascending_fails(kit_from):
@@ -557,16 +565,14 @@ def test_index_not_ascending_fails(kit_from):
                                       'index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, '
                                       '0.0220565000, 0.0220565000, 0.1464940000")', count=12))
     print("index with a repeated point")
-    with pytest.raises(CellViewError, match="ascending"):
-        write_views("hd", ["nand3_1"], out)
+    refused(write_views("hd", ["nand3_1", "a21oi_2"], out), "hd", "ascending")
 
 
 def test_index_with_garbled_number_fails(kit_from):
     out = kit_from("hd", replace_once(f'index_2("{HD_NAND3_LOADS}0.1464940000")',
                                       f'index_2("{HD_NAND3_LOADS}0.14649x0000")', count=12))
     print("index with a garbled number")
-    with pytest.raises(CellViewError):
-        write_views("hd", ["nand3_1"], out)
+    refused(write_views("hd", ["nand3_1", "a21oi_2"], out), "hd", "")
 
 
 def test_kit_when_holding_in_no_side_state_fails(kit_from):
@@ -578,8 +584,7 @@ def test_kit_when_holding_in_no_side_state_fails(kit_from):
         return text[:at] + 'when : "(B&!C)";' + text[at + len('when : "(B&C)";'):]
     out = kit_from("hdll", change)
     print("kit when that no side state meets")
-    with pytest.raises(CellViewError, match="arc from A"):
-        write_views("hdll", ["nand3_1"], out)
+    refused(write_views("hdll", ["nand3_1", "a21oi_2"], out), "hdll", "arc from A")
 
 
 def test_kit_without_the_arc_fails(kit_from):
@@ -591,8 +596,7 @@ def test_kit_without_the_arc_fails(kit_from):
         return text[:at] + 'related_pin : "B";' + text[at + len('related_pin : "C";'):]
     out = kit_from("hd", change)
     print("kit lacking the arc from C")
-    with pytest.raises(CellViewError, match="no combinational timing from C"):
-        write_views("hd", ["nand3_1"], out)
+    refused(write_views("hd", ["nand3_1", "a21oi_2"], out), "hd", "no combinational timing from C")
 
 
 # Loading

@@ -46,7 +46,7 @@ def test_views_write_a_missing_view(kit_views):
     print(printed)
     assert code == 0
     assert printed.splitlines() == [f"helvchar: {TWIN} missing twin: {REASON}",
-                                    f"helvchar: wrote 2 cell views of sky130_fd_sc_hdll to {work / 'views'}; "
+                                    f"helvchar: 2 cell views of sky130_fd_sc_hdll in {work / 'views'}; "
                                     "1 missing twin"]
     assert json.loads((work / "views" / f"{TWIN}.json").read_text()) == {
         "format": "helvchar-cellview/1", "kind": "missing", "library": "sky130_fd_sc_hdll", "name": TWIN,
@@ -99,9 +99,14 @@ def test_a_cell_without_its_netlist_fails_at_reach(tmp_path, capsys):
                      "--run", str(tmp_path / "run"), "--out", str(tmp_path / "reach.json")])
     error = capsys.readouterr().err
     print(error)
-    assert code == 1
+
+    # the cell alone fails: its failure record stands in place of the reach, which make then remakes
+    assert code == 0
     assert "sky130_fd_sc_hd__nand3_1: no netlist" in error and "run the netlist step" in error
     assert not (tmp_path / "reach.json").exists()
+    record = json.loads((tmp_path / "reach.failed").read_text())
+    assert record["step"] == "reach" and not record["refused"]
+    assert "sky130_fd_sc_hd__nand3_1: no netlist" in record["failed"]
 
 
 # Reach, ceiling and characterise
@@ -129,11 +134,10 @@ def test_ceiling_leaves_out_a_missing_twin(kit_views, tmp_path, capsys):
                      "--out", str(tmp_path / "ceiling.json")]) == 0
     print(capsys.readouterr().out)
     ceiling = json.loads((tmp_path / "ceiling.json").read_text())
-    assert ceiling == {"transition_s": 3.4e-8, "cell": "sky130_fd_sc_hdll__nand2_1",
-                       "cells": ["sky130_fd_sc_hdll__nand2_1"]}
+    assert ceiling == {"transition_s": 3.4e-8}
 
     # nothing left to take the ceiling from
-    with pytest.raises(SystemExit, match="every reach file is of a missing twin"):
+    with pytest.raises(SystemExit, match="no cell of the list has a reach"):
         cli.main(["ceiling", str(work / "reach" / f"{TWIN}.json"), "--out", str(tmp_path / "none.json")])
     assert not (tmp_path / "none.json").exists()
 
@@ -144,7 +148,8 @@ def test_characterise_of_a_missing_twin(kit_views, capsys):
     stale.parent.mkdir(exist_ok=True)
     stale.write_text("left over\n")
     # the ceiling is never read for a missing twin
-    assert run(work, "characterise", TWIN, "--ceiling", str(work / "no_ceiling.json")) == 0
+    assert run(work, "characterise", TWIN, "--reach", str(work / "no_reach.json"),
+               "--ceiling", str(work / "no_ceiling.json")) == 0
     printed = capsys.readouterr().out
     print(printed)
     assert printed == f"helvchar: {TWIN} at tt_025C_0v90: missing twin, {REASON}; nothing simulated\n"
@@ -168,14 +173,18 @@ def records(work, corner, missed=False):
             record["arcs"][0]["converged"] = False
             record["written"] = False
         (folder / f"{view['name']}.json").write_text(json.dumps(record))
-    assert run(work, "characterise", TWIN, "--ceiling", str(work / "no_ceiling.json")) == 0
+    assert run(work, "characterise", TWIN, "--reach", str(work / "no_reach.json"),
+               "--ceiling", str(work / "no_ceiling.json")) == 0
     (folder / f"{TWIN}.json").write_text((work / "characterise" / f"{TWIN}.json").read_text())
     return folder
 
 
-def merge(work, folder, out):
+def merge(work, folder, out, ceiling=1.5 * 1e-9):
+    # the made-up records were made with a ceiling of 1.5 ns
+    (work / "ceiling.json").write_text(json.dumps({"transition_s": ceiling}))
     return cli.main(["merge", "hdll", str(CORNER_FILE), "--cells", str(work / "cells.txt"),
-                     "--views", str(work / "views"), "--records", str(folder), "--out", str(out)])
+                     "--views", str(work / "views"), "--records", str(folder), "--ceiling", str(work / "ceiling.json"),
+                     "--out", str(out)])
 
 
 def test_merge_and_summary_name_the_missing_twin(kit_views, tmp_path, capsys):
@@ -186,8 +195,8 @@ def test_merge_and_summary_name_the_missing_twin(kit_views, tmp_path, capsys):
     assert merge(work, folder, out) == 0
     printed = capsys.readouterr().out
     print(printed)
-    assert printed.splitlines() == [f"helvchar: wrote {out} with 2 cells; 0 excluded, 1 missing twin",
-                                    f"helvchar: {TWIN} missing twin: {REASON}"]
+    assert printed.splitlines() == [f"helvchar: wrote {out} with 2 cells; 1 left out",
+                                    f"helvchar: left out {TWIN} missing twin: {REASON}"]
     assert out.with_suffix(".excluded").read_text() == f"{TWIN} missing twin: {REASON}\n"
     assert TWIN not in out.read_text()
 
@@ -206,8 +215,10 @@ def test_a_missed_arc_is_still_listed_as_excluded(kit_views, tmp_path, capsys):
     assert merge(work, folder, out) == 0
     lines = out.with_suffix(".excluded").read_text().splitlines()
     print("\n".join(lines))
-    assert lines == ["sky130_fd_sc_hdll__inv_1 A->Y: cell_rise misses 1.0% between grid points",
-                     f"{TWIN} missing twin: {REASON}"]
+    print("\n".join(lines))
+    assert lines[0].startswith("sky130_fd_sc_hdll__inv_1 table miss: A->Y cell_rise misses 1.0% (")
+    assert lines[0].endswith(" between grid points at 7 by 7")
+    assert lines[1:] == [f"{TWIN} missing twin: {REASON}"]
     assert summary.summary(out) == (["sky130_fd_sc_hdll__nand2_1"], ["sky130_fd_sc_hdll__inv_1"], [TWIN])
     capsys.readouterr()
     assert cli.main(["summary", str(out)]) == 0
@@ -223,3 +234,40 @@ def test_merge_refuses_a_record_that_disagrees_with_its_view(kit_views, tmp_path
     print("nand2_1 recorded as missing, its view a cell")
     with pytest.raises(SystemExit, match="sky130_fd_sc_hdll__nand2_1: the view and the record disagree"):
         merge(work, folder, tmp_path / "sky130_fd_sc_hdll__tt_025C_0v90.lib")
+
+
+def test_merge_refuses_a_record_made_with_another_ceiling(kit_views, tmp_path):
+    work = kit_views[0]
+    folder = records(work, load_corner(CORNER_FILE))
+    print("records made at 1.5 ns, corner ceiling 1.6 ns")
+    with pytest.raises(SystemExit, match="sky130_fd_sc_hdll__nand2_1: its record was made with a slew ceiling"):
+        merge(work, folder, tmp_path / "sky130_fd_sc_hdll__tt_025C_0v90.lib", ceiling=1.6e-9)
+    assert not (tmp_path / "sky130_fd_sc_hdll__tt_025C_0v90.lib").exists()
+
+
+def test_merge_lists_a_failed_and_a_refused_cell_and_writes_the_rest(kit_views, tmp_path, capsys):
+    work = kit_views[0]
+    folder = records(work, load_corner(CORNER_FILE))
+
+    # failure records stand in place of the records of inv_1 and nand2_1
+    for cell, refused in (("inv_1", False), ("nand2_1", True)):
+        full = f"sky130_fd_sc_hdll__{cell}"
+        (folder / f"{full}.json").unlink()
+        (folder / f"{full}.failed").write_text(json.dumps(
+            {"cell": full, "step": "reach", "refused": refused, "failed": f"made-up reason of {cell}"}))
+    out = tmp_path / "sky130_fd_sc_hdll__tt_025C_0v90.lib"
+    print("inv_1 failed, nand2_1 refused, dfxtp_1 missing")
+    with pytest.raises(SystemExit, match="no cell of .* was built"):
+        merge(work, folder, out)
+
+    # with one cell left to write, the merge writes it and names the rest
+    (folder / "sky130_fd_sc_hdll__nand2_1.failed").unlink()
+    records(work, load_corner(CORNER_FILE))
+    (folder / "sky130_fd_sc_hdll__inv_1.json").unlink()
+    capsys.readouterr()
+    assert merge(work, folder, out) == 0
+    lines = out.with_suffix(".excluded").read_text().splitlines()
+    print("\n".join(lines))
+    assert lines == ["sky130_fd_sc_hdll__inv_1 failed: at reach: made-up reason of inv_1",
+                     f"{TWIN} missing twin: {REASON}"]
+    assert summary.summary(out) == (["sky130_fd_sc_hdll__nand2_1"], ["sky130_fd_sc_hdll__inv_1"], [TWIN])

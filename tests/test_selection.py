@@ -1,6 +1,7 @@
 # Worst-case selections
 
 import json
+import os
 
 import pytest
 
@@ -57,7 +58,42 @@ def test_ceiling_takes_the_largest_reach(tmp_path, order):
     assert cli.main(["ceiling", *paths, "--out", str(out)]) == 0
     ceiling = json.loads(out.read_text())
     print(order, ceiling)
-    assert ceiling["transition_s"] == 64.3e-9 and ceiling["cell"] == "sky130_fd_sc_hd__inv_1"
+    assert ceiling == {"transition_s": 64.3e-9}
+
+
+@pytest.mark.parametrize("change", [None, 64.3e-9 * (1 + 1e-12), 64.3e-9 * (1 - 1e-12)])
+def test_ceiling_file_is_rewritten_only_when_its_value_changes(tmp_path, change, capsys):
+    path = tmp_path / "sky130_fd_sc_hd__inv_1.json"
+    path.write_text(json.dumps({"cell": "sky130_fd_sc_hd__inv_1", "transition_s": 64.3e-9, "runs": 2}))
+    out = tmp_path / "ceiling.json"
+    assert cli.main(["ceiling", str(path), "--out", str(out)]) == 0
+    os.utime(out, ns=(1, 1))
+
+    # the same value keeps the file and its date; any other is written
+    if change is not None:
+        path.write_text(json.dumps({"cell": "sky130_fd_sc_hd__inv_1", "transition_s": change, "runs": 2}))
+    assert cli.main(["ceiling", str(path), "--out", str(out)]) == 0
+    print(change, capsys.readouterr().out)
+    assert (out.stat().st_mtime_ns == 1) == (change is None)
+    assert json.loads(out.read_text()) == {"transition_s": 64.3e-9 if change is None else change}
+
+
+def test_ceiling_leaves_out_a_failed_reach(tmp_path, capsys):
+    good = tmp_path / "sky130_fd_sc_hd__nand3_1.json"
+    good.write_text(json.dumps({"cell": "sky130_fd_sc_hd__nand3_1", "transition_s": 29.4e-9, "runs": 2}))
+    failed = tmp_path / "sky130_fd_sc_hd__inv_1.failed"
+    failed.write_text(json.dumps({"cell": "sky130_fd_sc_hd__inv_1", "step": "reach", "refused": False,
+                                  "failed": "made-up reason", "transition_s": None}))
+    out = tmp_path / "ceiling.json"
+    assert cli.main(["ceiling", str(good), str(tmp_path / "sky130_fd_sc_hd__inv_1.json"), "--out", str(out)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "leaves out sky130_fd_sc_hd__inv_1, whose reach did not run: made-up reason" in printed
+    assert json.loads(out.read_text()) == {"transition_s": 29.4e-9}
+
+    # a reach with neither record fails
+    with pytest.raises(SystemExit, match="no reach record"):
+        cli.main(["ceiling", str(good), str(tmp_path / "sky130_fd_sc_hd__buf_1.json"), "--out", str(out)])
 
 
 def test_ceiling_of_nothing_fails(tmp_path):
@@ -70,5 +106,5 @@ def test_ceiling_of_a_garbled_reach_fails(tmp_path):
     path = tmp_path / "bad.json"
     path.write_text("{not json")
     print("garbled reach file")
-    with pytest.raises(json.JSONDecodeError):
+    with pytest.raises(SystemExit, match="reach record is not JSON"):
         cli.main(["ceiling", str(path), "--out", str(tmp_path / "ceiling.json")])

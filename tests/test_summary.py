@@ -35,9 +35,9 @@ def test_the_count_is_the_cell_list(tmp_path, capsys):
 
 
 def test_excluded_cells_are_named_once(tmp_path, capsys):
-    lines = ("sky130_fd_sc_hd__o21ai_1 A1->Y: cell_rise misses 3.4% between grid points\n"
-             "sky130_fd_sc_hd__o21ai_1 B1->Y: cell_fall misses 3.1% between grid points\n"
-             "sky130_fd_sc_hd__xor2_1 A->X: rise_transition misses 5.0% between grid points\n")
+    lines = ("sky130_fd_sc_hd__o21ai_1 table miss: A1->Y cell_rise misses 3.4% between grid points\n"
+             "sky130_fd_sc_hd__o21ai_1 table miss: B1->Y cell_fall misses 3.1% between grid points\n"
+             "sky130_fd_sc_hd__xor2_1 failed: at reach: made-up reason\n")
     path = library(tmp_path, lines)
     assert summary.summary(path)[1] == ["sky130_fd_sc_hd__o21ai_1", "sky130_fd_sc_hd__xor2_1"]
     assert cli.main(["summary", str(path)]) == 0
@@ -46,7 +46,7 @@ def test_excluded_cells_are_named_once(tmp_path, capsys):
 
 def test_missing_twins_are_named_apart(tmp_path, capsys):
     # as helvchar merge writes them: a missed arc, then the missing twin
-    lines = ("sky130_fd_sc_hd__o21ai_1 A1->Y: cell_rise misses 3.4% between grid points\n"
+    lines = ("sky130_fd_sc_hd__o21ai_1 table miss: A1->Y cell_rise misses 3.4% between grid points\n"
              "sky130_fd_sc_hd__dfbbp_1 missing twin: the sky130_fd_sc_hd kit has no dfbbp_1\n")
     path = library(tmp_path, lines)
     assert summary.summary(path)[1:] == (["sky130_fd_sc_hd__o21ai_1"], ["sky130_fd_sc_hd__dfbbp_1"])
@@ -60,7 +60,7 @@ def test_missing_twins_are_named_apart(tmp_path, capsys):
 def test_a_missing_twin_that_the_library_holds_fails(tmp_path):
     path = library(tmp_path, "sky130_fd_sc_hd__inv_1 missing twin: the sky130_fd_sc_hd kit has no inv_1\n")
     print("inv_1 listed as a missing twin")
-    with pytest.raises(summary.SummaryError, match="inv_1 is listed as excluded but the library holds it"):
+    with pytest.raises(summary.SummaryError, match="inv_1 is listed as missing twin but the library holds it"):
         summary.summary(path)
 
 
@@ -69,7 +69,8 @@ def test_a_missing_twin_that_the_library_holds_fails(tmp_path):
     ("no_excluded", "no excluded list"),
     ("cut", "liberty-parser fails"),
     ("no_cells", "holds no cell"),
-    ("excluded_but_present", "listed as excluded but the library holds it"),
+    ("excluded_but_present", "listed as table miss but the library holds it"),
+    ("garbled_excluded", "unparsed line"),
 ])
 def test_a_missing_or_garbled_library_fails(tmp_path, capsys, damage, message):
     path = library(tmp_path)
@@ -82,8 +83,10 @@ def test_a_missing_or_garbled_library_fails(tmp_path, capsys, damage, message):
         path.write_text(text[:len(text) // 2])
     elif damage == "no_cells":
         path.write_text(text[:text.index("    cell (")] + "}\n")
-    else:
+    elif damage == "garbled_excluded":
         path.with_suffix(".excluded").write_text("sky130_fd_sc_hd__inv_1 A->Y: cell_rise misses 3.2%\n")
+    else:
+        path.with_suffix(".excluded").write_text("sky130_fd_sc_hd__inv_1 table miss: A->Y cell_rise misses 3.2%\n")
     print("damage:", damage)
     with pytest.raises(summary.SummaryError, match=message):
         summary.summary(path)

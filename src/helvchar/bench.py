@@ -19,16 +19,22 @@ def rows(build, libraries, corners):
     for library in libraries:
         for corner in corners:
             folder = Path(build) / library / corner
-            records = sorted((folder / "cells").glob("*.json"))
+            records = sorted([*(folder / "cells").glob("*.json"), *(folder / "cells").glob("*.failed")],
+                             key=lambda path: path.stem)
             if not records:
                 raise SystemExit(f"bench: no cell records under {folder}/cells; build the libraries first")
             for path in records:
                 record = json.loads(path.read_text())
-                reach = json.loads((folder / "reach" / path.name).read_text())
                 name = record["cell"].split("__")[-1]
                 if "missing" in record:
                     yield (library, corner, name, 0, 0, 0, 0, 0.0, 0.0, "-", f"missing twin: {record['missing']}")
                     continue
+                if "failed" in record:
+                    kind = "refused" if record["refused"] else "failed"
+                    yield (library, corner, name, 0, 0, 0, 0, 0.0, 0.0, "-",
+                           f"{kind} at {record['step']}: {record['failed'][:120]}")
+                    continue
+                reach = json.loads((folder / "reach" / f"{path.stem}.json").read_text())
                 shapes = sorted({f"{len(arc['index_1_s'])}x{len(arc['index_2_f'])}" for arc in record["arcs"]})
                 worst = worst_check(record)
                 states = sum(len(arc["side_states"]) for arc in record["arcs"])

@@ -418,19 +418,31 @@ def _cell(group, lib, load_axes) -> dict:
 
 # Files
 
-def _write_json(path: Path, data) -> None:
+def _write_json(path: Path, data) -> bool:
+    """Write a view unless the file already holds it; True when written.
+
+    An unchanged view keeps its time stamp, so make rebuilds nothing of a cell whose view did not change
+    when the cell list does.
+    """
+    text = json.dumps(data, indent=1) + "\n"
+    try:
+        if path.read_text() == text:
+            return False
+    except (FileNotFoundError, UnicodeDecodeError):
+        pass
+
     # write beside the target, then rename, so a reader never sees half a file
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=path.name, suffix=".tmp")
     try:
         with os.fdopen(handle, "w") as stream:
-            json.dump(data, stream, indent=1)
-            stream.write("\n")
+            stream.write(text)
         # mkstemp makes the file private; views are ordinary files
         os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise
+    return True
 
 
 def _missing_twin(lib, cell):
@@ -503,13 +515,24 @@ def write_views(library_short: str, cells: list[str], out_dir) -> dict:
         if name in twins:
             views[name] = {"format": FORMAT, "kind": "missing", "library": lib.name, "name": name,
                            "reason": twins[name]}
-        else:
+            continue
+
+        # a cell whose view can't be built is refused alone, and the rest of the list goes on
+        try:
             views[name] = _cell(found[name], lib, load_axes)
+        except (CellViewError, logic.LogicError) as error:
+            views[name] = {"format": FORMAT, "kind": "refused", "library": lib.name, "name": name,
+                           "reason": str(error)}
+
+    # write the views that changed, and drop those of cells no longer listed
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     _write_json(out_dir / "header.json", header)
     for name, view in views.items():
         _write_json(out_dir / f"{name}.json", view)
+    for stale in out_dir.glob(f"{lib.name}__*.json"):
+        if stale.stem not in views:
+            stale.unlink()
     return views
 
 
@@ -531,5 +554,5 @@ def load_header(path) -> dict:
 
 
 def load_view(path) -> dict:
-    """A cell's view, or a view of kind "missing" with the reason its kit lacks the cell."""
-    return _load(path, "cell", "missing")
+    """A cell's view, or a view of kind "missing" or "refused" with the reason the cell is not built."""
+    return _load(path, "cell", "missing", "refused")

@@ -5,13 +5,17 @@ import json
 import sys
 from pathlib import Path
 
-from . import cellview, extraction, figures, models, netlist
+from . import cellview, exclusions, extraction, figures, logic, models, netlist
 from .characterise import combinational
 from .characterise import cell as cellchar
-from .characterise import spice
+from .characterise import grid, spice
 from .corner import CornerError, load_corner
 from .kit import KitError, library
 from .liberty import abc, summary, writer
+
+# A cell that fails or is refused at a step leaves its record beside the step's target, under this
+# suffix, and no target: make then runs the step again on the next build, so the cell is tried again.
+FAILED = ".failed"
 
 
 def _corner(path):
@@ -48,26 +52,32 @@ def command_views(args):
     cells = [lib.cell(name) for name in _cells(args.cells)]
     views = cellview.write_views(args.library, cells, args.out)
     missing = [view for view in views.values() if view["kind"] == "missing"]
+    refused = [view for view in views.values() if view["kind"] == "refused"]
     for view in missing:
         print(f"helvchar: {view['name']} missing twin: {view['reason']}")
+    for view in refused:
+        print(f"helvchar: {view['name']} refused: {view['reason']}", file=sys.stderr)
     note = f"; {_missing_twins(len(missing))}" if missing else ""
-    print(f"helvchar: wrote {len(views) - len(missing)} cell views of {lib.name} to {args.out}{note}")
+    note += f"; {len(refused)} refused" if refused else ""
+    print(f"helvchar: {len(views) - len(missing) - len(refused)} cell views of {lib.name} in {args.out}{note}")
 
 
 def command_netlists(args):
     lib = library(args.library)
     cells = [lib.cell(name) for name in _cells(args.cells)]
-    missing = [cell for cell in cells
-               if cellview.load_view(Path(args.views) / f"{cell}.json").get("kind") == "missing"]
-    record = extraction.build(args.library, args.config, cells, args.out, args.pending, missing=missing)
+    kinds = {cell: cellview.load_view(Path(args.views) / f"{cell}.json")["kind"] for cell in cells}
+    record = extraction.build(args.library, args.config, cells, args.out, args.pending,
+                              missing=[cell for cell in cells if kinds[cell] == "missing"],
+                              refused=[cell for cell in cells if kinds[cell] == "refused"])
     entries = record["cells"]
     extracted = [cell for cell, entry in entries.items() if entry["source"] == "extracted"]
     print(f"helvchar: {lib.name}: {len(extracted)} cells as drawn (signoff extract) in {args.out}")
     for cell, entry in entries.items():
         if entry["source"] == "schematic":
             print(f"helvchar: {cell} on its schematic ({entry['kind']}): {entry['reason']}")
-        elif entry["source"] == "missing":
-            print(f"helvchar: {cell} missing twin: not extracted")
+        elif entry["source"] in ("missing", "refused"):
+            print(f"helvchar: {cell} {'missing twin' if entry['source'] == 'missing' else 'refused'}: "
+                  "not extracted")
 
 
 def _missing_record(args, corner, **extra):
@@ -82,55 +92,138 @@ def _missing_record(args, corner, **extra):
     return record
 
 
+def _message(error):
+    """An error as one line; one that helvchar does not raise itself names its type."""
+    text = " ".join(str(error).split()) or "no message"
+    own = (CellFailure, CornerError, KitError, spice.SimulationError, writer.LibertyError, cellview.CellViewError,
+           models.ModelError, netlist.NetlistError, combinational.CharacteriseError, grid.GridError,
+           logic.LogicError, extraction.ExtractionError)
+    return text if isinstance(error, own) else f"{type(error).__name__}: {text}"
+
+
+class CellFailure(RuntimeError):
+    """A step of one cell that can't go on, with whether the cell is of a kind that is not built."""
+
+    def __init__(self, message, refused=False):
+        super().__init__(message)
+        self.refused = refused
+
+
+def _failure_record(args, corner, step, error, **extra):
+    """Write the record of a cell that was refused or failed at a step in place of the step's target."""
+    refused = isinstance(error, combinational.Refused) or getattr(error, "refused", False)
+    record = {"cell": args.cell, "library": args.library, "corner": corner.name, "step": step,
+              "refused": refused, "failed": _message(error), "written": False, "runs": 0, "seconds": 0,
+              "wall_s": 0, **extra}
+    cellchar.save(record, Path(args.out).with_suffix(FAILED))
+    kind = exclusions.REFUSED if refused else exclusions.FAILED
+    print(f"helvchar: {args.cell} at {corner.name} {kind} at {step}: {record['failed']}; the cell is left out, "
+          "and the next build tries it again", file=sys.stderr)
+    return record
+
+
+def _clear(out):
+    """Remove a step's target and failure record before the step runs."""
+    out = Path(out)
+    for path in (out, out.with_suffix(FAILED), out.with_suffix(".lib")):
+        path.unlink(missing_ok=True)
+
+
+def _record(path, what):
+    """A step's record, or the failure record that stands in its place."""
+    path = Path(path)
+    if path.is_file():
+        return _read_json(path, what)
+    if path.with_suffix(FAILED).is_file():
+        return _read_json(path.with_suffix(FAILED), what)
+    raise SystemExit(f"helvchar: error: {path}: no {what}, and no failure record {path.with_suffix(FAILED).name}")
+
+
+def _refused_view(args):
+    view = cellview.load_view(Path(args.views) / f"{args.cell}.json")
+    if view["kind"] == "refused":
+        raise CellFailure(view["reason"], refused=True)
+
+
 def command_reach(args):
     corner = _corner(args.corner)
+    _clear(args.out)
     if _missing_record(args, corner, transition_s=None):
         return
-    record = cellchar.reach(args.views, args.netlists, args.library, args.cell, corner, args.models, args.run)
+    try:
+        _refused_view(args)
+        record = cellchar.reach(args.views, args.netlists, args.library, args.cell, corner, args.models, args.run)
+    except Exception as error:
+        _failure_record(args, corner, "reach", error, transition_s=None)
+        return
     cellchar.save(record, args.out)
     print(f"helvchar: {args.cell} at {corner.name} reaches {record['transition_s'] * 1e9:.4g} ns "
           f"({record['runs']} ngspice runs, {record['seconds']} s of arc time, {record['wall_s']} s wall)")
 
 
+def _read_json(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise SystemExit(f"helvchar: error: {path}: no {what}") from None
+    except json.JSONDecodeError as error:
+        raise SystemExit(f"helvchar: error: {path}: {what} is not JSON: {error}") from None
+
+
 def command_ceiling(args):
-    records = [json.loads(Path(path).read_text()) for path in args.reach]
+    records = [_record(path, "reach record") for path in args.reach]
     if not records:
         raise SystemExit("helvchar: ceiling needs at least one reach file")
 
-    # a missing twin was never simulated
+    # a missing twin was never simulated, and a cell whose reach failed has no figure
     for record in records:
         if "missing" in record:
             print(f"helvchar: ceiling leaves out {record['cell']}, missing twin: {record['missing']}")
-    records = [record for record in records if "missing" not in record]
+        elif "failed" in record:
+            print(f"helvchar: ceiling leaves out {record['cell']}, whose reach did not run: {record['failed']}")
+    records = [record for record in records if "missing" not in record and "failed" not in record]
     if not records:
-        raise SystemExit("helvchar: error: ceiling: every reach file is of a missing twin")
+        raise SystemExit("helvchar: error: ceiling: no cell of the list has a reach")
     largest = max(records, key=lambda record: (record["transition_s"], record["cell"]))
-    cellchar.save({"transition_s": largest["transition_s"], "cell": largest["cell"],
-                   "cells": sorted(record["cell"] for record in records)}, args.out)
-    print(f"helvchar: slew axis ceiling {largest['transition_s'] * 1e9:.4g} ns, from {largest['cell']}")
+
+    # the file holds the value alone and keeps its date while the value holds, so that a cell added below
+    # the ceiling does not rebuild the corner
+    out = Path(args.out)
+    text = json.dumps({"transition_s": largest["transition_s"]}, indent=1) + "\n"
+    changed = not out.is_file() or out.read_text() != text
+    if changed:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+    print(f"helvchar: slew axis ceiling {largest['transition_s'] * 1e9:.4g} ns, from {largest['cell']}"
+          + ("" if changed else "; unchanged, so no cell is rebuilt for it"))
 
 
 def command_characterise(args):
     corner = _corner(args.corner)
+    _clear(args.out)
     if _missing_record(args, corner):
-        Path(args.out).with_suffix(".lib").unlink(missing_ok=True)
         return
-    ceiling = json.loads(Path(args.ceiling).read_text())["transition_s"]
-    record = cellchar.characterise(args.views, args.netlists, args.library, args.cell, corner, args.models, args.run,
-                                   ceiling)
+
+    # a cell whose reach failed is not simulated again here
+    reach = _record(args.reach, "reach record")
+    if "failed" in reach:
+        _failure_record(args, corner, reach["step"], CellFailure(reach["failed"], reach["refused"]))
+        return
+    ceiling = _read_json(args.ceiling, "ceiling")["transition_s"]
+    try:
+        record = cellchar.characterise(args.views, args.netlists, args.library, args.cell, corner, args.models,
+                                       args.run, ceiling)
+    except Exception as error:
+        _failure_record(args, corner, "characterise", error)
+        return
     missed = [arc for arc in record["arcs"] if not arc["converged"]]
     record["written"] = not missed
     out = Path(args.out)
     cellchar.save(record, out)
     lib_path = out.with_suffix(".lib")
     if missed:
-        lib_path.unlink(missing_ok=True)
         for arc in missed:
-            worst = arc["worst"]
-            print(f"helvchar: {args.cell} {arc['related_pin']}->{arc['pin']} at {corner.name} MISSED: "
-                  f"{worst['table']} {worst['relative'] * 100:.1f}% "
-                  f"({abs(worst['interpolated_s'] - worst['simulated_s']) * 1e12:.2f} ps) between points at "
-                  f"{len(arc['index_1_s'])} by {len(arc['index_2_f'])}; not written")
+            print(f"helvchar: {args.cell} at {corner.name} MISSED: {_miss(arc)}; not written")
     else:
         header = cellview.load_header(Path(args.views) / "header.json")
         view = cellview.load_view(Path(args.views) / f"{args.cell}.json")
@@ -140,40 +233,53 @@ def command_characterise(args):
           f"{record['seconds']} s of arc time, {record['wall_s']} s wall")
 
 
+def _miss(arc):
+    worst = arc["worst"]
+    return (f"{arc['related_pin']}->{arc['pin']} {worst['table']} misses {worst['relative'] * 100:.1f}% "
+            f"({abs(worst['interpolated_s'] - worst['simulated_s']) * 1e12:.2f} ps) between grid points at "
+            f"{len(arc['index_1_s'])} by {len(arc['index_2_f'])}")
+
+
 def command_merge(args):
     corner = _corner(args.corner)
     lib = library(args.library)
     header = cellview.load_header(Path(args.views) / "header.json")
-    cells, excluded, missing = [], [], []
+    ceiling = _read_json(args.ceiling, "ceiling")["transition_s"]
+    cells, lines = [], []
     for name in _cells(args.cells):
         full = lib.cell(name)
-        record = json.loads((Path(args.records) / f"{full}.json").read_text())
+        record = _record(Path(args.records) / f"{full}.json", "cell record")
         view = cellview.load_view(Path(args.views) / f"{full}.json")
         if (view["kind"] == "missing") != ("missing" in record):
             raise SystemExit(f"helvchar: error: {full}: the view and the record disagree on whether the kit "
                              "has the cell; characterise it again")
+
+        # one line a cell left out, or an arc that missed
         if "missing" in record:
-            missing.append(f"{full} {summary.MISSING_TWIN} {record['missing']}")
+            lines.append(exclusions.line(full, exclusions.MISSING_TWIN, record["missing"]))
+        elif "failed" in record:
+            kind = exclusions.REFUSED if record["refused"] else exclusions.FAILED
+            lines.append(exclusions.line(full, kind, f"at {record['step']}: {record['failed']}"))
+        elif record.get("ceiling_s") != ceiling:
+            raise SystemExit(f"helvchar: error: {full}: its record was made with a slew ceiling of "
+                             f"{record.get('ceiling_s')} s, the corner's is {ceiling} s; characterise it again")
         elif not record["written"]:
-            excluded.append((full, record))
+            lines += [exclusions.line(full, exclusions.TABLE_MISS, _miss(arc))
+                      for arc in record["arcs"] if not arc["converged"]]
         else:
             cells.append((view, record))
+    if not cells:
+        raise SystemExit(f"helvchar: error: no cell of {args.cells} was built at {corner.name}: "
+                         + "; ".join(lines))
+
+    # the library and its list are written whatever was left out; the final check judges the list
     out = Path(args.out)
     out.write_text(writer.library_text(header, corner, f"{lib.name}__{corner.name}", cells))
-    lines = []
-    for full, record in excluded:
-        for arc in record["arcs"]:
-            if not arc["converged"]:
-                worst = arc["worst"]
-                lines.append(f"{full} {arc['related_pin']}->{arc['pin']}: {worst['table']} misses "
-                             f"{worst['relative'] * 100:.1f}% between grid points")
-    out.with_suffix(".excluded").write_text("".join(line + "\n" for line in lines + missing))
-    note = f", {_missing_twins(len(missing))}" if missing else ""
-    print(f"helvchar: wrote {out} with {len(cells)} cells; {len(excluded)} excluded{note}")
+    out.with_suffix(".excluded").write_text("".join(line + "\n" for line in lines))
+    left_out = sorted({line.split(" ", 1)[0] for line in lines})
+    print(f"helvchar: wrote {out} with {len(cells)} cells; {len(left_out)} left out")
     for line in lines:
-        print(f"helvchar: excluded {line}")
-    for line in missing:
-        print(f"helvchar: {line}")
+        print(f"helvchar: left out {line}")
 
 
 def command_figures(args):
@@ -299,6 +405,7 @@ def main(argv=None):
         sub.add_argument("--run", required=True)
         sub.add_argument("--out", required=True)
         if name == "characterise":
+            sub.add_argument("--reach", required=True, help="the cell's reach record")
             sub.add_argument("--ceiling", required=True)
         sub.set_defaults(handler=function)
 
@@ -313,6 +420,7 @@ def main(argv=None):
     sub.add_argument("--cells", required=True)
     sub.add_argument("--views", required=True)
     sub.add_argument("--records", required=True)
+    sub.add_argument("--ceiling", required=True)
     sub.add_argument("--out", required=True)
     sub.set_defaults(handler=command_merge)
 
@@ -340,8 +448,9 @@ def main(argv=None):
         args.handler(args)
     except (CornerError, KitError, spice.SimulationError, writer.LibertyError,
             cellview.CellViewError, models.ModelError, netlist.NetlistError,
-            combinational.CharacteriseError, abc.AbcError, figures.FiguresError,
-            summary.SummaryError, extraction.ExtractionError) as error:
+            combinational.CharacteriseError, abc.AbcError, figures.FiguresError, grid.GridError,
+            logic.LogicError, summary.SummaryError, extraction.ExtractionError,
+            exclusions.ExclusionError) as error:
         print(f"helvchar: error: {error}", file=sys.stderr)
         return 1
     return 0

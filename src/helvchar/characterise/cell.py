@@ -90,8 +90,8 @@ def constraint_checks(view):
             if timing["timing_type"] not in CONSTRAINT_TYPES:
                 continue
             if timing["when"] is not None:
-                raise comb.CharacteriseError(f"{view['name']}: conditional {timing['timing_type']} on {pin['name']} "
-                                             "is not built")
+                raise comb.Refused(f"{view['name']}: conditional {timing['timing_type']} on {pin['name']} "
+                                   "is not built")
             degrade = timing["violation_delay_degrade_pct"]
             if degrade is None or degrade <= 0:
                 raise comb.CharacteriseError(f"{view['name']}: {timing['timing_type']} on {pin['name']} gives no "

@@ -27,6 +27,10 @@ class CharacteriseError(RuntimeError):
     pass
 
 
+class Refused(CharacteriseError):
+    """A cell of a kind that is not built (a latch, a scan or set flip-flop); nothing is simulated."""
+
+
 class WindowTooShort(CharacteriseError):
     """A run whose window ended before the cell settled; the pilot doubles the window on it."""
 

@@ -249,7 +249,7 @@ def plan(check: Check, storage: Storage, output, thresholds, vdd, related_slew, 
         pass_end, fail_end = width, 0.0
 
     else:
-        raise CharacteriseError(f"{check.timing_type} on {check.pin} is not built")
+        raise comb.Refused(f"{check.timing_type} on {check.pin} is not built")
 
     sources[storage.clock] = clock
     level_before, level_after = storage.output_level(output, before), storage.output_level(output, after)

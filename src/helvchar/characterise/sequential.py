@@ -9,6 +9,7 @@ from . import combinational as comb
 from . import spice
 
 CharacteriseError = comb.CharacteriseError
+Refused = comb.Refused
 
 
 @dataclass
@@ -40,27 +41,27 @@ def _single(text, what, cell):
     try:
         expr = logic.parse(text)
     except logic.LogicError as error:
-        raise CharacteriseError(f"{cell}: {what} '{text}': {error}") from None
+        raise Refused(f"{cell}: {what} '{text}': {error}") from None
     if isinstance(expr, logic.Var):
         return expr.name, False
     if isinstance(expr, logic.Not) and isinstance(expr.operand, logic.Var):
         return expr.operand.name, True
-    raise CharacteriseError(f"{cell}: {what} '{text}' is not a single pin; such flip-flops are not built")
+    raise Refused(f"{cell}: {what} '{text}' is not a single pin; such flip-flops are not built")
 
 
 def storage_of(view):
     cell = view["name"]
     if view.get("latch"):
-        raise CharacteriseError(f"{cell}: latches are not built")
+        raise Refused(f"{cell}: latches are not built")
     if len(view.get("ff") or []) != 1:
-        raise CharacteriseError(f"{cell}: {len(view.get('ff') or [])} ff groups; one is built")
+        raise Refused(f"{cell}: {len(view.get('ff') or [])} ff groups; one is built")
     ff = view["ff"][0]
     unknown = sorted(set(ff) - {"names", "clocked_on", "next_state", "clear"})
     if unknown:
-        raise CharacteriseError(f"{cell}: ff attributes {', '.join(unknown)} are not built")
+        raise Refused(f"{cell}: ff attributes {', '.join(unknown)} are not built")
     clock, falling = _single(ff["clocked_on"], "clocked_on", cell)
     if falling:
-        raise CharacteriseError(f"{cell}: falling-edge flip-flops are not built")
+        raise Refused(f"{cell}: falling-edge flip-flops are not built")
     data, data_inverted = _single(ff["next_state"], "next_state", cell)
     clear, clear_level = None, None
     if "clear" in ff:
@@ -74,13 +75,13 @@ def storage_of(view):
         if pin["direction"] != "output":
             continue
         if pin.get("function") not in (state, state_n):
-            raise CharacteriseError(f"{cell}: output {pin['name']} has function {pin.get('function')!r}; "
+            raise Refused(f"{cell}: output {pin['name']} has function {pin.get('function')!r}; "
                                     f"only {state} and {state_n} are built")
         outputs[pin["name"]] = pin["function"] == state_n
     storage = Storage(clock, data, data_inverted, clear, clear_level, outputs)
     extra = sorted(set(view["inputs"]) - set(storage.inputs()))
     if extra or len(set(storage.inputs())) != len(storage.inputs()):
-        raise CharacteriseError(f"{cell}: inputs {view['inputs']} do not match the ff group "
+        raise Refused(f"{cell}: inputs {view['inputs']} do not match the ff group "
                                 f"({', '.join(storage.inputs())})")
     return storage
 

@@ -4,9 +4,7 @@ from pathlib import Path
 
 from liberty.parser import LibertyParser
 
-
-# how helvchar merge lists a cell that the kit lacks
-MISSING_TWIN = "missing twin:"
+from .. import exclusions
 
 
 class SummaryError(RuntimeError):
@@ -33,15 +31,16 @@ def summary(path):
     if not cells:
         raise SummaryError(f"{path}: the library holds no cell")
 
-    # one line a missed arc or a missing twin, led by the cell's name
+    # one line a cell left out or an arc that missed, led by the cell's name
+    try:
+        entries = exclusions.read(excluded_path)
+    except exclusions.ExclusionError as error:
+        raise SummaryError(str(error)) from None
     excluded, missing = [], []
-    for number, line in enumerate(excluded_path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        name, _, rest = line.strip().partition(" ")
+    for name, kind, _ in entries:
         if name in cells:
-            raise SummaryError(f"{excluded_path}:{number}: {name} is listed as excluded but the library holds it")
-        found = missing if rest.lstrip().startswith(MISSING_TWIN) else excluded
+            raise SummaryError(f"{excluded_path}: {name} is listed as {kind} but the library holds it")
+        found = missing if kind == exclusions.MISSING_TWIN else excluded
         if name not in found:
             found.append(name)
     return cells, excluded, missing
