@@ -2,6 +2,7 @@
 
 import re
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -209,3 +210,27 @@ def test_wrong_echoed_settings_fail(output, message):
     print(error.value)
     assert str(error.value).startswith("deck.sp: ")
     assert message in str(error.value)
+
+
+# Runs on parallel threads in one folder
+
+OPERATING_POINT = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\nquit\n.endc\n.end\n"
+
+
+def test_parallel_runs_in_one_folder_all_start_from_the_kit(tmp_path):
+    # side states of an arc share a run folder; 48 of 200 such runs read an empty .spiceinit when it was
+    # written in place
+    runs = 200
+
+    def one(number):
+        try:
+            spice.run(OPERATING_POINT, tmp_path, f"op_{number:03d}")
+        except SimulationError as error:
+            return str(error)
+        return None
+
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        errors = [error for error in pool.map(one, range(runs)) if error]
+    print(f"{runs} runs on 8 threads in one folder, {len(errors)} failed", errors[:2])
+    assert errors == []
+    assert sorted(path.name for path in tmp_path.iterdir() if path.name.startswith(".spiceinit")) == [".spiceinit"]

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import jinja2
@@ -97,6 +98,23 @@ def check_initialisation(output: str, settings: dict, deck="deck"):
                                   f"{name} is {found}, the kit sets {_expected(value)!r}")
 
 
+def _write_init(run_dir, text):
+    """Put the run folder's .spiceinit in place, whole, unless it already holds the text.
+
+    The side states of an arc run on parallel threads in one folder. Writing the file in place let an
+    ngspice that started meanwhile read it empty and run in its default mode (48 of 200 runs on 8 threads).
+    """
+    path = run_dir / ".spiceinit"
+    try:
+        if path.read_text() == text:
+            return
+    except FileNotFoundError:
+        pass
+    temporary = run_dir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
 def run(deck: str, run_dir, name: str = "deck") -> str:
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -106,7 +124,7 @@ def run(deck: str, run_dir, name: str = "deck") -> str:
     # Start from the kit's spinit, read afresh every run. ngspice's default mode bins a device on a bin's top
     # edge differently and makes the ss models at -40 C several percent fast. One thread a run.
     kit_text, settings = kit_initialisation()
-    (run_dir / ".spiceinit").write_text(init_text(kit_text, settings))
+    _write_init(run_dir, init_text(kit_text, settings))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, env=environment,
