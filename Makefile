@@ -23,6 +23,9 @@ final_check = $(foreach library,$(1),$(HELVCHAR) summary $(library) \
 	$(VENV)/bin/python -m helvchar.exclusions $(1) --pending $(PENDING) --design $(DESIGN)
 
 .PHONY: all venv test ci libraries abc-read map signoff figures pending check bench samples clean
+ifeq ($(filter notintermediate,$(.FEATURES)),)
+$(error GNU make 4.4 or newer is needed: without .NOTINTERMEDIATE a failed cell would not be tried again)
+endif
 .DELETE_ON_ERROR:
 # Every file a rule makes is a target of its own, never an intermediate one, so that a record that is
 # missing (a cell that failed leaves only its .failed record) is made again on the next build.

@@ -271,3 +271,25 @@ def test_merge_lists_a_failed_and_a_refused_cell_and_writes_the_rest(kit_views, 
     assert lines == ["sky130_fd_sc_hdll__inv_1 failed: at reach: made-up reason of inv_1",
                      f"{TWIN} missing twin: {REASON}"]
     assert summary.summary(out) == (["sky130_fd_sc_hdll__nand2_1"], ["sky130_fd_sc_hdll__inv_1"], [TWIN])
+
+
+def test_a_record_the_writer_refuses_fails_the_cell_alone(kit_views, tmp_path, monkeypatch, capsys):
+    work = kit_views[0]
+    full = "sky130_fd_sc_hdll__nand2_1"
+    view = load_view(work / "views" / f"{full}.json")
+    record = {**cell_record("nand2_1", view, load_corner(CORNER_FILE)), "library": "hdll"}
+    record["capacitance_f"].pop("B")
+    monkeypatch.setattr(cli.cellchar, "characterise", lambda *args: json.loads(json.dumps(record)))
+    (tmp_path / "reach.json").write_text(json.dumps({"cell": full, "transition_s": 1e-9, "runs": 1}))
+    (tmp_path / "ceiling.json").write_text(json.dumps({"transition_s": 1.5 * 1e-9}))
+    out = tmp_path / "cells" / f"{full}.json"
+    print("nand2_1 recorded without the capacitance of B")
+    assert cli.main(["characterise", "hdll", str(CORNER_FILE), full, "--views", str(work / "views"),
+                     "--netlists", str(work / "netlists"), "--models", str(work / "no_models.spice"),
+                     "--run", str(tmp_path / "run"), "--reach", str(tmp_path / "reach.json"),
+                     "--ceiling", str(tmp_path / "ceiling.json"), "--out", str(out)]) == 0
+    print(capsys.readouterr().err)
+    assert not out.exists() and not out.with_suffix(".lib").exists()
+    failure = json.loads(out.with_suffix(".failed").read_text())
+    assert failure["step"] == "characterise" and not failure["refused"]
+    assert "input B has no measured capacitance" in failure["failed"]

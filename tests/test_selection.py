@@ -108,3 +108,14 @@ def test_ceiling_of_a_garbled_reach_fails(tmp_path):
     print("garbled reach file")
     with pytest.raises(SystemExit, match="reach record is not JSON"):
         cli.main(["ceiling", str(path), "--out", str(tmp_path / "ceiling.json")])
+
+
+def test_a_three_state_cell_is_refused():
+    pins = [{"name": "A", "direction": "input"}, {"name": "TE_B", "direction": "input"},
+            {"name": "Z", "direction": "output", "function": "A", "three_state": "TE_B"}]
+    view = {"name": "sky130_fd_sc_hd__ebufn_1", "pins": pins}
+    print("ebufn_1's Z, three-state on TE_B")
+    with pytest.raises(combinational.Refused, match="three-state output Z"):
+        cell.refuse_unbuilt(view)
+    pins[2]["three_state"] = None
+    cell.refuse_unbuilt(view)

@@ -210,25 +210,28 @@ def command_characterise(args):
         _failure_record(args, corner, reach["step"], CellFailure(reach["failed"], reach["refused"]))
         return
     ceiling = _read_json(args.ceiling, "ceiling")["transition_s"]
+
+    # the cell's own Liberty is written here, so that a record the writer can't take fails this cell alone
+    text = None
     try:
         record = cellchar.characterise(args.views, args.netlists, args.library, args.cell, corner, args.models,
                                        args.run, ceiling)
+        missed = [arc for arc in record["arcs"] if not arc["converged"]]
+        record["written"] = not missed
+        if not missed:
+            header = cellview.load_header(Path(args.views) / "header.json")
+            view = cellview.load_view(Path(args.views) / f"{args.cell}.json")
+            text = writer.library_text(header, corner, f"{library(args.library).name}__{corner.name}",
+                                       [(view, record)])
     except Exception as error:
         _failure_record(args, corner, "characterise", error)
         return
-    missed = [arc for arc in record["arcs"] if not arc["converged"]]
-    record["written"] = not missed
     out = Path(args.out)
     cellchar.save(record, out)
-    lib_path = out.with_suffix(".lib")
-    if missed:
-        for arc in missed:
-            print(f"helvchar: {args.cell} at {corner.name} MISSED: {_miss(arc)}; not written")
-    else:
-        header = cellview.load_header(Path(args.views) / "header.json")
-        view = cellview.load_view(Path(args.views) / f"{args.cell}.json")
-        lib_name = f"{library(args.library).name}__{corner.name}"
-        lib_path.write_text(writer.library_text(header, corner, lib_name, [(view, record)]))
+    for arc in missed:
+        print(f"helvchar: {args.cell} at {corner.name} MISSED: {_miss(arc)}; not written")
+    if text is not None:
+        out.with_suffix(".lib").write_text(text)
     print(f"helvchar: {args.cell} at {corner.name}: {len(record['arcs'])} arcs, {record['runs']} ngspice runs, "
           f"{record['seconds']} s of arc time, {record['wall_s']} s wall")
 

@@ -104,10 +104,19 @@ def constraint_checks(view):
     return checks
 
 
+def refuse_unbuilt(view):
+    """Refuse a cell of a kind whose arcs are not built, before anything is simulated."""
+    three_state = [pin["name"] for pin in view["pins"] if pin.get("three_state")]
+    if three_state:
+        raise comb.Refused(f"{view['name']}: three-state output {', '.join(three_state)}; enable and disable "
+                           "arcs and the disabled output's capacitance are not built")
+
+
 def _bench(view_dir, netlist_dir, library_short, cell, corner, models, run_dir):
     view_dir = Path(view_dir)
     header = load_header(view_dir / "header.json")
     view = load_view(view_dir / f"{cell}.json")
+    refuse_unbuilt(view)
     source = Path(netlist_dir) / f"{cell}.spice"
     return view, bench_for(library_short, cell, corner, header, view, models, run_dir, source)
 
