@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, N7 when the default build was tried on a fresh clone, and N8, N10 and N11 while the flip-flops were added, and N12 and N13 when the CI sample was first built from extracted netlists, each with the run named in its row. N9 is a start-up case that the flip-flop work was asked to cover, not one seen in a run. H1 is the finding of a build of the CI sample at shipped corners that the project had not used, judged by ``signoff run``. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. X1 to X5 are the cases of a review, by reading only, of the change to netlists extracted by ``signoff extract``; X1 did not hold for the project as built, and each row names the test or run that now covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, N7 when the default build was tried on a fresh clone, and N8, N10 and N11 while the flip-flops were added, and N12 and N13 when the CI sample was first built from extracted netlists, each with the run named in its row. N9 is a start-up case that the flip-flop work was asked to cover, not one seen in a run. H1 is the finding of a build of the CI sample at shipped corners that the project had not used, judged by ``signoff run``. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. X1 to X5 are the cases of a review, by reading only, of the change to netlists extracted by ``signoff extract``; X1 did not hold for the project as built, and each row names the test or run that now covers it. B1 to B4 are the cases of a review, by reading and with small make flows shaped like the Makefile, of the change that builds every cell of a list that can be built and lists the rest. R4 and R5 are the cases of the review of the timing-check and model-release findings that the cause of hdll ``dfrtp_4``'s clock-to-Q settles; R1 to R3 come with the timing-check repair. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,33 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - low
      - ``helvchar.netlist.write_run_netlist`` with ``mismatch`` (``split_fingers``) writes one instance a finger, keeping an extracted netlist's fingers as they are. No command runs mismatch yet: the VDDmin bench, which will use it, is not built.
      - ``tests/test_mismatch_fingers.py``: the mismatch form of hdll ``inv_8`` on its CDL holds 8 pull-down and 8 pull-up instances, and at ``tt_mm`` with the gate at 0.45 V the 8 pull-down currents all differ and change with the seed, while the nominal models give 8 equal ones.
+   * - B1
+     - "``make`` exits non-zero when any cell of the list did not build" fails every CI run, because hdll ``dfxtp_1`` is a missing twin in every build, and fails every table miss or VDDmin exclusion that the plan lists as a miss that does not fail CI.
+     - high
+     - A final check (``python -m helvchar.exclusions``) reads each ``.excluded`` list against ``signoff/pending``. A cell left out passes only with a row whose key names it (at the library's corner, where the key gives one) and whose reason begins with its kind (``missing twin``, ``refused``, ``failed``, ``table miss``). A support cell, or a flip-flop that Yosys' ``dfflibmap`` maps the small design to among the listed cells, fails even with a row.
+     - ``tests/test_exclusions.py``: the CI lists of both libraries pass; a planted table miss of hd ``nand3_1`` passes with its row and fails without it, and with a row of another corner, of ``nand3_11`` or of another kind; ``inv_1``, ``nand2_1``, ``buf_1`` and ``conb_1`` left out fail with a row; hd ``dfxtp_1`` failed fails with a row while ``dfxtp_4`` failed passes with one, in both list orders. CI runs the check on the CI sample.
+   * - B2
+     - Raising that exit inside the merge makes make delete the library just written (``.DELETE_ON_ERROR``), stops the other corners of the same ``make -j``, and skips the summary that should name the cell.
+     - high
+     - The merge writes the library and its ``.excluded`` list and exits 0 whatever was left out; it fails only when no cell of the list was built, or on a record made with another ceiling. ``make``, ``make libraries`` and ``make check`` run the summary and then the final check last.
+     - ``tests/test_make_flow.py``: a list with the latch hd ``dlxtp_1`` and an ``inv_8`` whose planted netlist (``tests/cases/inv_8_stuck_high.spice``) fails its reach writes the library of ``buf_1`` and ``conb_1``, names both cells in ``.excluded``, and fails the final check, which passes once rows name both. ``tests/test_missing_twin.py``: the merge of a failed, a refused and a missing cell.
+   * - B3
+     - A failure record is never retried: its prerequisites do not include the code, so after a deck fix make still reports the old failure.
+     - medium
+     - A step that fails or refuses a cell writes ``<cell>.failed`` in place of its target, and the Makefile marks every target ``.NOTINTERMEDIATE``, so make remakes the missing target on the next run.
+     - ``tests/test_make_flow.py``: with the planted ``inv_8`` netlist the build leaves ``inv_8`` out; with the netlist mended, the next build reruns only ``inv_8``'s reach and characterisation and the merge, and the final check passes.
+   * - B4
+     - Every table's slew axis ends at the corner's ceiling, so "adding a cell rebuilds that cell alone" either leaves the others' axes short of a raised ceiling, or, as built, rebuilds every cell on any change of the list, because ``ceiling.json`` also stored the list and the views and netlists depended on it.
+     - high
+     - ``ceiling.json`` holds the value alone and is rewritten only when it changes; the list is a prerequisite of the ceiling and of the merge; views and netlists are rewritten only when they change; the merge refuses a record made with another ceiling.
+     - ``tests/test_make_flow.py``, from the files that real runs rewrote: ``conb_1`` added below the ceiling rewrites its own files and the merged library only; ``inv_1`` added above it rewrites the ceiling and every cell record; ``conb_1`` removed rewrites the merged library only. ``tests/test_selection.py``: the ceiling file keeps its date for the same value and is rewritten for a value 1e-12 higher or lower. ``tests/test_missing_twin.py``: the merge refuses a record made at another ceiling.
+   * - R4
+     - The plan said that what remains between helvchar's and the kit's tables is the model release, but hd ``nand3_1`` B falling is 9% over the kit's with the combined models and 8% under it with the older ones, and ``inv_1``'s 27% rise was never run with them.
+     - medium
+     - The model release is named as the cause for the flip-flops' clock-to-Q alone; for the other differences the README says that no cause was found. The combined models stay, because the CI sample as a whole lies closer to the kit's tables with them.
+     - ``tests/test_model_release.py``: helvchar's clock-to-Q deck of hdll ``dfrtp_4`` at tt_025C_1v80 gives falls of 1.121 and 1.105 of the kit's with ``libs.tech/combined`` and 1.003 and 0.988 with section ``tt`` of ``libs.tech/ngspice``, and the test requires the older models' falls to lie nearer the kit's. The whole-sample medians (7.3% and 8.3% against 6.2% and 6.9%) come from a build made apart from the project, which the project has not repeated.
+   * - R5
+     - Removing the row of hdll ``dfrtp_4``'s clock-to-Q fall because a run with the older models passes would swap a failing case for a passing one.
+     - medium
+     - The row ``helvchar:kit:sky130_fd_sc_hdll__dfrtp_4/CLK-Q/cell_fall`` stays, with the measured cause in its reason.
+     - ``signoff/pending``, printed by every CI run.

@@ -98,6 +98,29 @@ def test_a_flip_flop_the_design_does_not_map_to_passes_with_a_row(tmp_path, orde
     assert problems(tmp_path, path) != []
 
 
+@pytest.mark.parametrize("order", ["refused_first", "refused_last"])
+def test_a_refused_flip_flop_is_not_one_the_design_maps_to(tmp_path, order):
+    # dfflibmap would take edfxtp_1 for the counter's enable, but helvchar never builds it, so the design
+    # maps to dfxtp_1 and a mux instead
+    lines = [f"{HD}edfxtp_1 refused: at reach: next_state '(D&DE) | (IQ&!DE)' is not a single pin",
+             f"{HD}nand3_1 failed: at reach: made-up reason"]
+    if order == "refused_last":
+        lines.reverse()
+    path = library(tmp_path, HD, "tt_025C_1v80", [cell for cell in CI_HD if cell != "nand3_1"], lines)
+    assert problems(tmp_path, path, f"helvchar:cells:{HD}edfxtp_1  refused: not a single pin",
+                    f"helvchar:cells:{HD}nand3_1  failed: made-up reason") == []
+    given = {HD + "edfxtp_1", HD + "dfxtp_1", HD + "dfrtp_4"}
+    assert exclusions.design_flip_flops("hd", given, DESIGN) == [f"{HD}dfrtp_4", f"{HD}edfxtp_1"]
+
+    # dfxtp_1 itself is one the design maps to once edfxtp_1 is left aside
+    failed = [line.replace("edfxtp_1 refused", "dfxtp_1 failed") if "edfxtp_1" in line else line for line in lines]
+    path = library(tmp_path, HD, "tt_025C_1v80", [cell for cell in CI_HD if cell not in ("nand3_1", "dfxtp_1")],
+                   failed)
+    (found,) = problems(tmp_path, path, f"helvchar:cells:{HD}dfxtp_1  failed: not a single pin",
+                        f"helvchar:cells:{HD}nand3_1  failed: made-up reason")
+    assert "flip-flop that the small design maps to" in found
+
+
 def test_a_refused_latch_needs_its_row(tmp_path):
     line = f"{HD}dlxtp_1 refused: at reach: {HD}dlxtp_1: latches are not built"
     path = library(tmp_path, HD, "tt_025C_1v80", CI_HD, [line])

@@ -101,8 +101,8 @@ def kit_cells(short):
 def design_flip_flops(short, listed, design):
     """Flip-flops of the listed cells that Yosys' dfflibmap maps the small design to.
 
-    The kit's reference Liberty stands in for the corner library, with every cell that is not listed
-    marked dont_use, so that a listed flip-flop that was left out still counts.
+    The kit's reference Liberty stands in for the corner library, with every cell that is not given
+    marked dont_use, so that a flip-flop that failed or missed a table still counts.
     """
     yosys = shutil.which("yosys")
     if yosys is None:
@@ -150,8 +150,9 @@ def check_library(library_path, rows, design, report=print):
     if short is None:
         raise ExclusionError(f"{library_path}: not a library of hd or hdll")
 
-    # the flip-flops that the design maps to, among every listed cell the kit has
-    listed = written | {cell for cell, kind, _ in entries if kind != MISSING_TWIN}
+    # the flip-flops that the design maps to, among the listed cells that helvchar builds; a refused cell
+    # can never be in the library, so the design is mapped without it
+    listed = written | {cell for cell, kind, _ in entries if kind in (FAILED, TABLE_MISS)}
     flip_flops = design_flip_flops(short, listed, design)
     report(f"exclusions: {library_path.name}: {len(written)} cells written, {len(entries)} entries left out; "
            f"the small design maps to {', '.join(base(cell) for cell in flip_flops) or 'no flip-flop'}")

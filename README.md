@@ -11,20 +11,21 @@ make
 make check
 ```
 
-`make` installs helvchar into a local virtual environment (`.venv`), builds the default corner library `build/hd/tt_025C_0v90/sky130_fd_sc_hd__tt_025C_0v90.lib`, and ends by printing its path and the number of cells in it. It runs as many steps at a time as the machine has cores. To use fewer, give `make JOBS=4`, or give make its own `-j` (`make -j1` builds one step at a time). The arcs of one cell are characterised in parallel on job slots borrowed from make's jobserver, so the whole build never runs more ngspice processes than the job count.
+`make` installs helvchar into a local virtual environment (`.venv`), builds the default corner library `build/hd/tt_025C_0v90/sky130_fd_sc_hd__tt_025C_0v90.lib`, prints its path and the number of cells in it, and ends with the final check of the cells left out of it (see Your own cell list). It runs as many steps at a time as the machine has cores. To use fewer, give `make JOBS=4`, or give make its own `-j` (`make -j1` builds one step at a time). The arcs of one cell are characterised in parallel on job slots borrowed from make's jobserver, so the whole build never runs more ngspice processes than the job count.
 
 On a fresh clone of commit c75d024 with an empty HOME, the whole of `make`, including the installation, took 5 min 9 s on 8 cores and 7 min 46 s on 2 cores (the same machine held to two cores with `taskset`). `make -j1` took 15 min 10 s there. The three libraries were byte-identical. On 8 cores the longest single step there was hd `a21oi_2` B1 to Y, whose three side states took about 4 minutes one after another. The side states of an arc now run in parallel as well, and the default library holds the flip-flops, so those figures no longer describe the current tree; they were not measured again.
 
-`make check` is the test command: it runs the unit tests, builds the CI sample afresh, reads every written library with yosys-abc, maps the small design on each of them with Yosys and prints the cell counts, runs `signoff run` whole on each sign-off configuration, prints the shipped-corner median error against the kit's tables of the extracted cells and of the cells on their schematic, each with its median for each cell and table (from the points that sign-off compared), and the clock-to-Q of each flip-flop as a share of the kit's at the kit's third clock slew and its third and fifth loads, marking any more than 10% away. It ends by printing the pending list. CI (`.ci/run`) calls `make check`.
+`make check` is the test command: it runs the unit tests, builds the CI sample afresh, reads every written library with yosys-abc, maps the small design on each of them with Yosys and prints the cell counts, runs `signoff run` whole on each sign-off configuration, prints the shipped-corner median error against the kit's tables of the extracted cells and of the cells on their schematic, each with its median for each cell and table (from the points that sign-off compared), and the clock-to-Q of each flip-flop as a share of the kit's at the kit's third clock slew and its third and fifth loads, marking any more than 10% away. It then prints the pending list, and ends with each library's summary and the final check of the cells left out (see Your own cell list). CI (`.ci/run`) calls `make check`.
 
 ## Tools
 
 | Tool | Used for |
 | --- | --- |
+| GNU make 4.4 or newer | the flow; it needs `.NOTINTERMEDIATE` to remake the record of a cell that failed |
 | `signoff` | the project's sign-off. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`. `signoff extract` (Magic and Netgen underneath) also writes the cell netlists that helvchar characterises. |
 | ngspice (45) | every simulation, one thread a run, each started from the kit's ngspice initialisation |
 | yosys-abc | reading each written library as Yosys' `abc` pass does; it skips the flip-flops, which `dfflibmap` maps |
-| Yosys | mapping the small design on each written library |
+| Yosys | mapping the small design on each written library, and `dfflibmap` in the final check |
 | OpenSTA, Yosys | read by `signoff` for its Liberty checks |
 | Python 3.11 or newer | helvchar itself, with numpy, scipy, Jinja2 and liberty-parser from PyPI |
 
@@ -42,9 +43,10 @@ The flow for one library and corner is run by make, one command a step.
 | Cell views | `helvchar views` | `build/<lib>/cellview/*.json`: pins, functions, area and index grids from the kit's `tt_025C_1v80` Liberty; no table value is read |
 | Netlists | `helvchar netlists` | `build/<lib>/netlists/<cell>.spice`, each cell as drawn (or on its schematic, see below), and `netlists.json` naming the source of each |
 | Reach | `helvchar reach` | the largest output transition of each cell at its largest kit slew and load |
-| Ceiling | `helvchar ceiling` | the largest reach of the corner's cells |
+| Ceiling | `helvchar ceiling` | `ceiling.json`: the largest reach of the corner's cells, rewritten only when it changes |
 | Characterise | `helvchar characterise` | `build/<lib>/<corner>/cells/<cell>.json` and `.lib` |
 | Merge | `helvchar merge` | `build/<lib>/<corner>/<lib>__<corner>.lib` and its `.excluded` list |
+| Final check | `python -m helvchar.exclusions` | nothing; it fails unless every cell left out stands on `signoff/pending` |
 
 Timing sense and side states are derived from each output's function, never copied. A side state is a level of every other input under which the output follows the arc's input. An input whose effect changes sign with the other inputs (mux2i_1's S) gets a `positive_unate` and a `negative_unate` timing group, each with its own side states. Before any transient, one deck per arc sets each side state and runs an operating point with the input low and with it high. The output must then sit within 10% of the supply of the rails that the sense gives, or the cell stops with the name of the state that does not sensitise the arc.
 
@@ -52,7 +54,7 @@ Every side state is simulated at every table point. The kit writes these tables 
 
 Every ngspice run starts from a `.spiceinit` in its own run folder. It holds the kit's `libs.tech/combined/spinit` as it stands when the run starts (`set ngbehavior=hsa` and `set ng_nomodcheck` in this kit), then one thread and no prompt, and an `echo` of each variable that the kit's file sets. A run in which one of them does not come back with the kit's value stops with the deck's name, and so does a missing or unreadable kit file. Sign-off's own decks run with the same two settings (its `.spiceinit` lies under `build/signoff/<config>/spice/`). ngspice's default mode makes the ss models at -40 C fast: hdll `buf_1` at ss_n40C_1v44 and the kit's middle slew and load gives 276.8 ps rise and 216.8 ps fall in it, against 289.1 ps and 222.3 ps from the kit's initialisation, as a run of `tests/test_initialisation.py` prints them.
 
-The points of one side state of an arc run in one ngspice process, which loops over them with `alter`. The input is a straight ramp whose threshold-to-threshold time, derated by the library's `slew_derate_from_library`, is the table slew (hd 1.0, hdll 0.75, both with 20 and 80% thresholds). Delays are measured at 50%. A failed measure, a missing or non-finite result or any ngspice error stops the cell with the deck's name.
+The points of one side state of an arc run in one ngspice process, which loops over them with `alter`. ngspice reads a measurement result or a `let` vector before a node of the same name, whatever the case, so every name that a deck defines starts with `hv_`, which no pin of either kit does. With the measurement named `d1`, every hd cell with an input `D1` read its own result back (`tests/test_deck_names.py` checks every template against every pin of both kits). The input is a straight ramp whose threshold-to-threshold time, derated by the library's `slew_derate_from_library`, is the table slew (hd 1.0, hdll 0.75, both with 20 and 80% thresholds). Delays are measured at 50%. A failed measure, a missing or non-finite result or any ngspice error stops the cell with the deck's name.
 
 Each table starts from the kit's index values for that arc. At a corner whose outputs are slower than the kit's largest slew, points are appended to the slew axis at the axis' own last ratio while they stay below the corner's ceiling, and the ceiling itself ends the axis. The table is then refined: the centre of every rectangle of the grid is simulated and compared with bilinear interpolation, and where it misses by more than 3% and 1 ps, the rectangle's edge midpoints are simulated and the axis along which they miss worse gains the midpoint. One interval an axis is split a round, worst first, up to 25 points an axis. A table that still misses is not written; its cell is left out of the library and listed with its error.
 
@@ -115,6 +117,17 @@ hdll:
 
 At the kit's CLK slew of 53 ps and its third and fifth loads, clock-to-Q of the extracted build lies at 1.016 to 1.073 of the kit's for hd `dfxtp_1` and at 1.049 to 1.121 for hdll `dfrtp_4`. hdll `dfrtp_4`'s falls (1.121 and 1.105) are more than 10% above the kit's and stand on `signoff/pending`.
 
+The flip-flops' clock-to-Q in the kit's tables follows the kit's older model library, `libs.tech/ngspice`. `tests/test_model_release.py` runs helvchar's own clock-to-Q deck of hdll `dfrtp_4` from its extracted netlist at tt_025C_1v80, the kit's third CLK slew and its third and fifth loads, once with the `libs.tech/combined` models that helvchar characterises with and once with section `tt` of `libs.tech/ngspice`. Its run at commit 046975d printed these shares of the kit's tables:
+
+| Table | Load | `libs.tech/combined` | `libs.tech/ngspice`, section `tt` |
+| --- | --- | --- | --- |
+| cell_rise | 4.55 fF | 1.063 | 0.966 |
+| cell_fall | 4.55 fF | 1.121 | 1.003 |
+| cell_rise | 41.4 fF | 1.049 | 0.950 |
+| cell_fall | 41.4 fF | 1.105 | 0.988 |
+
+The older models are not better on the whole. A build of the CI sample at tt_025C_1v80 with each model library, made apart from the project and judged by sign-off's reference check (the architecture's Models and netlists section), put the kit median at 7.3% (hd) and 8.3% (hdll) with section `tt` of `libs.tech/ngspice`, against 6.2% and 6.9% with `libs.tech/combined`. helvchar and sign-off therefore keep the combined models, and the falls of hdll `dfrtp_4` stay on `signoff/pending` with this cause. For the other differences from the kit's tables no cause has been found. Note that section `tt` of the older library models `special_nfet_01v8` through the ordinary `nfet_01v8` model, while the combined library loads a model of its own, so the two runs also differ in those four devices of the cell.
+
 ## Flip-flops
 
 A cell with an `ff` group (hd `dfxtp_1` and `dfrtp_4`, hdll `dfrtp_4`) gets its `ff` group and functions from the kit's view, and its arcs and timing checks from that group: `clocked_on`, `next_state` and, for `dfrtp_4`, `clear : "!RESET_B"`. Latches, presets, falling-edge clocks and cells with inputs outside the `ff` group (scan) are refused by name.
@@ -130,6 +143,43 @@ A cell with an `ff` group (hd `dfxtp_1` and `dfrtp_4`, hdll `dfrtp_4`) gets its 
 Every flip-flop testbench writes the stored value with a clock edge (or holds it with the clear) before the measured edge, and checks that the output sits at the right rail just before it. In the clear arcs, the phases that write the state last as long as the arc's window at its fastest clear slew and largest load, the same for every point of a table, and only the measured phase grows with the slew. At 0.9 V some internal stack nodes of hdll `dfrtp_4` settle by leakage over microseconds, and at a RESET_B slew of 161 ns its Q fall transition grew by 20% when the measured edge came 10 us instead of 50 ns after the clock edge (plain ngspice decks on the extracted netlist of the commit 0a5faa6 build, design review N13). A set-up that grew with the slew would put that drift on the slew axis. The power-up state therefore does not matter: `tests/test_flipflop.py` starts hd `dfxtp_1` with Q forced low and with it forced high, and requires the same clock-to-Q within 1% (its runs here gave equal values to 0.001 ps).
 
 The delay tables are refined like the combinational ones. The clear arc is written once per clock level, because the slowest clock level changes with the RESET_B slew and the transition of the slowest level jumps where it does. The timing checks use the kit's index values (`related_pin_transition` by `constrained_pin_transition`, or `related_pin_transition` alone for pulse widths), each shape with its own template (`vio_3_3`, `constraint_3`). A check is met where clock-to-Q (RESET_B-to-Q for the clear pulse) is at most the kit's `violation_delay_degrade_pct` (10%) above its value with a generous margin, and the output ends within 10% of the supply of its new rail. Removal is met where the output stays within 10% of the supply of the rail the clear holds. One ngspice session bisects every point of a table in turn: it checks that the generous end of the bracket passes and the other end fails, then halves the bracket 14 times, and writes the end that passed. A bracket whose ends do not pass and fail as stated stops the cell. Pulse widths below the input's full ramp are triangles that do not reach the rail. Pin capacitance is the charge drawn over each edge of each input, at the middle kit slew, in the level of the other inputs that draws most.
+
+## Your own cell list
+
+A cell list is a text file with one cell name a line, without the library prefix, and `#` comments. To characterise your own list, give it to make with the libraries and corners you want:
+
+```
+make libraries CELL_LIST=cells/hd_families.txt LIBS=hd CORNERS=tt_025C_1v80 BUILD=build/families
+```
+
+Every cell of the list that can be built is built and merged. A cell of a kind that helvchar does not build (a latch, a scan, set or enable flip-flop, a three-state cell) is refused, and a cell whose view, reach or characterisation fails is left out, without stopping the others. Each is named with its reason in the library's `.excluded` list, one line a cell in the form `CELL KIND: REASON`:
+
+| Kind | Meaning |
+| --- | --- |
+| `missing twin` | the kit lacks the cell, which the other library has (hdll `dfxtp_1`) |
+| `refused` | a cell of a kind that is not built, with the reason |
+| `failed` | a step that stopped, with its error |
+| `table miss` | a table that still misses between grid points after refinement |
+
+The merge writes the library and its list and exits 0 whatever was left out. The final check then reads each `.excluded` list against `signoff/pending` (`PENDING=` names another list). It passes a cell left out only if a row names it (the cell as a whole part of the key, and a corner in the key, if any, that is the library's) and the row's reason begins with the kind, for example `helvchar:cells:sky130_fd_sc_hd__dlxtp_1  refused: latches are not built` or `hd:liberty:sky130_fd_sc_hd__nand3_1/tt_025C_0v90/present  table miss: ...`. A support cell (`inv_1`, `nand2_1`, `buf_1`, `conb_1`) and a flip-flop that the small design maps to fail the check even with a row, because the library could not then be mapped. The flip-flops are found by Yosys' `dfflibmap` on the kit's reference Liberty, with every cell marked `dont_use` but those written and those that failed or missed a table, so a flip-flop that was left out still counts. A refused cell is never built, so the design is mapped without it (with hd `edfxtp_1` listed, `dfflibmap` would otherwise take it for the counter's enable). `make`, `make libraries` and `make check` run the final check last, after the summary, so a list with a latch writes the library of the rest and then exits non-zero until the latch is listed or removed.
+
+`cells/hd_families.txt` holds 46 hd cells of distinct families, each with a _1 drive or the smallest. Built at tt_025C_1v80 with the command above (commits 35baf77 and 046975d on this machine, the second run after two fixes that the first called for), its library holds 37 cells, and 9 are left out:
+
+| Cell | Kind | Reason |
+| --- | --- | --- |
+| `dfstp_1` | refused | a preset is not built |
+| `dlxtp_1` | refused | latches are not built |
+| `edfxtp_1`, `sdfxtp_1` | refused | the enable and scan flip-flops' `next_state` is not a single pin |
+| `ebufn_1`, `einvp_1` | refused | three-state outputs are not built |
+| `dfrbp_1` | failed | the kit writes RESET_B to Q_N as a `preset` arc, and helvchar looks for a `clear` arc |
+| `a32oi_1` | table miss | B1 and B2 to Y `fall_transition` miss by 16.2% and 17.2% between grid points at 25 by 25 |
+| `o22a_1` | table miss | A1 and A2 to X `fall_transition` miss by 10.2% and 8.3% between grid points at 25 by 25 |
+
+The final check fails on that build, because `dfrbp_1` is the only flip-flop of the list that helvchar builds, so the small design would map to it, and no pending row names the other eight.
+
+A cell that failed is tried again by the next `make`. Its step leaves a record `<cell>.failed` in place of the target, which make then finds missing and remakes.
+
+The views and the netlists are written by one command a library, and each cell's file is rewritten only when it changes. Adding a cell to the list therefore characterises that cell and merges again, and removing one merges again, while the other cells keep their records. The exception is the slew ceiling: every table's slew axis ends at the corner's ceiling, so a cell whose reach raises it (or whose removal lowers it) rebuilds every cell of the corner. `ceiling.json` holds the value alone and is rewritten only when the value changes, and the merge refuses a record made with another ceiling. `tests/test_make_flow.py` runs these cases through the Makefile on a small list at tt_025C_1v80 and checks which files each run rewrote.
 
 ## Mapping
 
@@ -148,3 +198,15 @@ A cell of the cell list that a kit does not have (hdll `dfxtp_1`) is a missing t
 ## Benchmark
 
 `make bench` prints, for each cell and corner of the last build, the number of arcs and side states, the number of timing-check tables of a flip-flop, the ngspice runs, the characterisation time, the final grid of each arc and its worst between-point error. A timing-check table counts as one ngspice run, because one session bisects all of its points. A missing twin is listed with its reason and no figures. The arc seconds add up the time of each arc's reach and characterisation, each on one core. The wall seconds are those of the cell's two commands, whose arcs can run at the same time.
+
+The extracted build costs less than the schematic build before it. Both trees were built at the same time on this machine on 2026-12-21, each in a fresh clone held to two cores of its own with `taskset`, by `make ci JOBS=2` and then `make bench`: commit 6ee7aa3 (extracted netlists) on cores 4 and 5, and commit 767c43e (schematic netlists) on cores 6 and 7, while other work ran on the remaining cores. Arc seconds move by about a fifth with the load of the machine, so only figures from one sitting compare.
+
+| Library and corner | 767c43e (schematic) | 6ee7aa3 (extracted) |
+| --- | --- | --- |
+| hd tt_025C_1v80 | 22.1 min, 408 runs | 14.9 min, 283 runs |
+| hd tt_025C_0v90 | 45.0 min, 513 runs | 29.1 min, 434 runs |
+| hdll tt_025C_1v80 | 12.4 min, 297 runs | 10.6 min, 252 runs |
+| hdll tt_025C_0v90 | 15.7 min, 407 runs | 26.3 min, 476 runs |
+| total | 95.1 min, 1625 runs | 80.8 min, 1445 runs |
+
+hd is cheaper at both corners, most of all where merged fingers shorten each run (hd `inv_8` 103.0 to 21.7 s and `dfrtp_4` 1552.8 to 817.8 s at 0.9 V). hdll at 0.9 V costs more (`dfrtp_4` 553.3 to 898.1 s, `mux2i_1` 161.4 to 320.5 s), because every hdll table's slew axis reaches the corner's ceiling, which is hdll `inv_1`'s reach: 36.7 ns on its schematic and 102.9 ns as drawn (the `ceiling.json` of the two builds), since its pull-up is slower as drawn.
