@@ -199,8 +199,8 @@ def main(argv=None):
     for problem in problems:
         print(f"exclusions: error: {problem}", file=sys.stderr)
     if problems:
-        print(f"exclusions: FAIL: {len(problems)} cells left out without a pending row, or that no library may "
-              "lose", file=sys.stderr)
+        print(f"exclusions: FAIL: {len(problems)} {'entry' if len(problems) == 1 else 'entries'} of the "
+              ".excluded lists without a pending row, or of a cell that no library may lose", file=sys.stderr)
         return 1
     print(f"exclusions: every cell left out of {len(arguments.libraries)} "
           f"{'library' if len(arguments.libraries) == 1 else 'libraries'} stands on {arguments.pending}")

@@ -163,7 +163,7 @@ Every cell of the list that can be built is built and merged. A cell of a kind t
 
 The merge writes the library and its list and exits 0 whatever was left out. The final check then reads each `.excluded` list against `signoff/pending` (`PENDING=` names another list). It passes a cell left out only if a row names it (the cell as a whole part of the key, and a corner in the key, if any, that is the library's) and the row's reason begins with the kind, for example `helvchar:cells:sky130_fd_sc_hd__dlxtp_1  refused: latches are not built` or `hd:liberty:sky130_fd_sc_hd__nand3_1/tt_025C_0v90/present  table miss: ...`. A support cell (`inv_1`, `nand2_1`, `buf_1`, `conb_1`) and a flip-flop that the small design maps to fail the check even with a row, because the library could not then be mapped. The flip-flops are found by Yosys' `dfflibmap` on the kit's reference Liberty, with every cell marked `dont_use` but those written and those that failed or missed a table, so a flip-flop that was left out still counts. A refused cell is never built, so the design is mapped without it (with hd `edfxtp_1` listed, `dfflibmap` would otherwise take it for the counter's enable). `make`, `make libraries` and `make check` run the final check last, after the summary, so a list with a latch writes the library of the rest and then exits non-zero until the latch is listed or removed.
 
-`cells/hd_families.txt` holds 46 hd cells of distinct families, each with a _1 drive or the smallest. Built at tt_025C_1v80 with the command above (commits 35baf77 and 046975d on this machine, the second run after the fixes that the first called for), its library holds 37 cells, and 9 are left out:
+`cells/hd_families.txt` holds 46 hd cells of distinct families, each with a _1 drive or the smallest. Built afresh at tt_025C_1v80 with the command above, in a clone of commit ddecc14 on this machine, its library holds 37 cells, and 9 are left out:
 
 | Cell | Kind | Reason |
 | --- | --- | --- |
