@@ -154,7 +154,8 @@ def check_library(library_path, rows, design, report=print):
     # can never be in the library, so the design is mapped without it
     listed = written | {cell for cell, kind, _ in entries if kind in (FAILED, TABLE_MISS)}
     flip_flops = design_flip_flops(short, listed, design)
-    report(f"exclusions: {library_path.name}: {len(written)} cells written, {len(entries)} entries left out; "
+    report(f"exclusions: {library_path.name}: {len(written)} cells written, {len(entries)} "
+           f"{'entry' if len(entries) == 1 else 'entries'} of cells left out; "
            f"the small design maps to {', '.join(base(cell) for cell in flip_flops) or 'no flip-flop'}")
 
     problems = []
