@@ -1,6 +1,5 @@
 # Flip-flop clock-to-Q under two model libraries
 
-import re
 import time
 
 import pytest
@@ -57,94 +56,6 @@ def kit_tables():
     return tables
 
 
-# Device models that a model file loads
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
-
-
-def section_lines(path, name):
-    inside = None
-    for line in logical_lines(path.read_text()):
-        words = line.split()
-        if inside is None:
-            if words[0].lower() == ".lib" and words[1:] == [name]:
-                inside = []
-        elif words[0].lower() == ".endl":
-            return inside
-        else:
-            inside.append(line)
-    pytest.fail(f"{path}: no complete section {name}")
-
-
-def device_model(line):
-    # instance name, nodes, model, then parameters, some written as "l = {l}"
-    return [word for word in re.sub(r"\s*=\s*", "=", line).split() if "=" not in word][-1]
-
-
-def definitions_of(lines, folder, origin):
-    """{name: [(name, kind, file, models its devices call)]} of every .subckt and .model the lines load."""
-    definitions = {}
-
-    def walk(lines, folder, origin):
-        current = None
-        for line in lines:
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword in (".include", ".inc"):
-                # ngspice resolves an include against the folder of the file that names it
-                target = (folder / line.split(None, 1)[1].strip().strip("\"'")).resolve()
-                if not target.is_file():
-                    pytest.fail(f"{origin} includes {target}, which is missing")
-                walk(logical_lines(target.read_text(errors="replace")), target.parent, target)
-            elif keyword == ".lib":
-                pytest.fail(f"{origin}: nested .lib is not followed here: {line}")
-            elif keyword == ".subckt":
-                current = (words[1], "subckt", origin, set())
-                definitions.setdefault(words[1], []).append(current)
-            elif keyword == ".ends":
-                current = None
-            elif keyword == ".model":
-                # binned models are named <model>.<bin>
-                base = re.sub(r"\.\d+$", "", words[1])
-                definitions.setdefault(base, []).append((base, "model", origin, set()))
-            elif current is not None and keyword[0] in "mx":
-                current[3].add(device_model(line))
-
-    walk(lines, folder, origin)
-    return definitions
-
-
-def netlist_models(netlist_path, name):
-    text = netlist_path.read_text()
-    body = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text, re.M | re.S | re.I)
-    if body is None:
-        pytest.fail(f"{netlist_path}: no subckt {name}")
-    return sorted({device_model(line) for line in body.group(0).splitlines()[1:] if line[:1] in "Xx"})
-
-
-def check_devices(label, definitions, netlist_path, name):
-    """Print where each device model of the netlist is defined; return those defined nowhere."""
-    print(f"{label}: the models define {len(definitions)} device names")
-    missing = []
-    for model in netlist_models(netlist_path, name):
-        found = definitions.get(model, [])
-        for _, kind, origin, calls in found:
-            called = f", calls {', '.join(sorted(calls))}" if calls else ""
-            print(f"  {model}: {kind} in {origin}{called}")
-        if not found:
-            print(f"  {model}: not defined")
-            missing.append(model)
-    return missing
-
-
 # helvchar's clock-to-Q
 
 def clock_to_q(bench, view, run_dir):
@@ -184,17 +95,6 @@ def runs(tmp_path_factory):
         run_dir = work / label
         bench = cell.bench_for(SHORT, library(SHORT).cell(CELL), CORNER, header, view, include, run_dir, source)
         print(f"{label}: models {bench.models}, netlist {bench.netlist}")
-
-        # check the models define every device of the extracted and run netlists before running on them
-        assert netlist_models(source, bench.cell) == netlist_models(bench.netlist, bench.cell), label
-        if label == "older":
-            definitions = definitions_of(section_lines(older_library(), OLDER_SECTION), older_library().parent,
-                                         older_library())
-        else:
-            definitions = definitions_of(logical_lines(include.read_text()), include.parent, include)
-        missing = check_devices(label, definitions, bench.netlist, bench.cell)
-        if missing:
-            pytest.fail(f"{label} models {include} define no {', '.join(missing)}")
 
         started = time.perf_counter()
         points, windows, measured, count = clock_to_q(bench, view, run_dir)

@@ -418,31 +418,33 @@ def _cell(group, lib, load_axes) -> dict:
 
 # Files
 
-def _write_json(path: Path, data) -> bool:
-    """Write a view unless the file already holds it; True when written.
+def write_text(path, text) -> bool:
+    """Write a file unless it already holds the text; True when written.
 
-    An unchanged view keeps its time stamp, so make rebuilds nothing of a cell whose view did not change
-    when the cell list does.
+    An unchanged file keeps its time stamp, so make rebuilds nothing that depends on it. The text goes
+    beside the target first and is then renamed, so a reader never sees half a file.
     """
-    text = json.dumps(data, indent=1) + "\n"
+    path = Path(path)
     try:
         if path.read_text() == text:
             return False
     except (FileNotFoundError, UnicodeDecodeError):
         pass
-
-    # write beside the target, then rename, so a reader never sees half a file
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=path.name, suffix=".tmp")
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
-        # mkstemp makes the file private; views are ordinary files
+        # mkstemp makes the file private; these are ordinary files
         os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise
     return True
+
+
+def _write_json(path: Path, data) -> bool:
+    return write_text(path, json.dumps(data, indent=1) + "\n")
 
 
 def _missing_twin(lib, cell):

@@ -189,11 +189,8 @@ def command_ceiling(args):
     # the file holds the value alone and keeps its date while the value holds, so that a cell added below
     # the ceiling does not rebuild the corner
     out = Path(args.out)
-    text = json.dumps({"transition_s": largest["transition_s"]}, indent=1) + "\n"
-    changed = not out.is_file() or out.read_text() != text
-    if changed:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    changed = cellview.write_text(out, json.dumps({"transition_s": largest["transition_s"]}, indent=1) + "\n")
     print(f"helvchar: slew axis ceiling {largest['transition_s'] * 1e9:.4g} ns, from {largest['cell']}"
           + ("" if changed else "; unchanged, so no cell is rebuilt for it"))
 

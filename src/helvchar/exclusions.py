@@ -9,6 +9,7 @@ import tempfile
 from pathlib import Path
 
 from . import pending
+from .cellview import LIBERTY_CELL
 from .kit import REFERENCE_CORNER, KitError, library
 
 # how a cell comes to be left out, as each line of an .excluded list gives it
@@ -23,7 +24,6 @@ SUPPORT_CELLS = ("inv_1", "nand2_1", "buf_1", "conb_1")
 
 LINE = re.compile(rf"^(?P<cell>\S+) (?P<kind>{'|'.join(KINDS)}): (?P<detail>\S.*)$")
 CORNER = re.compile(r"^(tt|ss|ff|sf|fs)_n?\d{3}C_\d+v\d{2}$")
-LIBERTY_CELL = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', re.MULTILINE)
 UNMAPPED = re.compile(r"^ERROR: FF \S+ \(type \$\w+\) cannot be legalized", re.MULTILINE)
 
 

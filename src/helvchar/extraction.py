@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 from . import netlist, pending
+from .cellview import write_text
 from .kit import library
 
 EXTRACTED = "build/extracted"
@@ -136,20 +137,11 @@ def check_fallbacks(config, cells, failed, configured, rows, out):
             raise ExtractionError(f"{cell}: it extracts, but the pending list still holds {key}; remove that row")
 
 
-def _write(path, text):
-    """Write a file unless it already holds the text, so that make sees an unchanged netlist as old."""
-    try:
-        if path.read_text() == text:
-            return
-    except (FileNotFoundError, UnicodeDecodeError):
-        pass
-    path.write_text(text)
-
-
 def build(library_short, config, cells, out, pending_path, missing=(), refused=(), root="."):
     """Each listed cell's netlist in out, and out/netlists.json naming the source of each.
 
-    A missing twin and a cell whose view was refused get no netlist.
+    A missing twin and a cell whose view was refused get a placeholder file in place of a netlist. Each file
+    is rewritten only when it changes.
     """
     lib = library(library_short)
     out = Path(out)
@@ -182,20 +174,20 @@ def build(library_short, config, cells, out, pending_path, missing=(), refused=(
             text = subckt.text(f"schematic netlist from {lib.netlist}; signoff extract says: {failed[cell]}")
             record["cells"][cell] = {"source": "schematic", "file": str(out / f"{cell}.spice"),
                                      "reason": failed[cell], "kind": fallback_kind(failed[cell])}
-        _write(target, text)
+        write_text(target, text)
 
     # A missing twin or a refused cell gets a file without a netlist, so that make finds every listed
     # cell's file made and does not rerun the cell's steps on every build.
     for source, skipped in (("missing", missing), ("refused", refused)):
         for cell in skipped:
             record["cells"][cell] = {"source": source}
-            _write(folder / f"{cell}.spice", f"* {cell}: no netlist ({source})\n")
+            write_text(folder / f"{cell}.spice", f"* {cell}: no netlist ({source})\n")
 
     # drop the netlists of cells no longer listed
     for stale in folder.glob(f"{lib.name}__*.spice"):
         if stale.stem not in cells:
             stale.unlink()
-    _write(folder / "netlists.json", json.dumps(record, indent=1) + "\n")
+    write_text(folder / "netlists.json", json.dumps(record, indent=1) + "\n")
     return record
 
 

@@ -76,13 +76,13 @@ def storage_of(view):
             continue
         if pin.get("function") not in (state, state_n):
             raise Refused(f"{cell}: output {pin['name']} has function {pin.get('function')!r}; "
-                                    f"only {state} and {state_n} are built")
+                          f"only {state} and {state_n} are built")
         outputs[pin["name"]] = pin["function"] == state_n
     storage = Storage(clock, data, data_inverted, clear, clear_level, outputs)
     extra = sorted(set(view["inputs"]) - set(storage.inputs()))
     if extra or len(set(storage.inputs())) != len(storage.inputs()):
         raise Refused(f"{cell}: inputs {view['inputs']} do not match the ff group "
-                                f"({', '.join(storage.inputs())})")
+                      f"({', '.join(storage.inputs())})")
     return storage
 
 
