@@ -201,7 +201,7 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - The plan said that what remains between helvchar's and the kit's tables is the model release, but hd ``nand3_1`` B falling is 9% over the kit's with the combined models and 8% under it with the older ones, and ``inv_1``'s 27% rise was never run with them.
      - medium
      - The model release is named as the cause for the flip-flops' clock-to-Q alone; for the other differences the README says that no cause was found. The combined models stay, because the CI sample as a whole lies closer to the kit's tables with them.
-     - ``tests/test_model_release.py``: helvchar's clock-to-Q deck of hdll ``dfrtp_4`` at tt_025C_1v80 gives falls of 1.121 and 1.105 of the kit's with ``libs.tech/combined`` and 1.003 and 0.988 with section ``tt`` of ``libs.tech/ngspice``, and the test requires the older models' falls to lie nearer the kit's. The whole-sample medians (7.3% and 8.3% against 6.2% and 6.9%) come from a build made apart from the project, which the project has not repeated.
+     - ``tests/test_model_release.py``: helvchar's clock-to-Q deck of hdll ``dfrtp_4`` at tt_025C_1v80, run at commit 046975d, gives falls of 1.121 and 1.105 of the kit's with ``libs.tech/combined`` and 1.003 and 0.988 with section ``tt`` of ``libs.tech/ngspice``, and the test requires the older models' falls to lie nearer the kit's. The whole-sample medians (7.3% and 8.3% against 6.2% and 6.9%) come from a build made apart from the project, which the project has not repeated.
    * - R5
      - Removing the row of hdll ``dfrtp_4``'s clock-to-Q fall because a run with the older models passes would swap a failing case for a passing one.
      - medium
