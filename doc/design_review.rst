@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, N7 when the default build was tried on a fresh clone, and N8, N10 and N11 while the flip-flops were added, and N12 and N13 when the CI sample was first built from extracted netlists, each with the run named in its row. N9 is a start-up case that the flip-flop work was asked to cover, not one seen in a run. H1 is the finding of a build of the CI sample at shipped corners that the project had not used, judged by ``signoff run``. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. X1 to X5 are the cases of a review, by reading only, of the change to netlists extracted by ``signoff extract``; X1 did not hold for the project as built, and each row names the test or run that now covers it. B1 to B4 are the cases of a review, by reading and with small make flows shaped like the Makefile, of the change that builds every cell of a list that can be built and lists the rest. R4 and R5 are the cases of the review of the timing-check and model-release findings that the cause of hdll ``dfrtp_4``'s clock-to-Q settles; R1 to R3 come with the timing-check repair. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, N7 when the default build was tried on a fresh clone, and N8, N10 and N11 while the flip-flops were added, and N12 and N13 when the CI sample was first built from extracted netlists, each with the run named in its row. N9 is a start-up case that the flip-flop work was asked to cover, not one seen in a run. H1 is the finding of a build of the CI sample at shipped corners that the project had not used, judged by ``signoff run``. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. X1 to X5 are the cases of a review, by reading only, of the change to netlists extracted by ``signoff extract``; X1 did not hold for the project as built, and each row names the test or run that now covers it. B1 to B4 are the cases of a review, by reading and with small make flows shaped like the Makefile, of the change that builds every cell of a list that can be built and lists the rest. R1 to R5 are the cases of a review, by reading only, of the timing-check, settled-tail and model-release findings. R4 and R5 came with the repair that settled the cause of hdll ``dfrtp_4``'s clock-to-Q, and R1 to R3 with the timing-check repair. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +197,21 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - high
      - ``ceiling.json`` holds the value alone and is rewritten only when it changes; the list is a prerequisite of the ceiling and of the merge; views and netlists are rewritten only when they change; the merge refuses a record made with another ceiling.
      - ``tests/test_make_flow.py``, from the files that real runs rewrote: ``conb_1`` added below the ceiling rewrites its own files and the merged library only; ``inv_1`` added above it rewrites the ceiling and every cell record; ``conb_1`` removed rewrites the merged library only. ``tests/test_selection.py``: the ceiling file keeps its date for the same value and is rewritten for a value 1e-12 higher or lower. ``tests/test_missing_twin.py``: the merge refuses a record made at another ceiling.
+   * - R1
+     - Making every timing-check step fine enough for pass and fail to change once costs more than both levers save. The check transients are limited by their largest step, the judged delay jumps 57 times further than one resolution step moves it at the non-monotone point, and a factor of 4 in check cost already eats the 26% and 27% savings.
+     - high
+     - Both choices were measured at six points of hd ``dfrtp_4`` at 0.9 V (the README's Timing-check resolution). Fewer halvings (9 to 12) still wrote the clock pulse's 9370.66 ps from inside its failing band. A largest step of a hundredth of the settling time, in place of a fiftieth, made every scan change once for 1.6 times the searches' CPU, and the checks now take it. The net figure is that of the side-by-side ``make bench`` in the README's Benchmark section.
+     - ``tests/test_check_resolution.py`` at the six points; ``tests/checkpoints.py measure`` for the table of both choices; ``make bench`` of this tree beside 6ee7aa3 in one sitting.
+   * - R2
+     - A scan of 40 resolution steps around the value that the bracketed search writes (9412.29 ps) no longer reaches the passing widths at 9370 to 9375 ps, so the known non-monotone point would pass the test.
+     - medium
+     - At each point, plain halving and the bracketed search must write the same value, and the scan covers 64 grid cells either side of it.
+     - ``tests/test_check_resolution.py``: each point's table narrowed to the rows and columns up to it is searched both ways and must give the same values; the scan of the 129 grid values from 64 cells below the point's value to 64 above must fail up to the 64th and pass from the 65th. With the first build's step that scan changed five times at the clock's low pulse and at the removal (the README's table). ``tests/test_constraint.py``: on a scripted oracle, the bracket gives plain halving's value with the limit on and just past either window end, with a window that widens twice downward and twice upward, and with a prediction outside the bracket.
+   * - R3
+     - ``stop when`` in a combinational delay deck ends the run before the input-charge integral that gives pin capacitance, and ngspice returns the shortened integral with no error, so the strict parser would take a smaller fall capacitance; a test of delays and transitions alone would pass.
+     - medium
+     - A point that carries a charge integral has no stop; every other delay point stops once its output is past the farthest level measured after its last measured edge.
+     - ``tests/test_stop_when.py``: decks of hd ``nand2_1`` (a plain point, then a charge point) and of hd ``dfrtp_4``'s clock arc and a clear arc at tt_025C_1v80 are run with and without their stop lines. Every printed result, charges included, and ngspice's own report of every measurement must agree to the last printed digit; each plain point's run must end well before its stop time and the charge point's must not. A charge point that stops at the output's crossing, tried on a copy of the tree, gave a fall charge 6.3% short with no ngspice error and failed the test. So did a stop line with its condition on time first, whose breakpoint moved a later transition.
    * - R4
      - The plan said that what remains between helvchar's and the kit's tables is the model release, but hd ``nand3_1`` B falling is 9% over the kit's with the combined models and 8% under it with the older ones, and ``inv_1``'s 27% rise was never run with them.
      - medium

@@ -1,5 +1,7 @@
 # Timing-check bisection and its stimulus
 
+import math
+
 import jinja2
 import pytest
 
@@ -16,8 +18,8 @@ ORACLE = """* bisection against a scripted oracle
 R1 a 0 1k
 V1 a 0 1
 .control
-{% for key, threshold, pass_end, fail_end in points %}
-{% call bisection(key, pass_end, fail_end, steps, 10.0, tag) %}
+{% for key, threshold, pass_end, fail_end, predict in points %}
+{% call bisection(key, pass_end, fail_end, steps, 10.0, tag, predict, half_window) %}
 let hv_late = 1
 let hv_ok = hv_x {{ "ge" if pass_end > fail_end else "le" }} {{ threshold }}
 {% endcall %}
@@ -28,11 +30,13 @@ quit
 """
 
 
-def run_oracle(tmp_path, points, steps):
+def run_oracle(tmp_path, points, steps, half_window=4):
     environment = jinja2.Environment(loader=jinja2.ChoiceLoader([
         jinja2.DictLoader({"oracle.sp.j2": ORACLE}), jinja2.PackageLoader("helvchar", "decks")]),
         undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
-    deck = environment.get_template("oracle.sp.j2").render(points=points, steps=steps, tag=spice.TAG)
+    points = [point if len(point) == 5 else (*point, None) for point in points]
+    deck = environment.get_template("oracle.sp.j2").render(points=points, steps=steps, tag=spice.TAG,
+                                                           half_window=half_window)
     output = spice.run(deck, tmp_path, "oracle")
     keys = [f"{point[0]}:{name}" for point in points for name in constraint.RESULTS]
     return spice.parse(output, keys, deck="oracle")
@@ -56,6 +60,77 @@ def test_bisection_lands_on_the_first_passing_step(tmp_path):
         assert abs(value["limit"] - value["bracket"]) == pytest.approx(step, rel=1e-3)
 
 
+# Bracketed search: the same grid cell as plain halving wherever the oracle changes once
+
+CELL = 1 / 1024
+# predicted cell 500 with a half window of 4 cells: the window runs from cell 496 to cell 505
+BRACKETED = [
+    ("inside", 502 * CELL + CELL / 3),
+    ("on_lower_end", 496 * CELL),
+    ("past_lower_end", 496 * CELL + CELL / 100),
+    ("on_upper_end", 505 * CELL),
+    ("past_upper_end", 505 * CELL + CELL / 100),
+    ("widened_down_twice", 480 * CELL + CELL / 2),
+    ("widened_up_twice", 520 * CELL + CELL / 2),
+    ("at_the_failing_end", CELL / 2),
+    ("at_the_generous_end", 1 - CELL / 2),
+]
+
+
+def test_bracketed_search_lands_where_plain_halving_does(tmp_path):
+    predicted = f"{500.5 * CELL:.9e}"
+    plain = run_oracle(tmp_path / "plain", [(key, threshold, 1.0, 0.0) for key, threshold in BRACKETED], 10)
+    bracketed = run_oracle(tmp_path / "bracketed", [(key, threshold, 1.0, 0.0, predicted)
+                                                    for key, threshold in BRACKETED], 10)
+    for key, threshold in BRACKETED:
+        first = constraint.read_results(plain, key, "plain")
+        second = constraint.read_results(bracketed, key, "bracketed")
+        print(f"oracle {key} at cell {threshold / CELL:.2f}: plain halving {first['limit'] / CELL:.0f} in "
+              f"{first['trials']:.0f} transients, bracketed {second['limit'] / CELL:.0f} in {second['trials']:.0f}")
+        assert second["limit"] == first["limit"] and second["bracket"] == first["bracket"]
+        assert first["limit"] == pytest.approx(math.ceil(threshold / CELL) * CELL, abs=CELL / 100)
+        assert first["trials"] == 12
+    trials = {key: constraint.read_results(bracketed, key, "bracketed")["trials"] for key, _ in BRACKETED}
+    # ends, both window ends and at most four halvings of a window of nine cells
+    assert trials["inside"] <= 8
+    # the lower window end passes at cells 496 and 488 and fails at 472: ends, three window ends and four
+    # halvings of sixteen cells; the lower end fails at 496 and the upper one fails at 505 and 513 and
+    # passes at 529: one more
+    assert trials["widened_down_twice"] == 9 and trials["widened_up_twice"] == 10
+
+
+def test_bracketed_search_on_a_mirrored_bracket_and_a_prediction_outside_it(tmp_path):
+    points = [("mirrored", -0.3 - CELL / 3, -1.0, 0.0, f"{-0.31:.9e}"), ("below", 0.3 + CELL / 3, 1.0, 0.0, "-2"),
+              ("above", 0.3 + CELL / 3, 1.0, 0.0, "5")]
+    plain = run_oracle(tmp_path / "plain", [point[:4] for point in points], 10)
+    bracketed = run_oracle(tmp_path / "bracketed", points, 10)
+    for key, *_ in points:
+        first = constraint.read_results(plain, key, "plain")
+        second = constraint.read_results(bracketed, key, "bracketed")
+        print(f"oracle {key}: plain halving {first['limit']:.7g}, bracketed {second['limit']:.7g} in "
+              f"{second['trials']:.0f} transients")
+        assert second["limit"] == first["limit"]
+    assert constraint.read_results(bracketed, "below", "bracketed")["trials"] == 12
+
+
+def test_prediction_follows_the_table_neighbours():
+    # a table linear in both slews, on unequal axes, is predicted exactly at every point after the first
+    index_1, index_2 = [1.0, 2.0, 5.0], [0.5, 1.0, 4.0]
+    values = {(i, j): 3.0 + 2.0 * index_1[i] - 0.7 * index_2[j] for i in range(3) for j in range(3)}
+    predict = constraint.prediction(lambda i, j: f"v{i}{j}", index_1, index_2)
+    assert predict(0, 0) is None
+    for i in range(3):
+        for j in range(3):
+            if (i, j) == (0, 0):
+                continue
+            text = predict(i, j)
+            for (a, b), value in values.items():
+                text = text.replace(f"v{a}{b}", repr(value))
+            expected = values[(i, j)] if (i > 0 and j > 0) or i >= 2 or j >= 2 else values[(0, 0)]
+            print(f"point {i} {j}: predicted {eval(text):.6g}, table {values[(i, j)]:.6g}")
+            assert eval(text) == pytest.approx(expected, abs=1e-9)
+
+
 def test_bracket_ends_that_lie_fail_the_cell(tmp_path):
     values = run_oracle(tmp_path, [("all_fail", 2.0, 1.0, 0.0), ("all_pass", -1.0, 1.0, 0.0)], 4)
     with pytest.raises(CharacteriseError, match="fails even at the generous end"):
@@ -74,14 +149,14 @@ def test_missing_or_garbled_result_fails():
 
 @pytest.mark.parametrize("reference", [0.0, -1e-15, -2e-10])
 def test_zero_or_negative_reference_delay_fails(reference):
-    values = {f"p0:{name}": value for name, value in zip(constraint.RESULTS, (1, reference, 0, 1e-10, 0.9e-10))}
+    values = {f"p0:{name}": value for name, value in zip(constraint.RESULTS, (1, reference, 0, 1e-10, 0.9e-10, 16))}
     print(f"reference delay {reference:g} s")
     with pytest.raises(CharacteriseError, match="reference delay"):
         constraint.read_results(values, "p0", "deck")
 
 
 def test_smallest_positive_reference_delay_passes():
-    values = {f"p0:{name}": value for name, value in zip(constraint.RESULTS, (1, 1e-15, 0, 1e-10, 0.9e-10))}
+    values = {f"p0:{name}": value for name, value in zip(constraint.RESULTS, (1, 1e-15, 0, 1e-10, 0.9e-10, 16))}
     print("reference delay 1 fs")
     assert constraint.read_results(values, "p0", "deck")["limit"] == 1e-10
 
@@ -209,12 +284,12 @@ def test_a_clock_pulse_table_holds_the_wider_of_both_values(monkeypatch, tmp_pat
             stored = int(key[-1])
             lines += [f"{spice.TAG} {key}:pass_end 1", f"{spice.TAG} {key}:reference 3e-10",
                       f"{spice.TAG} {key}:fail_end 0", f"{spice.TAG} {key}:limit {widths[stored]:g}",
-                      f"{spice.TAG} {key}:bracket {widths[stored] - 1e-13:g}"]
+                      f"{spice.TAG} {key}:bracket {widths[stored] - 1e-13:g}", f"{spice.TAG} {key}:trials 16"]
         return "\n".join(lines)
 
     monkeypatch.setattr(spice, "run", run)
     bench = comb.Bench("cell", ["CLK", "D", "Q"], {}, tmp_path, tmp_path, "tt_025C_1v80", VDD, 25.0, THRESHOLDS)
-    table, _ = constraint.run_check(bench, check, STORAGE, "Q", 1e-15, 0.01 * NS, lambda pin, slew: 0.3 * NS,
+    table, _, _ = constraint.run_check(bench, check, STORAGE, "Q", 1e-15, 0.01 * NS, lambda pin, slew: 0.3 * NS,
                                     tmp_path, "pulse")
     print(f"storing 1 {widths[1]:g} s, storing 0 {widths[0]:g} s, order {order}: table {table}")
     assert table == [250e-12]

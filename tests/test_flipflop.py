@@ -165,7 +165,7 @@ def test_bisection_agrees_with_a_sweep_within_one_step(setup, work, kind, timing
     bench, _, storage = setup
     check = constraint.Check(timing_type, "D", "CLK", "rise_constraint", [SLEW], [SLEW])
     started = time.perf_counter()
-    (row,), resolution = constraint.run_check(bench, check, storage, "Q", LOAD, DATA_SLEW,
+    (row,), resolution, _ = constraint.run_check(bench, check, storage, "Q", LOAD, DATA_SLEW,
                                               lambda pin, slew: SETTLE, work / kind, kind)
     limit = row[0]
     print(f"{kind}: bisection {limit / PS:.3f} ps, step {resolution / PS:.3f} ps "

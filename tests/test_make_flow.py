@@ -1,6 +1,7 @@
 # The make flow with cells that fail, are refused, are added and are removed
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -40,6 +41,7 @@ class Flow:
                    f"PENDING={self.pending}", "LIBS=hd", f"CORNERS={CORNER}", "libraries"]
         environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS")}
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
+        self.output = result.stdout + result.stderr
         print(f"make: exit {result.returncode}")
         print("\n".join(line[:200] for line in (result.stdout + result.stderr).splitlines()
                         if line.startswith(("helvchar:", "exclusions:"))))
@@ -88,6 +90,10 @@ def flow(tmp_path_factory):
     print("cells written:", sorted(flow.written()))
     assert flow.written() == {PREFIX + cell for cell in START}
     assert flow.excluded() == set()
+    # one progress line as each cell's arc finishes
+    for cell, output in (("buf_1", "X"), ("inv_8", "Y")):
+        assert re.search(rf"^helvchar: {PREFIX}{cell} at {CORNER}: A to {output} combinational done on \d+ x \d+, "
+                         r"\d+ ngspice runs, [\d.]+ s$", flow.output, re.MULTILINE), cell
     return flow
 
 

@@ -108,7 +108,8 @@ def test_a_check_without_its_degrade_criterion_fails():
 
 def test_rise_and_fall_tables_of_a_group_share_a_grid():
     entry = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "index_1_s": [1.0, 2.0],
-             "index_2_s": [1.0, 2.0], "degrade_pct": 10.0, "load_f": 1e-15, "resolution_s": 1e-13}
+             "index_2_s": [1.0, 2.0], "degrade_pct": 10.0, "load_f": 1e-15, "resolution_s": 1e-13,
+             "transients": 160}
     groups = cell._constraint_groups([{**entry, "table": "rise_constraint", "values_s": [[1, 2], [3, 4]]},
                                       {**entry, "table": "fall_constraint", "values_s": [[5, 6], [7, 8]]}])
     assert len(groups) == 1 and sorted(groups[0]["tables"]) == ["fall_constraint", "rise_constraint"]

@@ -1,6 +1,7 @@
 # One cell at one corner
 
 import json
+import sys
 import time
 from functools import partial
 from pathlib import Path
@@ -175,6 +176,15 @@ def characterise(view_dir, netlist_dir, library_short, cell, corner: Corner, mod
     }
 
 
+def progress(bench, what, grid_text, runs, seconds, transients=None):
+    """One line as an arc or a check finishes, so that a long cell shows how far it has come."""
+    counted = f"{runs} ngspice run{'' if runs == 1 else 's'}"
+    if transients is not None:
+        counted += f", {transients} transients"
+    print(f"helvchar: {bench.cell} at {bench.corner}: {what} done on {grid_text}, {counted}, {seconds:.1f} s",
+          file=sys.stderr, flush=True)
+
+
 def _arc_tables(bench, run_dir, ceiling_s, make_runner, pin, arc, kit_slews, kit_loads):
     """One arc on its refined grid, in its own run folder, as one task."""
     started = time.time()
@@ -183,7 +193,11 @@ def _arc_tables(bench, run_dir, ceiling_s, make_runner, pin, arc, kit_slews, kit
     slews = grid.extend_axis(kit_slews, ceiling_s)
     probe = (kit_slews[len(kit_slews) // 2], kit_loads[len(kit_loads) // 2])
     result = comb.characterise_arc(runner, arc, slews, kit_loads, label, probe)
-    return result, {"runs": runner.runs, "seconds": round(time.time() - started, 1)}
+    seconds = round(time.time() - started, 1)
+    shape = f"{len(result.slews)} x {len(result.loads)}" + ("" if result.converged else " (not converged)")
+    progress(bench, f"{arc.related_pin} to {pin} {arc.timing_type}" + (f" when {arc.when}" if arc.when else ""),
+             shape, runner.runs, seconds)
+    return result, {"runs": runner.runs, "seconds": seconds}
 
 
 def input_capacitance(probes, vdd):
@@ -267,19 +281,26 @@ def characterise_sequential(view, bench, library_short, corner, run_dir, ceiling
         def check_task(check, degrade):
             check_started = time.time()
             label = f"{check.timing_type}_{check.pin}_{check.table}"
-            table, resolution = constraint.run_check(bench, check, storage, output, load, data_slew, settle,
-                                                     Path(run_dir) / label, label, degrade=degrade)
+            table, resolution, transients = constraint.run_check(bench, check, storage, output, load, data_slew,
+                                                                 settle, Path(run_dir) / label, label,
+                                                                 degrade=degrade)
             entry = {"pin": check.pin, "related_pin": check.related_pin, "timing_type": check.timing_type,
                      "table": check.table, "index_1_s": check.related_slews,
                      "index_2_s": check.constrained_slews, "values_s": table, "degrade_pct": degrade,
-                     "resolution_s": resolution, "load_f": load}
-            return entry, {"runs": 1, "seconds": round(time.time() - check_started, 1)}
+                     "resolution_s": resolution, "load_f": load, "transients": transients}
+            seconds = round(time.time() - check_started, 1)
+            shape = f"{len(check.related_slews)}" + (f" x {len(check.constrained_slews)}"
+                                                     if check.constrained_slews else "")
+            progress(bench, f"{check.timing_type} {check.pin} {check.table}", shape, 1, seconds, transients)
+            return entry, {"runs": 1, "seconds": seconds}
 
         def charge_task():
             charge_started = time.time()
             half = 1.2 * bench.thresholds.ramp(probe_slew, "rise") + 3 * settle(storage.clock, probe_slew)
             values = seq.capacitance(bench, storage, Path(run_dir) / "capacitance", probe_slew, load, half)
-            return values, {"runs": 1, "seconds": round(time.time() - charge_started, 1)}
+            seconds = round(time.time() - charge_started, 1)
+            progress(bench, "input capacitance", f"{len(storage.inputs())} pins", 1, seconds)
+            return values, {"runs": 1, "seconds": seconds}
 
         checks = constraint_checks(view)
         done = pool.run_all([partial(check_task, *item) for item in checks] + [charge_task])
@@ -300,9 +321,10 @@ def _constraint_groups(entries):
         group = groups.setdefault(key, {
             "pin": entry["pin"], "related_pin": entry["related_pin"], "timing_type": entry["timing_type"],
             "index_1_s": entry["index_1_s"], "index_2_s": entry["index_2_s"], "degrade_pct": entry["degrade_pct"],
-            "load_f": entry["load_f"], "tables": {}, "resolution_s": {}})
+            "load_f": entry["load_f"], "tables": {}, "resolution_s": {}, "transients": {}})
         if group["index_1_s"] != entry["index_1_s"] or group["index_2_s"] != entry["index_2_s"]:
             raise comb.CharacteriseError(f"{key}: the rise and fall tables of one group have different grids")
         group["tables"][entry["table"]] = entry["values_s"]
         group["resolution_s"][entry["table"]] = entry["resolution_s"]
+        group["transients"][entry["table"]] = entry["transients"]
     return list(groups.values())

@@ -205,6 +205,12 @@ class Runner:
         """
         results = {}
         derate = self.bench.thresholds.derate
+
+        # end a point once the output is past the farthest level measured on the second edge
+        last = _edges(self.bench.thresholds, self.bench.vdd, arc.sense)[-1]
+        levels = (last["output_level"], last["slew_start"], last["slew_end"])
+        sign, far = (">", max(levels)) if last["output"] == "rise" else ("<", min(levels))
+
         for first in range(0, len(points), POINTS_PER_DECK):
             chunk = points[first:first + POINTS_PER_DECK]
             entries = []
@@ -219,9 +225,14 @@ class Runner:
                 low, high = 0.0, self.bench.vdd
                 corners = [(0, low), (t0, low), (t0 + ramp, high), (t0 + half, high), (t0 + half + ramp_fall, low)]
                 pwl = " ".join(f"{time:.6e} {level:g}" for time, level in corners)
+
+                # A charge point runs to its end. ngspice integrates a run that stopped early up to the stop
+                # and reports no error, and the second edge's charge is integrated well past the output edge.
+                second = t0 + half
+                halt = None if charge else dict(after=second, sign=sign, level=far)
                 entries.append(dict(key=f"p{number}", slew=slew, load=load, pwl=pwl, half=half, start=0.0,
-                                    second=t0 + half, stop=t0 + 2 * half, end=t0 + 1.999 * half, step=step,
-                                    charge=charge))
+                                    second=second, stop=t0 + 2 * half, end=t0 + 1.999 * half, step=step,
+                                    charge=charge, halt=halt))
             name = self.take_name(label)
             deck = _deck(self.bench, arc, state, entries)
             output = spice.run(deck, self.run_dir, name)

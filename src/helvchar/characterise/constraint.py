@@ -9,9 +9,12 @@ from .sequential import CharacteriseError, Storage
 
 # halvings of the bracket after both ends are checked
 STEPS = 14
+# half width, in grid cells, of the first window around a predicted value
+HALF_WINDOW = 16
 T0 = 10e-12
-# largest time step, as a share of the settling time
-STEP_DIVISOR = 50
+# Largest time step, as a share of the settling time. Check transients take about this step throughout, and
+# at a fiftieth two of six scanned points of hd dfrtp_4 at 0.9 V passed inside a failing band.
+STEP_DIVISOR = 100
 # Deck vectors of the bisected value and the pulse apex. ngspice reads a vector before a node of the same
 # name, case aside, so every deck name carries a prefix that no kit pin starts with.
 OFFSET = "hv_x"
@@ -276,11 +279,16 @@ def _check_order(trial: Trial):
                 raise CharacteriseError(f"stimulus of {pin} is out of order at x = {x:.4g} s")
 
 
-def deck(bench: comb.Bench, check: Check, storage: Storage, output, load, trials, steps=STEPS, degrade=10.0):
-    """One ngspice session that bisects every point of a table in turn."""
+def deck(bench: comb.Bench, check: Check, storage: Storage, output, load, trials, steps=STEPS, degrade=10.0,
+         half_window=HALF_WINDOW):
+    """One ngspice session that searches every point of a table in turn.
+
+    trials: (key, note, trial, step, predict, scan) for each point. predict is the deck expression of the
+    point's expected limit or None; scan, where given, a list of values run in place of the search.
+    """
     th, vdd = bench.thresholds, bench.vdd
     points = []
-    for key, note, trial, step in trials:
+    for key, note, trial, step, predict, scan in trials:
         level = (th.output_rise if trial.output_edge == "rise" else th.output_fall) * vdd
         if trial.judge == "capture":
             rail = (1 - comb.RAIL_SHARE) * vdd if trial.output_edge == "rise" else comb.RAIL_SHARE * vdd
@@ -293,16 +301,41 @@ def deck(bench: comb.Bench, check: Check, storage: Storage, output, load, trials
             step=f"{step:.4e}", stop=f"{trial.stop:.9e}", end=f"{trial.stop - step:.9e}",
             reference=f"{trial.reference:.9e}", judge=trial.judge, output=output, edge=trial.output_edge,
             level=f"{level:g}", rail=f"{rail:g}", held=trial.held,
-            forced=f"{vdd if trial.output_edge == 'rise' else 0.0:g}"))
+            forced=f"{vdd if trial.output_edge == 'rise' else 0.0:g}", predict=predict,
+            scan=None if scan is None else [f"{value:.9e}" for value in scan]))
     return spice.render("constraint.sp.j2", check=f"{check.timing_type} {check.table}", cell=bench.cell,
                         pin=check.pin, related_pin=check.related_pin, corner=bench.corner, models=bench.models,
                         netlist=bench.netlist, temp=bench.temp, options=comb.OPTIONS,
                         supplies=sorted(bench.supplies.items()), inputs=sorted(storage.inputs()),
                         ports=bench.ports, outputs=[output], load=f"{load:.6e}", points=points, steps=steps,
-                        degrade=degrade, tag=spice.TAG)
+                        degrade=degrade, half_window=half_window, tag=spice.TAG)
 
 
-RESULTS = ("pass_end", "reference", "fail_end", "limit", "bracket")
+def prediction(key, index_1, index_2):
+    """Deck expression of a point's limit from the points before it in the table, or None for the first.
+
+    key(i, j) names a point's stored limit. Inside the table the plane through three neighbours predicts
+    it; along an edge, the line through the two before it, or the one before it.
+    """
+    def along(axis, here, name):
+        if here == 0:
+            return None
+        if here == 1:
+            return name(0)
+        ratio = (axis[here] - axis[here - 1]) / (axis[here - 1] - axis[here - 2])
+        return f"{name(here - 1)} + {ratio:.9g} * ({name(here - 1)} - {name(here - 2)})"
+
+    def point(i, j):
+        if i > 0 and j > 0:
+            return f"{key(i, j - 1)} + {key(i - 1, j)} - {key(i - 1, j - 1)}"
+        if i == 0:
+            return along(index_2, j, lambda other: key(0, other))
+        return along(index_1, i, lambda other: key(other, 0))
+
+    return point
+
+
+RESULTS = ("pass_end", "reference", "fail_end", "limit", "bracket", "trials")
 
 
 def read_results(values, key, deck_path, judge="capture"):
@@ -317,15 +350,13 @@ def read_results(values, key, deck_path, judge="capture"):
     return found
 
 
-def run_check(bench: comb.Bench, check: Check, storage: Storage, output, load, data_slew, settle, run_dir, label,
-              steps=STEPS, degrade=10.0):
-    """Bisect every point of one constraint table in one session; returns the table and its resolution.
+def _points(bench, check, storage, output, data_slew, settle, step_divisor):
+    """(i, j, stored, note, trial, step) of every point of a table.
 
-    settle(pin, slew) gives the output's settling time after an edge of that pin at that slew. A clock
-    pulse is bisected for storing 1 and for storing 0, and the table holds the wider of the two.
+    A clock pulse is searched for storing 1 and for storing 0.
     """
     stored_values = (1, 0) if check.timing_type == "min_pulse_width" and check.pin == storage.clock else (1,)
-    trials = []
+    points = []
     index_2 = check.constrained_slews or [None]
     for i, related_slew in enumerate(check.related_slews):
         for j, constrained_slew in enumerate(index_2):
@@ -333,22 +364,89 @@ def run_check(bench: comb.Bench, check: Check, storage: Storage, output, load, d
                 trial = plan(check, storage, output, bench.thresholds, bench.vdd, related_slew, constrained_slew,
                              data_slew, settle(check.related_pin, related_slew), settle(storage.clock, data_slew),
                              stored)
-                step = max(1e-13, settle(check.related_pin, related_slew) / STEP_DIVISOR)
+                step = max(1e-13, settle(check.related_pin, related_slew) / step_divisor)
                 note = (f"related slew {related_slew:.4g}"
                         + ("" if constrained_slew is None else f", constrained slew {constrained_slew:.4g}")
                         + (f", storing {stored}" if len(stored_values) > 1 else ""))
-                trials.append((f"p{i}_{j}_{stored}", note, trial, step))
+                points.append((i, j, stored, note, trial, step))
+    return points, stored_values
+
+
+def _key(i, j, stored):
+    return f"p{i}_{j}_{stored}"
+
+
+def search_points(bench: comb.Bench, check: Check, storage: Storage, output, load, data_slew, settle, run_dir,
+                  label, steps=STEPS, degrade=10.0, step_divisor=STEP_DIVISOR, bracketed=True):
+    """Search every point of one constraint table in one session.
+
+    Returns {point key: limit}, the stored values searched, the resolution and the number of transients.
+    settle(pin, slew) gives the output's settling time after an edge of that pin at that slew. With
+    bracketed, each point after the first starts from a window around the value that the points before it
+    predict.
+    """
+    points, stored_values = _points(bench, check, storage, output, data_slew, settle, step_divisor)
+    index_2 = check.constrained_slews or [None]
+    trials = []
+    for i, j, stored, note, trial, step in points:
+        predict = None
+        if bracketed:
+            predict = prediction(lambda a, b, stored=stored: f"hv_v_{_key(a, b, stored)}", check.related_slews,
+                                 index_2)(i, j)
+        trials.append((_key(i, j, stored), note, trial, step, predict, None))
     text = deck(bench, check, storage, output, load, trials, steps, degrade)
     run_dir = Path(run_dir)
     output_text = spice.run(text, run_dir, label)
     deck_path = run_dir / f"{label}.sp"
     values = spice.parse(output_text, [f"{key}:{name}" for key, *_ in trials for name in RESULTS], deck=deck_path)
-    limits, resolution = {}, 0.0
-    for key, _, trial, _ in trials:
-        limits[key] = read_results(values, key, deck_path, trial.judge)["limit"]
+    limits, resolution, transients = {}, 0.0, 0
+    for key, _, trial, *_ in trials:
+        found = read_results(values, key, deck_path, trial.judge)
+        limits[key] = found["limit"]
+        transients += int(found["trials"])
         resolution = max(resolution, abs(trial.pass_end - trial.fail_end) / 2 ** steps)
-    table = [[max(limits[f"p{i}_{j}_{stored}"] for stored in stored_values) for j in range(len(index_2))]
+    return limits, stored_values, resolution, transients
+
+
+def run_check(bench: comb.Bench, check: Check, storage: Storage, output, load, data_slew, settle, run_dir, label,
+              steps=STEPS, degrade=10.0, step_divisor=STEP_DIVISOR, bracketed=True):
+    """One constraint table: its values, resolution and number of transients.
+
+    A clock pulse table holds the wider of the two stored values.
+    """
+    limits, stored_values, resolution, transients = search_points(
+        bench, check, storage, output, load, data_slew, settle, run_dir, label, steps, degrade, step_divisor,
+        bracketed)
+    index_2 = check.constrained_slews or [None]
+    table = [[max(limits[_key(i, j, stored)] for stored in stored_values) for j in range(len(index_2))]
              for i in range(len(check.related_slews))]
     if check.constrained_slews is None:
         table = [row[0] for row in table]
-    return table, resolution
+    return table, resolution, transients
+
+
+def scan_check(bench: comb.Bench, check: Check, storage: Storage, output, load, data_slew, settle, run_dir, label,
+               scans, degrade=10.0, step_divisor=STEP_DIVISOR):
+    """Pass or fail and the judged value at each given value of some points of a table, in one session.
+
+    scans: {point key: values}. Returns {point key: (reference, [(value, passed, judged)])}.
+    """
+    points, _ = _points(bench, check, storage, output, data_slew, settle, step_divisor)
+    trials = [(_key(i, j, stored), note, trial, step, None, scans[_key(i, j, stored)])
+              for i, j, stored, note, trial, step in points if _key(i, j, stored) in scans]
+    if len(trials) != len(scans):
+        raise CharacteriseError(f"{label}: no points {sorted(set(scans) - {key for key, *_ in trials})}")
+    text = deck(bench, check, storage, output, load, trials, degrade=degrade)
+    run_dir = Path(run_dir)
+    output_text = spice.run(text, run_dir, label)
+    names = [f"{key}:pass_end" for key, *_ in trials] + [f"{key}:reference" for key, *_ in trials]
+    names += [f"{key}:s{n}_{kind}" for key, *_, values in trials for n in range(len(values)) for kind in ("ok", "late")]
+    found = spice.parse(output_text, names, deck=run_dir / f"{label}.sp")
+    result = {}
+    for key, *_, values in trials:
+        if found[f"{key}:pass_end"] != 1:
+            raise CharacteriseError(f"{run_dir / label}.sp: point {key} fails at the generous end of its bracket")
+        result[key] = (found[f"{key}:reference"],
+                       [(value, found[f"{key}:s{n}_ok"] == 1, found[f"{key}:s{n}_late"])
+                        for n, value in enumerate(values)])
+    return result

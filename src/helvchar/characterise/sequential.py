@@ -180,8 +180,9 @@ class SequentialRunner(comb.Runner):
         raise CharacteriseError(f"{self.bench.cell}: no delay sequence for {arc.timing_type}")
 
     def _measures(self, arc, measured):
+        """The measurements of each moved edge, and the stop that ends the run after the latest of them."""
         th, vdd = self.bench.thresholds, self.bench.vdd
-        measures = []
+        measures, halts = [], []
         for start, input_edge, before, after in measured:
             output_edge = _edge(self.storage.output_level(arc.pin, after))
             if _edge(self.storage.output_level(arc.pin, before)) == output_edge:
@@ -202,7 +203,16 @@ class SequentialRunner(comb.Runner):
             measures.append(dict(name=f"transition_{output_edge}",
                                  text=f"trig v({arc.pin}) val={slew_start:g} {output_edge}=1 {td} "
                                       f"targ v({arc.pin}) val={slew_end:g} {output_edge}=1 {td}"))
-        return measures
+
+            # stop past the farthest level measured on this edge, written as its measures write it
+            levels = [f"{value:g}" for value in (level, slew_start, slew_end)]
+            sign, far = (">", max(levels, key=float)) if output_edge == "rise" else ("<", min(levels, key=float))
+            halts.append((start, dict(after=f"{start:.9e}", pin=arc.pin, sign=sign, level=far)))
+
+        if not halts:
+            raise CharacteriseError(f"{self.bench.cell}: no measured edge of {arc.related_pin} to {arc.pin}")
+        _, halt = max(halts, key=lambda item: item[0])
+        return measures, halt
 
     def simulate(self, arc, state, points, windows, label, charge_points=()):
         """points: (slew, load) pairs; windows: (half, step[, set-up half]) for each. No input charge here."""
@@ -214,14 +224,14 @@ class SequentialRunner(comb.Runner):
             for number, ((slew, load), window) in enumerate(zip(chunk, windows[first:first + len(chunk)])):
                 half, step = window[:2]
                 sources, moved, stop = self._sequence(arc, state, slew, half, *window[2:])
-                measures = self._measures(arc, moved)
+                measures, halt = self._measures(arc, moved)
                 if self.initial:
                     # the power-up level, before the first clock edge writes the stored value
                     measures.append(dict(name="start", text=f"find v({arc.pin}) at=0"))
                 key = f"p{number}"
                 entries.append(dict(key=key, note=f"slew {slew:.4g} load {load:.4g}",
                                     pwls=sorted(sources.items()), loads=[(arc.pin, f"{load:.6e}")],
-                                    step=f"{step:.4e}", stop=f"{stop:.9e}", measures=measures))
+                                    step=f"{step:.4e}", stop=f"{stop:.9e}", measures=measures, halt=halt))
                 expected += [f"{key}:{measure['name']}" for measure in measures]
             name = self.take_name(label)
             deck = spice.render("sequence.sp.j2", title=f"{arc.timing_type} {arc.related_pin} to {arc.pin}",

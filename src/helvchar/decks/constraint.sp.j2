@@ -1,5 +1,5 @@
 * helvchar {{ check }}: {{ cell }} {{ pin }} against {{ related_pin }} at {{ corner }}
-{% from "bisect.j2" import bisection %}
+{% from "bisect.j2" import bisection, scan %}
 .include "{{ models }}"
 .include "{{ netlist }}"
 .temp {{ temp }}
@@ -21,9 +21,7 @@ C{{ pin }} {{ pin }} 0 {{ load }}
 {% endfor %}
 
 .control
-{% for point in points %}
-* point {{ point.key }}: {{ point.note }}
-{% call bisection(point.key, point.pass_end, point.fail_end, steps, degrade, tag) %}
+{% macro trial(point) %}
 {% if point.pulse %}
 * apex of the pulse, kept a hair short so that no two corners share a time
 let hv_pa = {{ point.pulse }} - 1e-15
@@ -54,7 +52,18 @@ meas tran hv_late {{ "max" if point.held == 0 else "min" }} v({{ point.output }}
 meas tran hv_final find v({{ point.output }}) at={{ point.end }}
 let hv_ok = (hv_late {{ "le" if point.held == 0 else "ge" }} {{ point.rail }}) and (hv_final {{ "le" if point.held == 0 else "ge" }} {{ point.rail }})
 {% endif %}
-{% endcall %}
+{% endmacro %}
+{% for point in points %}
+* point {{ point.key }}: {{ point.note }}
+{% if point.scan is not none %}
+{% call scan(point.key, point.pass_end, point.scan, degrade, tag) %}
+{{ trial(point) }}{% endcall %}
+{% else %}
+{% call bisection(point.key, point.pass_end, point.fail_end, steps, degrade, tag, point.predict, half_window) %}
+{{ trial(point) }}{% endcall %}
+* kept for the windows of the points after it
+let hv_v_{{ point.key }} = hv_x_pass
+{% endif %}
 {% endfor %}
 quit
 .endc

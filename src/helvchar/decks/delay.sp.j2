@@ -27,6 +27,11 @@ Cload {{ pin }} 0 1f
 * point {{ point.key }}: slew {{ point.slew }} load {{ point.load }}
 alter @Vstim[pwl] = [ {{ point.pwl }} ]
 alter Cload {{ point.load }}
+{% if point.halt %}
+{# Name the output first. ngspice 45 breaks the time steps at the value of a stop's first condition when
+   that is on time, and the steps after it then differ from those of a run without the stop. #}
+stop when v({{ pin }}) {{ point.halt.sign }} {{ point.halt.level }} when time > {{ point.halt.after }}
+{% endif %}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
 {% for edge in edges %}
 {% set td = "" if loop.first else " td=" ~ point.second %}
@@ -42,6 +47,9 @@ echo "{{ tag }} {{ point.key }}:charge_{{ edge.input }} $&hv_q{{ loop.index }}"
 {% endif %}
 {% endfor %}
 destroy all
+{% if point.halt %}
+delete all
+{% endif %}
 {% endfor %}
 quit
 .endc

@@ -32,12 +32,20 @@ alter @V{{ port }}[pwl] = [ {{ pwl }} ]
 {% for pin, load in point.loads %}
 alter C{{ pin }} {{ load }}
 {% endfor %}
+{% if point.halt is defined %}
+{# Name the output first. ngspice 45 breaks the time steps at the value of a stop's first condition when
+   that is on time, and the steps after it then differ from those of a run without the stop. #}
+stop when v({{ point.halt.pin }}) {{ point.halt.sign }} {{ point.halt.level }} when time > {{ point.halt.after }}
+{% endif %}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
 {% for measure in point.measures %}
 meas tran hv_m{{ loop.index }} {{ measure.text }}
 echo "{{ tag }} {{ point.key }}:{{ measure.name }} $&hv_m{{ loop.index }}"
 {% endfor %}
 destroy all
+{% if point.halt is defined %}
+delete all
+{% endif %}
 {% endfor %}
 quit
 .endc

@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` installs helvchar into a local virtual environment (`.venv`), builds the default corner library `build/hd/tt_025C_0v90/sky130_fd_sc_hd__tt_025C_0v90.lib`, prints its path and the number of cells in it, and ends with the final check of the cells left out of it (see Your own cell list). It runs as many steps at a time as the machine has cores. To use fewer, give `make JOBS=4`, or give make its own `-j` (`make -j1` builds one step at a time). The arcs of one cell are characterised in parallel on job slots borrowed from make's jobserver, so the whole build never runs more ngspice processes than the job count.
+`make` installs helvchar into a local virtual environment (`.venv`), builds the default corner library `build/hd/tt_025C_0v90/sky130_fd_sc_hd__tt_025C_0v90.lib`, prints its path and the number of cells in it, and ends with the final check of the cells left out of it (see Your own cell list). It runs as many steps at a time as the machine has cores. To use fewer, give `make JOBS=4`, or give make its own `-j` (`make -j1` builds one step at a time). The arcs of one cell are characterised in parallel on job slots borrowed from make's jobserver, so the whole build never runs more ngspice processes than the job count. Each arc, timing-check table and input-capacitance run of a cell prints a line as it finishes, with its grid, its ngspice runs (and a check's transients) and its seconds.
 
 On a fresh clone of commit c75d024 with an empty HOME, the whole of `make`, including the installation, took 5 min 9 s on 8 cores and 7 min 46 s on 2 cores (the same machine held to two cores with `taskset`). `make -j1` took 15 min 10 s there. The three libraries were byte-identical. On 8 cores the longest single step there was hd `a21oi_2` B1 to Y, whose three side states took about 4 minutes one after another. The side states of an arc now run in parallel as well, and the default library holds the flip-flops, so those figures no longer describe the current tree; they were not measured again.
 
@@ -142,7 +142,23 @@ A cell with an `ff` group (hd `dfxtp_1` and `dfrtp_4`, hdll `dfrtp_4`) gets its 
 
 Every flip-flop testbench writes the stored value with a clock edge (or holds it with the clear) before the measured edge, and checks that the output sits at the right rail just before it. In the clear arcs, the phases that write the state last as long as the arc's window at its fastest clear slew and largest load, the same for every point of a table, and only the measured phase grows with the slew. At 0.9 V some internal stack nodes of hdll `dfrtp_4` settle by leakage over microseconds, and at a RESET_B slew of 161 ns its Q fall transition grew by 20% when the measured edge came 10 us instead of 50 ns after the clock edge (plain ngspice decks on the extracted netlist of the commit 0a5faa6 build, design review N13). A set-up that grew with the slew would put that drift on the slew axis. The power-up state therefore does not matter: `tests/test_flipflop.py` starts hd `dfxtp_1` with Q forced low and with it forced high, and requires the same clock-to-Q within 1% (its runs here gave equal values to 0.001 ps).
 
-The delay tables are refined like the combinational ones. The clear arc is written once per clock level, because the slowest clock level changes with the RESET_B slew and the transition of the slowest level jumps where it does. The timing checks use the kit's index values (`related_pin_transition` by `constrained_pin_transition`, or `related_pin_transition` alone for pulse widths), each shape with its own template (`vio_3_3`, `constraint_3`). A check is met where clock-to-Q (RESET_B-to-Q for the clear pulse) is at most the kit's `violation_delay_degrade_pct` (10%) above its value with a generous margin, and the output ends within 10% of the supply of its new rail. Removal is met where the output stays within 10% of the supply of the rail the clear holds. One ngspice session bisects every point of a table in turn: it checks that the generous end of the bracket passes and the other end fails, then halves the bracket 14 times, and writes the end that passed. A bracket whose ends do not pass and fail as stated stops the cell. Pulse widths below the input's full ramp are triangles that do not reach the rail. Pin capacitance is the charge drawn over each edge of each input, at the middle kit slew, in the level of the other inputs that draws most.
+The delay tables are refined like the combinational ones. The clear arc is written once per clock level, because the slowest clock level changes with the RESET_B slew and the transition of the slowest level jumps where it does. The timing checks use the kit's index values (`related_pin_transition` by `constrained_pin_transition`, or `related_pin_transition` alone for pulse widths), each shape with its own template (`vio_3_3`, `constraint_3`). A check is met where clock-to-Q (RESET_B-to-Q for the clear pulse) is at most the kit's `violation_delay_degrade_pct` (10%) above its value with a generous margin, and the output ends within 10% of the supply of its new rail. Removal is met where the output stays within 10% of the supply of the rail the clear holds. One ngspice session searches every point of a table in turn on a grid of 2^14 cells of its bracket. It checks that the generous end of the bracket passes and the other end fails, and writes the first grid value that passed, with the cell width as the table's `resolution_s` in the record. The first point of a table halves the bracket 14 times. Each later point starts from a window of 33 cells around the value that the points before it predict (the plane through three neighbours inside the table, the line through the two before it along an edge), runs both window ends, doubles the window toward the end that did not bracket until it does, and halves the rest. Where pass and fail change once, that gives the grid value that plain halving gives. A bracket whose ends do not pass and fail as stated stops the cell. The largest time step of a check transient is a hundredth of the output's settling time. At a fiftieth, scans of 129 grid values around six points of hd `dfrtp_4` at 0.9 V changed from fail to pass five times at two of them (see Timing-check resolution below). Pulse widths below the input's full ramp are triangles that do not reach the rail. Pin capacitance is the charge drawn over each edge of each input, at the middle kit slew, in the level of the other inputs that draws most.
+
+### Timing-check resolution
+
+`python tests/checkpoints.py measure` searches one point of each check kind of hd `dfrtp_4` at tt_025C_0v90 by plain halving, then runs the 129 grid values from 64 cells below the value it found to 64 cells above, and counts how often pass and fail change along them. The settling times that size each point's windows come from `tests/cases/dfrtp_4_0v90_settle.json`, which `python tests/checkpoints.py case` wrote from the record of that cell in a CI build of commit 6ee7aa3. Each entry below gives the value in ps and, in brackets, the number of changes over its scan. The last row gives the CPU seconds of the six searches, each point's search in a session of its own.
+
+| Point | step 1/50, 14 halvings | 1/100, 14 | 1/200, 14 | 1/400, 14 | 1/50, 9 | 1/50, 10 | 1/50, 12 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| `min_pulse_width` CLK low, slew 0.5 ns, storing 0 | 9370.66 (5) | 9376.41 (1) | 9392.20 (1) | 9389.32 (1) | 9370.66 (1) | 9370.66 (3) | 9370.66 (3) |
+| `setup_rising` D rise, slews 0.5 and 0.5 ns | 2077.87 (1) | 2095.71 (1) | 2089.77 (1) | 2086.79 (1) | 2092.74 (1) | 2092.74 (1) | 2080.85 (1) |
+| `hold_rising` D fall, slews 0.5 and 0.5 ns | -607.16 (1) | -560.34 (1) | -551.42 (1) | -551.42 (1) | -546.97 (1) | -582.64 (1) | -600.47 (1) |
+| `recovery_rising` RESET_B, slews 0.5 and 0.5 ns | -3587.98 (1) | -3558.25 (1) | -3561.22 (1) | -3561.22 (1) | -3519.60 (1) | -3567.17 (1) | -3579.06 (1) |
+| `removal_rising` RESET_B, slews 0.5 and 0.5 ns | 7036.24 (5) | 7042.18 (1) | 7062.99 (1) | 7068.94 (1) | 7039.21 (1) | 7039.21 (1) | 7039.21 (3) |
+| `min_pulse_width` RESET_B low, slew 0.5 ns | 9697.41 (1) | 9697.41 (1) | 9707.16 (1) | 9710.41 (1) | 9705.00 (1) | 9705.00 (1) | 9700.66 (1) |
+| CPU seconds of the searches | 13.6 | 21.7 | 40.1 | 71.2 | 8.0 | 9.8 | 11.4 |
+
+The grid cells are 1.1 to 3.0 ps with 14 halvings and 35 to 95 ps with 9. With the step of the first build, a fiftieth of the settling time, the clock's low pulse and the removal passed inside a failing band, and the clock pulse's table held a value from that band. Fewer halvings did not mend it: 10 and 12 halvings still wrote the clock pulse's 9370.66 ps, which passes inside the band, and its scan changed three times. With 9 halvings the scan changed once only because its grid of 46 ps steps over the band. A hundredth of the settling time made every scan change once, for 1.6 times the CPU of the searches, so the check transients now take that step. A finer step near the judged edges alone costs about as much. ngspice takes one largest step for a whole transient, so the finer step there was forced with a source of its own whose corners lie 150, 300 or 600 ps apart from 44 to 70 ns, which covers the clock's low pulse and the judged crossing of the first row's scan. At a fiftieth elsewhere, those scans took 3.0, 1.6 and 1.4 times the CPU of the same scan with that source holding one corner. Each of those four scans changed once, at 9352 to 9392 ps, so a single extra breakpoint at 44 ns was enough to remove the failing band. The band comes from the time steps that the solver happens to take, and the value of this point moves by about 20 ps either way with them. The values still move by up to 27 ps between a hundredth and a four-hundredth (the removal), which is more than the grid cell, so `resolution_s` in the record is the search's cell and not the error of the step.
 
 ## Your own cell list
 
