@@ -200,8 +200,8 @@ Findings F1 to F11 are those of the design review that came with the architectur
    * - R1
      - Making every timing-check step fine enough for pass and fail to change once costs more than both levers save. The check transients are limited by their largest step, the judged delay jumps 57 times further than one resolution step moves it at the non-monotone point, and a factor of 4 in check cost already eats the 26% and 27% savings.
      - high
-     - Both choices were measured at six points of hd ``dfrtp_4`` at 0.9 V (the README's Timing-check resolution). Fewer halvings (9 to 12) still wrote the clock pulse's 9370.66 ps from inside its failing band. A largest step of a hundredth of the settling time, in place of a fiftieth, made every scan change once for 1.6 times the searches' CPU, and the checks now take it. The net figure is that of the side-by-side ``make bench`` in the README's Benchmark section.
-     - ``tests/test_check_resolution.py`` at the six points; ``tests/checkpoints.py measure`` for the table of both choices; ``make bench`` of this tree beside 6ee7aa3 in one sitting.
+     - Both choices were measured at six points of hd ``dfrtp_4`` at 0.9 V (the README's Timing-check resolution). Fewer halvings (9 to 12) still wrote the clock pulse's 9370.66 ps from inside its failing band. A largest step of a hundredth of the settling time, in place of a fiftieth, made every scan change once for 1.7 times the searches' CPU, and the checks now take it. It does not resolve every point: searched again by plain halving, seven entries of the CI build at 0.9 V (two of hd ``dfxtp_1``, five of hdll ``dfrtp_4``) came out 5 to 31 ps from the bracketed search's, with failing bands a few grid cells above the first pass. They stand on ``signoff/pending``. With the stops and the bracketed search, the CI sample's characterisation went from 79.7 to 63.5 minutes (20%) and hd ``dfrtp_4`` at 0.9 V from 767.9 to 591.5 s (23%) in a side-by-side ``make bench`` with 6ee7aa3; hd ``dfxtp_1`` at 1.8 V, with no clear arcs to shorten, went from 200.3 to 228.3 s.
+     - ``tests/test_check_resolution.py`` at the six points, and one listed miss each of hd ``dfxtp_1`` and hdll ``dfrtp_4``; ``tests/checkpoints.py measure`` for the table of both choices; ``tests/replay.py`` for the plain-halving re-run of the CI build; ``make bench`` of this tree beside 6ee7aa3 in one sitting.
    * - R2
      - A scan of 40 resolution steps around the value that the bracketed search writes (9412.29 ps) no longer reaches the passing widths at 9370 to 9375 ps, so the known non-monotone point would pass the test.
      - medium

@@ -293,3 +293,37 @@ def test_a_clock_pulse_table_holds_the_wider_of_both_values(monkeypatch, tmp_pat
                                     tmp_path, "pulse")
     print(f"storing 1 {widths[1]:g} s, storing 0 {widths[0]:g} s, order {order}: table {table}")
     assert table == [250e-12]
+
+
+# Scans, with ngspice stood in for
+
+@pytest.mark.parametrize("generous", [1, 0])
+def test_a_scan_reads_each_value_and_fails_when_its_generous_end_fails(monkeypatch, tmp_path, generous):
+    check = constraint.Check("setup_rising", "D", "CLK", "rise_constraint", [0.5 * NS], [0.5 * NS])
+    values = [0.10 * NS, 0.12 * NS, 0.11 * NS]
+
+    def run(text, run_dir, name):
+        assert text.count("let hv_x = ") == 1 + len(values)
+        lines = [f"{spice.TAG} p0_0_1:pass_end {generous}", f"{spice.TAG} p0_0_1:reference 3e-10"]
+        for number, value in enumerate(values):
+            lines += [f"{spice.TAG} p0_0_1:s{number}_ok {int(value > 0.105 * NS)}",
+                      f"{spice.TAG} p0_0_1:s{number}_late {3.1e-10 + number * 1e-12:g}"]
+        return "\n".join(lines)
+
+    monkeypatch.setattr(spice, "run", run)
+    bench = comb.Bench("cell", ["CLK", "D", "Q"], {}, tmp_path, tmp_path, "tt_025C_1v80", VDD, 25.0, THRESHOLDS)
+    arguments = (bench, check, STORAGE, "Q", 1e-15, 0.01 * NS, lambda pin, slew: 0.3 * NS, tmp_path, "scan")
+    if not generous:
+        with pytest.raises(CharacteriseError, match="fails at the generous end"):
+            constraint.scan_check(*arguments, {"p0_0_1": values})
+        return
+    ((reference, rows),) = constraint.scan_check(*arguments, {"p0_0_1": values}).values()
+    print(f"reference {reference:g} s, rows {rows}")
+    assert reference == 3e-10
+    assert [(value, ok) for value, ok, _ in rows] == [(0.10 * NS, False), (0.12 * NS, True), (0.11 * NS, True)]
+    with pytest.raises(CharacteriseError, match="no points"):
+        constraint.scan_check(*arguments, {"p5_0_1": values})
+    monkeypatch.setattr(spice, "run", lambda text, run_dir, name: run(text, run_dir, name).replace(
+        "s1_ok 1", "s1_ok yes"))
+    with pytest.raises(spice.SimulationError, match="not a number"):
+        constraint.scan_check(*arguments, {"p0_0_1": values})

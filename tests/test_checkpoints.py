@@ -1,0 +1,26 @@
+# Counting pass and fail changes along a scan
+
+import pytest
+
+import checkpoints
+
+
+@pytest.mark.parametrize("rows, expected", [
+    ([(1.0, False, 0), (2.0, True, 0), (3.0, True, 0)], 1),
+    ([(3.0, True, 0), (1.0, False, 0), (2.0, True, 0)], 1),
+    ([(1.0, False, 0), (2.0, True, 0), (3.0, False, 0), (4.0, True, 0)], 3),
+    ([(4.0, True, 0), (3.0, False, 0), (2.0, True, 0), (1.0, False, 0)], 3),
+    ([(1.0, True, 0), (2.0, True, 0)], 0),
+    ([(1.0, True, 0), (2.0, False, 0)], 1),
+])
+def test_changes_follow_the_values_in_increasing_order(rows, expected):
+    print(f"{rows}: {checkpoints.changes(rows)} changes")
+    assert checkpoints.changes(rows) == expected
+
+
+def test_forced_steps_fails_on_a_deck_without_scan_results(tmp_path, monkeypatch):
+    deck = tmp_path / "scan.sp"
+    deck.write_text("* scan\nXdut a b cell\n.end\n")
+    monkeypatch.setattr(checkpoints.spice, "run", lambda text, run_dir, name: "HVC p0_0_1:pass_end 1\n")
+    with pytest.raises(SystemExit, match="no scan results"):
+        checkpoints.forced_steps(deck, 1e-9, 2e-9, 0.5e-9, "forced")

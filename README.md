@@ -56,6 +56,8 @@ Every ngspice run starts from a `.spiceinit` in its own run folder. It holds the
 
 The points of one side state of an arc run in one ngspice process, which loops over them with `alter`. ngspice reads a measurement result or a `let` vector before a node of the same name, whatever the case, so every name that a deck defines starts with `hv_`, which no pin of either kit does. With the measurement named `d1`, every hd cell with an input `D1` read its own result back (`tests/test_deck_names.py` checks every template against every pin of both kits). The input is a straight ramp whose threshold-to-threshold time, derated by the library's `slew_derate_from_library`, is the table slew (hd 1.0, hdll 0.75, both with 20 and 80% thresholds). Delays are measured at 50%. A failed measure, a missing or non-finite result or any ngspice error stops the cell with the deck's name.
 
+Each delay transient ends with ngspice's `stop when` once the output has crossed past the farthest level measured on the last measured edge, and the stop is deleted before the next point. A point that integrates the input's charge for pin capacitance runs to its end, because ngspice returns an integral that a stop cut short with no error. The condition on the output comes first in each stop line: with the condition on time first, ngspice 45 adds a breakpoint at that time, and a rise transition of hd `nand2_1` moved from 273.753 to 273.463 ps. `tests/test_stop_when.py` runs decks of a combinational cell and a flip-flop with and without their stops and compares every printed value.
+
 Each table starts from the kit's index values for that arc. At a corner whose outputs are slower than the kit's largest slew, points are appended to the slew axis at the axis' own last ratio while they stay below the corner's ceiling, and the ceiling itself ends the axis. The table is then refined: the centre of every rectangle of the grid is simulated and compared with bilinear interpolation, and where it misses by more than 3% and 1 ps, the rectangle's edge midpoints are simulated and the axis along which they miss worse gains the midpoint. One interval an axis is split a round, worst first, up to 25 points an axis. A table that still misses is not written; its cell is left out of the library and listed with its error.
 
 Input capacitance is the charge drawn from the input source over each edge, divided by the supply, at the middle point of the kit's grid, in the side state that draws most. `rise_capacitance` and `fall_capacitance` are the two edges and `capacitance` is their mean.
@@ -77,12 +79,12 @@ Each run folder holds the netlist that its decks include, written from the netli
 
 ### Kit median at tt_025C_1v80, schematic and extracted
 
-Both builds were made here on 2026-12-21 and judged by `signoff run`. The schematic build is commit 767c43e, built in a worktree of its own with `make ci`. The extracted build is commit 7f17c25, built in a fresh clone with `make ci`, and its libraries are the samples in `lib/`. Each entry gives the median error against the kit's table, schematic / extracted, over the points that sign-off compared. The tables below were printed by `helvchar compare` from sign-off's two `reference.tt_025C_1v80.csv` files. The row "all cells" takes every compared point of the library, while sign-off's own figures take each group apart.
+Both builds were made here on 2026-12-21 and judged by `signoff run`. The schematic build is commit 767c43e, built in a worktree of its own with `make ci`. The extracted build is commit 7f17c25, built in a fresh clone with `make ci`. The samples in `lib/` now come from commit dbc4236, built in the benchmark sitting of the timing-check repair (see Benchmark), whose libraries differ from 7f17c25's in the timing-check tables alone. The extracted timing-check figures are those of dbc4236, from `make signoff` and `make figures` on that build; 7f17c25's were 10.6% (hd) and 7.3% (hdll). Each entry gives the median error against the kit's table, schematic / extracted, over the points that sign-off compared. The tables below were printed by `helvchar compare` from sign-off's two `reference.tt_025C_1v80.csv` files. The row "all cells" takes every compared point of the library, while sign-off's own figures take each group apart.
 
 | Library | Schematic build (sign-off) | Extracted build (sign-off) | Timing checks |
 | --- | --- | --- | --- |
-| hd | 8.66% | extracted group 6.19% | 40.8% / 10.6% |
-| hdll | 12.46% | extracted group 6.88%, plain group (`a21oi_2`) 15.63% | 30.9% / 7.3% |
+| hd | 8.66% | extracted group 6.19% | 40.8% / 10.5% |
+| hdll | 12.46% | extracted group 6.88%, plain group (`a21oi_2`) 15.63% | 30.9% / 7.1% |
 
 hd:
 
@@ -98,7 +100,7 @@ hd:
 | `nand2_1` | 10.2% / 17.6% | 6.9% / 4.9% | 6.4% / 12.9% | 4.2% / 6.8% | 6.2% / 8.6% |
 | `nand3_1` | 6.7% / 10.0% | 8.3% / 8.5% | 10.0% / 7.3% | 8.0% / 10.3% | 8.0% / 9.1% |
 | all cells | 9.2% / 7.6% | 9.8% / 5.6% | 8.4% / 7.4% | 7.4% / 4.9% | 8.7% / 6.2% |
-| timing checks |  |  |  |  | 40.8% / 10.6% |
+| timing checks |  |  |  |  | 40.8% / 10.5% |
 
 hdll:
 
@@ -113,7 +115,7 @@ hdll:
 | `nand2_1` | 5.1% / 16.1% | 8.9% / 5.9% | 4.6% / 16.7% | 9.9% / 7.2% | 7.6% / 8.6% |
 | `nand3_1` | 13.2% / 9.5% | 10.4% / 8.3% | 13.1% / 4.6% | 11.9% / 10.8% | 12.0% / 8.6% |
 | all cells | 15.9% / 12.0% | 10.4% / 6.0% | 15.5% / 10.0% | 10.3% / 6.0% | 12.5% / 7.7% |
-| timing checks |  |  |  |  | 30.9% / 7.3% |
+| timing checks |  |  |  |  | 30.9% / 7.1% |
 
 At the kit's CLK slew of 53 ps and its third and fifth loads, clock-to-Q of the extracted build lies at 1.016 to 1.073 of the kit's for hd `dfxtp_1` and at 1.049 to 1.121 for hdll `dfrtp_4`. hdll `dfrtp_4`'s falls (1.121 and 1.105) are more than 10% above the kit's and stand on `signoff/pending`.
 
@@ -146,7 +148,7 @@ The delay tables are refined like the combinational ones. The clear arc is writt
 
 ### Timing-check resolution
 
-`python tests/checkpoints.py measure` searches one point of each check kind of hd `dfrtp_4` at tt_025C_0v90 by plain halving, then runs the 129 grid values from 64 cells below the value it found to 64 cells above, and counts how often pass and fail change along them. The settling times that size each point's windows come from `tests/cases/dfrtp_4_0v90_settle.json`, which `python tests/checkpoints.py case` wrote from the record of that cell in a CI build of commit 6ee7aa3. Each entry below gives the value in ps and, in brackets, the number of changes over its scan. The last row gives the CPU seconds of the six searches, each point's search in a session of its own.
+`python tests/checkpoints.py measure` searches one point of each check kind of hd `dfrtp_4` at tt_025C_0v90 by plain halving, then runs the 129 grid values from 64 cells below the value it found to 64 cells above, and counts how often pass and fail change along them. The settling times that size each point's windows come from `tests/cases/hd_dfrtp_4_0v90_settle.json`, which `python tests/checkpoints.py case` wrote from the record of that cell in a CI build of commit 6ee7aa3. Each entry below gives the value in ps and, in brackets, the number of changes over its scan. The last row gives the CPU seconds of the six searches, each point's search in a session of its own.
 
 | Point | step 1/50, 14 halvings | 1/100, 14 | 1/200, 14 | 1/400, 14 | 1/50, 9 | 1/50, 10 | 1/50, 12 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -156,9 +158,11 @@ The delay tables are refined like the combinational ones. The clear arc is writt
 | `recovery_rising` RESET_B, slews 0.5 and 0.5 ns | -3587.98 (1) | -3558.25 (1) | -3561.22 (1) | -3561.22 (1) | -3519.60 (1) | -3567.17 (1) | -3579.06 (1) |
 | `removal_rising` RESET_B, slews 0.5 and 0.5 ns | 7036.24 (5) | 7042.18 (1) | 7062.99 (1) | 7068.94 (1) | 7039.21 (1) | 7039.21 (1) | 7039.21 (3) |
 | `min_pulse_width` RESET_B low, slew 0.5 ns | 9697.41 (1) | 9697.41 (1) | 9707.16 (1) | 9710.41 (1) | 9705.00 (1) | 9705.00 (1) | 9700.66 (1) |
-| CPU seconds of the searches | 13.6 | 21.7 | 40.1 | 71.2 | 8.0 | 9.8 | 11.4 |
+| CPU seconds of the searches | 12.4 | 21.4 | 37.1 | 65.9 | 8.5 | 9.1 | 10.5 |
 
-The grid cells are 1.1 to 3.0 ps with 14 halvings and 35 to 95 ps with 9. With the step of the first build, a fiftieth of the settling time, the clock's low pulse and the removal passed inside a failing band, and the clock pulse's table held a value from that band. Fewer halvings did not mend it: 10 and 12 halvings still wrote the clock pulse's 9370.66 ps, which passes inside the band, and its scan changed three times. With 9 halvings the scan changed once only because its grid of 46 ps steps over the band. A hundredth of the settling time made every scan change once, for 1.6 times the CPU of the searches, so the check transients now take that step. A finer step near the judged edges alone costs about as much. ngspice takes one largest step for a whole transient, so the finer step there was forced with a source of its own whose corners lie 150, 300 or 600 ps apart from 44 to 70 ns, which covers the clock's low pulse and the judged crossing of the first row's scan. At a fiftieth elsewhere, those scans took 3.0, 1.6 and 1.4 times the CPU of the same scan with that source holding one corner. Each of those four scans changed once, at 9352 to 9392 ps, so a single extra breakpoint at 44 ns was enough to remove the failing band. The band comes from the time steps that the solver happens to take, and the value of this point moves by about 20 ps either way with them. The values still move by up to 27 ps between a hundredth and a four-hundredth (the removal), which is more than the grid cell, so `resolution_s` in the record is the search's cell and not the error of the step.
+The grid cells are 1.1 to 3.0 ps with 14 halvings and 35 to 95 ps with 9. With the step of the first build, a fiftieth of the settling time, the clock's low pulse and the removal passed inside a failing band, and the clock pulse's table held a value from that band. Fewer halvings did not mend it: 10 and 12 halvings still wrote the clock pulse's 9370.66 ps, which passes inside the band, and its scan changed three times. With 9 halvings the scan changed once only because its grid of 46 ps steps over the band. A hundredth of the settling time made every scan change once, for 1.7 times the CPU of the searches, so the check transients now take that step. A finer step near the judged edges alone was tried at the first row only, and not built. ngspice takes one largest step for a whole transient, so `python tests/checkpoints.py forced` runs that row's scan deck at a fiftieth again with a source of its own whose corners force time points 150, 300 or 600 ps apart from 44 to 70 ns, which covers the clock's low pulse and the judged crossing. Those scans took 2.6, 1.7 and 1.3 times the CPU of the same deck with the source holding a single corner at 44 ns, where a hundredth everywhere took 1.9 times the scan at a fiftieth. All four changed once, at 9352 to 9392 ps, the single corner included. The failing band thus comes from the time steps that the solver happens to take, and this point's value moves by about 20 ps either way with them. The values still move by up to 27 ps between a hundredth and a four-hundredth (the removal), which is more than the grid cell, so `resolution_s` in the record is the search's cell and not the error of the step. The table was printed at commit dbc4236 by `python tests/checkpoints.py measure`, with `--divisors 50 100 200 400` and with `--steps 9 10 12`. The forced runs were made by `forced` of the commit after it, on the scan deck that run wrote. Each search and scan ran on one of four cores while other builds ran on the other four, and the totals moved by under a tenth (one search by up to 40%) against an earlier run of the same searches.
+
+In the CI build of commit dbc4236 (the benchmark sitting), every timing-check table of the three flip-flops at both corners was searched again by plain halving in a session of its own, from the build's own records and at its step. 42 of the 48 tables came out identical. Seven entries of the other six, all at 0.9 V, lie 5 to 31 ps apart: two of hd `dfxtp_1` and five of hdll `dfrtp_4`. Scans of 64 grid cells either side of each show pass and fail changing 3 to 5 times, with failing values a few cells above the first pass, so a hundredth of the settling time does not resolve these points either. They stand on `signoff/pending` (rows `helvchar:checks:`), and the library keeps the bracketed search's values. `tests/test_check_resolution.py` keeps one point of each cell as a listed miss, from the settling times in `tests/cases/hd_dfxtp_1_0v90_settle.json` and `tests/cases/hdll_dfrtp_4_0v90_settle.json`, which `python tests/checkpoints.py case` wrote from that build's records. `python tests/replay.py BUILD WORK` makes the re-run and the scans.
 
 ## Your own cell list
 
@@ -213,7 +217,7 @@ A cell of the cell list that a kit does not have (hdll `dfxtp_1`) is a missing t
 
 ## Benchmark
 
-`make bench` prints, for each cell and corner of the last build, the number of arcs and side states, the number of timing-check tables of a flip-flop, the ngspice runs, the characterisation time, the final grid of each arc and its worst between-point error. A timing-check table counts as one ngspice run, because one session bisects all of its points. A missing twin is listed with its reason and no figures. The arc seconds add up the time of each arc's reach and characterisation, each on one core. The wall seconds are those of the cell's two commands, whose arcs can run at the same time.
+`make bench` prints, for each cell and corner of the last build, the number of arcs and side states, the number of timing-check tables of a flip-flop, the ngspice runs, the characterisation time, the final grid of each arc and its worst between-point error. A timing-check table counts as one ngspice run, because one session searches all of its points. A missing twin is listed with its reason and no figures. The arc seconds add up the time of each arc's reach and characterisation, each on one core. The wall seconds are those of the cell's two commands, whose arcs can run at the same time.
 
 The extracted build costs less than the schematic build before it. Both trees were built at the same time on this machine on 2026-12-21, each in a fresh clone held to two cores of its own with `taskset`, by `make ci JOBS=2` and then `make bench`: commit 6ee7aa3 (extracted netlists) on cores 4 and 5, and commit 767c43e (schematic netlists) on cores 6 and 7, while other work ran on the remaining cores. Arc seconds move by about a fifth with the load of the machine, so only figures from one sitting compare.
 
@@ -226,3 +230,15 @@ The extracted build costs less than the schematic build before it. Both trees we
 | total | 95.1 min, 1625 runs | 80.8 min, 1445 runs |
 
 hd is cheaper at both corners, most of all where merged fingers shorten each run (hd `inv_8` 103.0 to 21.7 s and `dfrtp_4` 1552.8 to 817.8 s at 0.9 V). hdll at 0.9 V costs more (`dfrtp_4` 553.3 to 898.1 s, `mux2i_1` 161.4 to 320.5 s), because every hdll table's slew axis reaches the corner's ceiling, which is hdll `inv_1`'s reach: 36.7 ns on its schematic and 102.9 ns as drawn (the `ceiling.json` of the two builds), since its pull-up is slower as drawn.
+
+The timing-check repair (commit dbc4236) ends each delay transient once its output has settled, searches each timing-check point after the first from a window around the value its neighbours predict, and runs the check transients on a step half as long. Commits 6ee7aa3 and dbc4236 were built the same way in one sitting on 2026-12-21, 6ee7aa3 on cores 4 and 5 and dbc4236 on cores 6 and 7, with a few searches of `tests/checkpoints.py` on cores 0 to 3. Both builds wrote the same delay, transition and capacitance tables and ran the same 1445 ngspice sessions. Every difference in their libraries lies in the timing-check tables.
+
+| Library and corner | 6ee7aa3 | dbc4236 | saving |
+| --- | --- | --- | --- |
+| hd tt_025C_1v80 | 16.3 min | 15.4 min | 5% |
+| hd tt_025C_0v90 | 28.1 min | 22.1 min | 21% |
+| hdll tt_025C_1v80 | 9.8 min | 8.6 min | 12% |
+| hdll tt_025C_0v90 | 25.5 min | 17.4 min | 32% |
+| total | 79.7 min | 63.5 min | 20% |
+
+The combinational cells gain 10 to 35% from the stops alone. Of the flip-flops, hd `dfrtp_4` gains 8% at 1.8 V and 23% at 0.9 V (767.9 to 591.5 s), and hdll `dfrtp_4` 6% and 32%. hd `dfxtp_1`, which has no clear arcs to shorten, gains 1% at 0.9 V and costs 14% more at 1.8 V (200.3 to 228.3 s), because its six check tables now take the finer step. The whole builds took 41.9 and 33.3 minutes of wall time.
