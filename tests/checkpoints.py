@@ -139,22 +139,19 @@ def grid_scan(bench, storage, check, key, degrade, work, label, limit, steps=con
               step_divisor=constraint.STEP_DIVISOR, reach=64, short="hd", name=CELL):
     """Pass and fail at the grid values from reach cells below a limit to reach cells above it."""
     case, settle = load_case(short, name)
-    trial = _trial(bench, storage, check, key, case, settle)
-    cell_width = (trial.pass_end - trial.fail_end) / 2 ** steps
-    at = round((limit - trial.fail_end) / cell_width)
-    values = [trial.fail_end + (at + offset) * cell_width for offset in range(-reach, reach + 1)]
+    points, _ = constraint._points(bench, check, storage, "Q", case["data_slew_s"], settle, step_divisor)
+    (trial,) = [trial for i, j, stored, _, trial, _ in points if f"p{i}_{j}_{stored}" == key]
+    values, cell_width = grid_values(trial, limit, reach, steps)
     found = constraint.scan_check(bench, check, storage, "Q", case["load_f"], case["data_slew_s"], settle, work,
                                   label, {key: values}, degrade=degrade, step_divisor=step_divisor)
     return found[key], cell_width
 
 
-def _trial(bench, storage, check, key, case, settle):
-    i, j, stored = (int(part) for part in key[1:].split("_"))
-    related = check.related_slews[i]
-    constrained = None if check.constrained_slews is None else check.constrained_slews[j]
-    return constraint.plan(check, storage, "Q", bench.thresholds, bench.vdd, related, constrained,
-                           case["data_slew_s"], settle(check.related_pin, related),
-                           settle(storage.clock, case["data_slew_s"]), stored)
+def grid_values(trial, limit, reach, steps=constraint.STEPS):
+    """The grid values of a point's bracket from reach cells below the limit to reach cells above, and the cell."""
+    cell_width = (trial.pass_end - trial.fail_end) / 2 ** steps
+    at = round((limit - trial.fail_end) / cell_width)
+    return [trial.fail_end + (at + offset) * cell_width for offset in range(-reach, reach + 1)], cell_width
 
 
 def changes(rows):

@@ -10,7 +10,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "src"))
 
-from checkpoints import _Arc  # noqa: E402
+from checkpoints import _Arc, changes, grid_values  # noqa: E402
 from helvchar.characterise import cell, constraint  # noqa: E402
 from helvchar.corner import load_corner  # noqa: E402
 
@@ -71,17 +71,13 @@ def _scans(bench, storage, check, i, j, stored_values, limits, degrade, load, da
     points, _ = constraint._points(bench, point, storage, "Q", data_slew, settle, constraint.STEP_DIVISOR)
     lines = []
     for _, _, stored, _, trial, _ in points:
-        width = (trial.pass_end - trial.fail_end) / 2 ** constraint.STEPS
-        at = round((low - trial.fail_end) / width)
-        values = [trial.fail_end + (at + offset) * width for offset in range(-reach, reach + 1)]
+        values, width = grid_values(trial, low, reach)
         key = f"p0_0_{stored}"
         found = constraint.scan_check(bench, point, storage, "Q", load, data_slew, settle, run_dir,
                                       f"scan_{i}_{j}_{stored}", {key: values}, degrade=degrade)
         _, rows = found[key]
-        passed = [ok for _, ok, _ in rows]
-        changes = sum(1 for a, b in zip(passed, passed[1:]) if a != b)
         failing = [value for value, ok, _ in rows if not ok and value > low]
-        lines.append(f"  storing {stored} (own limit {limits[f'p{i}_{j}_{stored}'] * 1e12:.2f} ps): {changes} "
+        lines.append(f"  storing {stored} (own limit {limits[f'p{i}_{j}_{stored}'] * 1e12:.2f} ps): {changes(rows)} "
                      f"changes over {len(rows)} grid values of {width * 1e12:.3f} ps; failing above "
                      f"{low * 1e12:.2f} ps at " + (" ".join(f"{value * 1e12:.2f}" for value in failing) or "none"))
     return lines
