@@ -22,7 +22,7 @@ final_check = $(foreach library,$(1),$(HELVCHAR) summary $(library) \
 	  --netlists $(dir $(patsubst %/,%,$(dir $(library))))netlists/netlists.json && ) \
 	$(VENV)/bin/python -m helvchar.exclusions $(1) --pending $(PENDING) --design $(DESIGN)
 
-.PHONY: all venv test ci libraries abc-read map signoff figures pending check bench samples clean
+.PHONY: all venv test ci libraries vddmin abc-read map signoff figures pending check bench samples clean
 ifeq ($(filter notintermediate,$(.FEATURES)),)
 $(error GNU make 4.4 or newer is needed: without .NOTINTERMEDIATE a failed cell would not be tried again)
 endif
@@ -103,6 +103,35 @@ $(foreach lib,$(LIBS),$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(l
 
 LIBRARIES := $(foreach lib,$(LIBS),$(foreach corner,$(CORNERS),$(call library_file,$(lib),$(corner))))
 
+# VDDmin studies, one a process and temperature, seeds 1 to 200
+VDDMIN_LIST := cells/vddmin.txt
+VDDMIN_GROUPS := tt_025C
+tt_025C_PROCESS := tt
+tt_025C_TEMP := 25
+SEEDS := 1-200
+CORNER_FILES := $(foreach corner,$(CORNERS),corners/$(corner).toml)
+VDDMIN_PAIRS := $(shell sed -e 's/\#.*//' $(VDDMIN_LIST) | awk 'NF == 2 { print $$1 "/" $$2 }')
+VDDMIN := $(foreach group,$(VDDMIN_GROUPS),$(foreach pair,$(VDDMIN_PAIRS),\
+	$(BUILD)/$(dir $(pair))$(group)/vddmin/$(call full,$(patsubst %/,%,$(dir $(pair))),$(notdir $(pair))).csv))
+
+define vddmin_rules
+$(BUILD)/$(1)/$(2)/vddmin/fo4.json: $(BUILD)/$(1)/cellview/$(call full,$(1),inv_1).json \
+	  $(BUILD)/$(1)/netlists/$(call full,$(1),inv_1).spice $(BUILD)/models/$($(2)_PROCESS).spice
+	$(HELVCHAR) fo4 $(1) --process $($(2)_PROCESS) --temp $($(2)_TEMP) --views $(BUILD)/$(1)/cellview \
+	  --netlists $(BUILD)/$(1)/netlists --models $(BUILD)/models --run $(BUILD)/$(1)/$(2)/run/fo4 --out $$@
+
+# the mismatch section's include is written with the nominal one
+$(BUILD)/$(1)/$(2)/vddmin/sky130_fd_sc_$(1)__%.csv: $(BUILD)/$(1)/$(2)/vddmin/fo4.json \
+	  $(BUILD)/$(1)/cellview/sky130_fd_sc_$(1)__%.json $(BUILD)/$(1)/netlists/sky130_fd_sc_$(1)__%.spice \
+	  $(BUILD)/$(1)/netlists/$(call full,$(1),inv_1).spice $(BUILD)/models/$($(2)_PROCESS).spice $(CORNER_FILES)
+	$(HELVCHAR) vddmin $(1) $$* --process $($(2)_PROCESS) --temp $($(2)_TEMP) --corners $(CORNER_FILES) \
+	  --views $(BUILD)/$(1)/cellview --netlists $(BUILD)/$(1)/netlists --models $(BUILD)/models \
+	  --fo4 $(BUILD)/$(1)/$(2)/vddmin/fo4.json --seeds $(SEEDS) --run $(BUILD)/$(1)/$(2)/run/vddmin/$$* --out $$@
+endef
+$(foreach lib,$(LIBS),$(foreach group,$(VDDMIN_GROUPS),$(eval $(call vddmin_rules,$(lib),$(group)))))
+
+vddmin: $(VDDMIN)
+
 libraries: $(LIBRARIES)
 	$(call final_check,$(LIBRARIES))
 
@@ -112,7 +141,7 @@ test: $(STAMP)
 # the CI sample, built afresh; make check gives the final check last
 ci: $(STAMP)
 	rm -rf $(BUILD)/hd $(BUILD)/hdll
-	$(MAKE) -j$(JOBS) $(LIBRARIES)
+	$(MAKE) -j$(JOBS) $(VDDMIN) $(LIBRARIES)
 
 abc-read: $(LIBRARIES)
 	$(HELVCHAR) abc-read $(LIBRARIES)
@@ -131,7 +160,11 @@ figures:
 pending:
 	$(VENV)/bin/python -m helvchar.pending $(PENDING)
 
-check: test ci abc-read map signoff figures pending
+# The unit tests run beside the build of the CI sample, because most of them run one ngspice at a time and
+# would leave the other cores idle; the checks of the written libraries follow.
+check: $(STAMP)
+	$(MAKE) --no-print-directory -j2 test ci
+	$(MAKE) --no-print-directory abc-read map signoff figures pending
 	$(call final_check,$(LIBRARIES))
 
 # committed samples of the CI corners, copied from a build of this tree

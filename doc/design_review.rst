@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, N7 when the default build was tried on a fresh clone, and N8, N10 and N11 while the flip-flops were added, and N12 and N13 when the CI sample was first built from extracted netlists, each with the run named in its row. N9 is a start-up case that the flip-flop work was asked to cover, not one seen in a run. H1 is the finding of a build of the CI sample at shipped corners that the project had not used, judged by ``signoff run``. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. X1 to X5 are the cases of a review, by reading only, of the change to netlists extracted by ``signoff extract``; X1 did not hold for the project as built, and each row names the test or run that now covers it. B1 to B4 are the cases of a review, by reading and with small make flows shaped like the Makefile, of the change that builds every cell of a list that can be built and lists the rest. R1 to R5 are the cases of a review, by reading only, of the timing-check, settled-tail and model-release findings. R4 and R5 came with the repair that settled the cause of hdll ``dfrtp_4``'s clock-to-Q, and R1 to R3 with the timing-check repair. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, N7 when the default build was tried on a fresh clone, and N8, N10 and N11 while the flip-flops were added, and N12 and N13 when the CI sample was first built from extracted netlists, each with the run named in its row. N9 is a start-up case that the flip-flop work was asked to cover, not one seen in a run. H1 is the finding of a build of the CI sample at shipped corners that the project had not used, judged by ``signoff run``. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. X1 to X5 are the cases of a review, by reading only, of the change to netlists extracted by ``signoff extract``; X1 did not hold for the project as built, and each row names the test or run that now covers it. B1 to B4 are the cases of a review, by reading and with small make flows shaped like the Makefile, of the change that builds every cell of a list that can be built and lists the rest. R1 to R5 are the cases of a review, by reading only, of the timing-check, settled-tail and model-release findings. R4 and R5 came with the repair that settled the cause of hdll ``dfrtp_4``'s clock-to-Q, and R1 to R3 with the timing-check repair. P3 to P9 are findings of a pilot of the VDDmin method, built apart from the project, and V2 to V4 cases of a review, by reading only, of the VDDmin changes that came with extracted netlists. They came with the VDDmin samples (P1, P2, P7, V1 and V5 belong to the fit and are not built yet), and each names the test or run in the project that now covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - CI budget of the VDDmin runs: 170 to 210 single-core minutes as first planned, against 60 minutes on 2 cores.
      - high
      - Bracket of the nominal VDDa plus and minus 64 mV, step from the window, delay under mismatch inside the VDDmin sessions, faults in ``hd.toml`` only.
-     - Not built yet (VDDmin). ``make bench`` reports the characterisation part.
+     - ``make bench`` prints each VDDmin study's transients and seconds a sample beside the characterisation. The flip-flops' studies did not fit and stand on ``signoff/pending`` (see V4); the faults are not built yet.
    * - F3
      - The sigma gate as first planned fails a correct build in 27 to 49% of seed sets.
      - high
@@ -46,7 +46,7 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - Bisection with 10 transients converges on 0.102 V for a sample that passes everywhere.
      - medium
      - Every VDDa lies between an observed pass and fail; censored samples are flagged.
-     - Not built yet (VDDmin search).
+     - ``tests/test_vddmin_search.py``: a scripted oracle that passes everywhere gives a sample censored low at 0.10 V, one that fails everywhere a sample censored high at the top supply, brackets moved up and down, and the search's own check refuses a result that its trials contradict.
    * - F8
      - A refined table under the kit's ``del_1_7_7`` template trips ABC's assertion in ``Scl_LibertyScanTable``; the first-sample cells alone do not map.
      - high
@@ -61,7 +61,7 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - A fixed-time stimulus fails at 0.45 V and passes at 0.30 V because the driver chains have not settled.
      - high
      - Every window is at least 100 nominal FO4 delays long at the supply tried.
-     - Not built yet (VDDmin stimulus).
+     - ``tests/test_vddmin_monotonic.py``: the nominal sample of every cell of the CI study, swept from 0.10 to 0.60 V in 10 mV steps, changes from pass to fail once, at the VDDa that its search finds. ``tests/test_vddmin_bench.py`` checks the FO4 table's interpolation and re-measures it at two supplies.
    * - F11
      - Loading the full ``sky130.lib.spice`` section costs about 8 s per ngspice start.
      - high
@@ -140,8 +140,8 @@ Findings F1 to F11 are those of the design review that came with the architectur
    * - C1
      - ``conb_1`` has no input, so no pattern makes its outputs move, no VDDmin onset is found, the cell is undecided and left out, and mapping and timed paths are skipped while CI passes.
      - high
-     - To be built with VDDmin: a tie cell is judged on its static output levels, a cell whose samples all pass at 0.10 V is included with its VDDmin given as below 0.10 V, and CI fails when a written library cannot be mapped.
-     - ``make map`` in ``make check`` fails CI when the small design cannot be mapped on a written library (``tests/test_mapping.py``). The tie-cell rule of VDDmin is not built yet and stands on ``signoff/pending``.
+     - A tie cell is judged on its static output levels, a cell whose samples all pass at 0.10 V is included with its VDDmin given as below 0.10 V, and CI fails when a written library cannot be mapped.
+     - ``make map`` in ``make check`` fails CI when the small design cannot be mapped on a written library (``tests/test_mapping.py``). ``tests/test_vddmin_stimulus.py`` gives ``conb_1`` its static-level window and ``tests/test_vddmin_samples.py`` runs three samples of hd ``conb_1``, each censored low at 0.10 V, as all 200 of the CI study are in both libraries. The inclusion below 0.10 V belongs to the fit, which is not built yet and stands on ``signoff/pending``.
    * - C2
      - The sigma gate compares the fit with itself, so a likelihood error that scales every sigma by 0.6 passes every proof gate while VDDmin is 19.5 mV low.
      - high
@@ -150,8 +150,8 @@ Findings F1 to F11 are those of the design review that came with the architectur
    * - C3
      - The VDDmin pattern never asserts reset, so ``dfrtp_4`` is qualified with its reset untested.
      - high
-     - To be built with the VDDmin stimulus: cells with asynchronous set or reset get windows that assert it against the opposite stored value in both clock phases, release it, and check that the value holds, judged by the same failure criteria.
-     - Not built yet (VDDmin stimulus); the rule stands on ``signoff/pending``.
+     - Cells with asynchronous set or reset get windows that assert it against the opposite stored value in both clock phases, release it, and check that the value holds, judged by the same failure criteria.
+     - ``tests/test_vddmin_stimulus.py``: the clear of a ``dfrtp`` view and the preset of a ``dfstp`` view meet the opposite stored value with the clock low and high, and the windows after their release hold. ``tests/test_vddmin_bench.py``: hd ``dfrtp_4`` with the four devices that RESET_B drives made 20 times longer passes every window but one at 0.5 V, where the intact cell passes all, and fails in window 12, the clear asserted with the clock inactive, by write. The hd and hdll ``dfrtp_4`` studies record the window of each sample's failure, but they run apart from CI (see V4).
    * - X1
      - A model include that names only MOS files gives ``conb_1``'s poly resistors no model, so every library loses its tie cell.
      - high as written, none as built
@@ -222,3 +222,48 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - medium
      - The row ``helvchar:kit:sky130_fd_sc_hdll__dfrtp_4/CLK-Q/cell_fall`` stays, with the measured cause in its reason.
      - ``signoff/pending``, printed by every CI run.
+   * - P3
+     - Pass and fail are not always monotonic in supply: 3 of 100 pilot samples passed below a failing band, which bisection alone need not find.
+     - high
+     - After each bisection the search tries 16, 32 and 64 mV above its result, and a failure there moves the bracket above it; ``make bench`` counts the samples whose bracket moved.
+     - ``tests/test_vddmin_search.py``: a scripted sample that passes at 0.28 to 0.29 V, fails from 0.30 to 0.37 V and passes from 0.38 V ends at 0.38 V with a ladder move, two failing rungs in both orders move the bracket above the higher, and a band between rungs is shown to stay unfound. ``tests/test_vddmin_monotonic.py`` sweeps seeds 1 to 20 of hd ``dfxtp_1`` from 0.15 to 0.50 V in 10 mV steps and requires the search to find the highest failure of every seed that is not monotonic. None of the 20 was, so the requirement had nothing to judge there, and every seed's VDDa lay within 10 mV above its sweep's highest failure. In the study of 200 samples of every cell of the CI sample (see P5), the ladder moved the bracket of one sample, of hdll ``dfrtp_4``.
+   * - P4
+     - With the trapezoidal rule, settled nodes rang by about 5% at 0.25 to 0.3 V and moved the nominal VDDa by 4 mV.
+     - medium
+     - The bench decks integrate with Gear, ``chgtol=1e-18`` and ``abstol=1e-15``.
+     - ``tests/test_vddmin_settings.py``: the nominal sample of hd ``dfxtp_1`` gives the same VDDa (0.268 V) and the same supplies tried with ``chgtol=1e-19``, ``abstol=1e-16``, ``reltol=1e-4`` and a two-hundredth of a window.
+   * - P5
+     - A flip-flop bench transient costs about 0.47 s, not the 0.17 s the budget assumed, so 200 samples of one flip-flop take 12.6 single-core minutes.
+     - high
+     - The budget is taken from ``make bench``; where it does not fit, the CI study shrinks to a named fixed subset of cells, never to fewer samples.
+     - ``make bench`` gives each study's seconds a sample. In the study of all 19 cells described under VDDmin samples in the README, hd ``dfxtp_1`` took 6.3 s a sample (20.8 single-core minutes for 200) and hd and hdll ``dfrtp_4`` 15.8 and 18.5 s (52.8 and 61.9 minutes), so CI studies the 16 cells judged by DC, and the three flip-flops stand on ``signoff/pending``.
+   * - P6
+     - ``mismatch_factor=0`` does not switch off ``special_nfet_01v8``, whose mismatch answers only to ``MC_MM_SWITCH``.
+     - medium
+     - The bench's driver and load wrappers set both parameters to 0.
+     - ``tests/test_vddmin_bench.py``: hd ``dfxtp_1`` in a wrapper with both parameters gives the nominal clock-to-Q at seeds 1 and 2 (3.155720e-10 s and 3.175240e-10 s rise and fall, equal to the nominal deck), while ``mismatch_factor=0`` alone leaves its fall 0.995% apart between the seeds. On the hd ``nand3_1`` bench, every driver node is identical between seeds 1 and 2 and the cell's output differs in all 9 windows.
+   * - P8
+     - A largest step of a twentieth of a window leaves single samples unconverged, moving some by up to 34 mV, while the quantiles stand still.
+     - high
+     - A largest step of a hundredth of a window.
+     - ``tests/test_vddmin_settings.py``: seeds 1 to 20 of hd ``dfxtp_1`` give the same VDDa and cause at a hundredth and at a four-hundredth of a window (20 of 20; the bound is 4 mV, see V3).
+   * - P9
+     - Transient samples of every combinational cell would cost about 1.5 s each and break the CI budget.
+     - medium
+     - A combinational cell's windows are judged by DC operating points of the whole bench, bisected over supply like the transients.
+     - ``tests/test_vddmin_bench.py``: the DC and transient benches give the same VDDa and cause on seeds 1 to 20 of hd ``nand3_1`` and of hdll ``nand3_1`` (40 of 40). ``tests/test_vddmin_measure.py`` runs the window measurements on scripted waveforms just inside and just outside each criterion.
+   * - V2
+     - DC judging gives no level of its own to a held value or a disabled output.
+     - medium
+     - DC judging only for cells whose view has no ``ff``, latch, ``statetable`` or three-state output.
+     - ``tests/test_vddmin_bench.py``: the DC bench and its judge refuse hd ``dfxtp_1`` and a three-state copy of the ``nand3_1`` view, each naming the reason; ``tests/test_vddmin_stimulus.py`` refuses a latch and a three-state cell any pattern.
+   * - V3
+     - A 2 mV bound between a hundredth and a four-hundredth of a window fails a correct build on 30% of seed sets.
+     - medium
+     - The bound is the measured 4 mV, on a fixed seed set, kept as a listed miss if its seeds fail.
+     - ``tests/test_vddmin_settings.py`` with seeds 1 to 20 of hd ``dfxtp_1``. All 20 agreed exactly, so no listed miss was needed.
+   * - V4
+     - The budget left out the swing fault on ``dfxtp_1`` and the step test, and took a flip-flop sample's cost from an independent bench.
+     - medium
+     - ``make bench`` gives every study's cost, the closing notes count every test and study, and the CI study shrinks to a named fixed subset if it does not fit.
+     - ``make bench`` prints every study's cost, and the closing note of the samples issue counts the CI run with every test and study. The flip-flops' studies did not fit and stand on ``signoff/pending`` with their cost.

@@ -12,6 +12,8 @@ from .characterise import grid, spice
 from .corner import CornerError, load_corner
 from .kit import KitError, library
 from .liberty import abc, summary, writer
+from .vddmin import command as vddmin_command
+from .vddmin import judge, search, stimulus
 
 # A cell that fails or is refused at a step leaves its record beside the step's target, under this
 # suffix, and no target: make then runs the step again on the next build, so the cell is tried again.
@@ -443,6 +445,8 @@ def main(argv=None):
     sub.add_argument("libraries", nargs="+")
     sub.set_defaults(handler=command_abc)
 
+    vddmin_command.add_commands(commands)
+
     args = parser.parse_args(argv)
     try:
         args.handler(args)
@@ -450,7 +454,8 @@ def main(argv=None):
             cellview.CellViewError, models.ModelError, netlist.NetlistError,
             combinational.CharacteriseError, abc.AbcError, figures.FiguresError, grid.GridError,
             logic.LogicError, summary.SummaryError, extraction.ExtractionError,
-            exclusions.ExclusionError) as error:
+            exclusions.ExclusionError, judge.JudgeError, search.SearchError, stimulus.StimulusError,
+            *vddmin_command.ERRORS) as error:
         print(f"helvchar: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -15,7 +15,7 @@ make check
 
 On a fresh clone of commit c75d024 with an empty HOME, the whole of `make`, including the installation, took 5 min 9 s on 8 cores and 7 min 46 s on 2 cores (the same machine held to two cores with `taskset`). `make -j1` took 15 min 10 s there. The three libraries were byte-identical. On 8 cores the longest single step there was hd `a21oi_2` B1 to Y, whose three side states took about 4 minutes one after another. The side states of an arc now run in parallel as well, and the default library holds the flip-flops, so those figures no longer describe the current tree; they were not measured again.
 
-`make check` is the test command: it runs the unit tests, builds the CI sample afresh, reads every written library with yosys-abc, maps the small design on each of them with Yosys and prints the cell counts, runs `signoff run` whole on each sign-off configuration, prints the shipped-corner median error against the kit's tables of the extracted cells and of the cells on their schematic, each with its median for each cell and table (from the points that sign-off compared), and the clock-to-Q of each flip-flop as a share of the kit's at the kit's third clock slew and its third and fifth loads, marking any more than 10% away. It then prints the pending list, and ends with each library's summary and the final check of the cells left out (see Your own cell list). CI (`.ci/run`) calls `make check`.
+`make check` is the test command: it runs the unit tests and, beside them, builds the CI sample afresh and runs the VDDmin samples of the cells in `cells/vddmin.txt` afresh (see VDDmin samples). It then reads every written library with yosys-abc, maps the small design on each of them with Yosys and prints the cell counts, runs `signoff run` whole on each sign-off configuration, prints the shipped-corner median error against the kit's tables of the extracted cells and of the cells on their schematic, each with its median for each cell and table (from the points that sign-off compared), and the clock-to-Q of each flip-flop as a share of the kit's at the kit's third clock slew and its third and fifth loads, marking any more than 10% away. It then prints the pending list, and ends with each library's summary and the final check of the cells left out (see Your own cell list). CI (`.ci/run`) calls `make check`.
 
 ## Tools
 
@@ -164,6 +164,65 @@ The grid cells are 1.1 to 3.0 ps with 14 halvings and 35 to 95 ps with 9. With t
 
 In the CI build of commit dbc4236 (the benchmark sitting), every timing-check table of the three flip-flops at both corners was searched again by plain halving in a session of its own, from the build's own records and at its step. 42 of the 48 tables came out identical. Seven entries of the other six, all at 0.9 V, lie 5 to 31 ps apart: two of hd `dfxtp_1` and five of hdll `dfrtp_4`. Scans of 64 grid cells either side of each show pass and fail changing 3 to 5 times, with failing values a few cells above the first pass, so a hundredth of the settling time does not resolve these points either. They stand on `signoff/pending` (rows `helvchar:checks:`), and the library keeps the bracketed search's values. `tests/test_check_resolution.py` keeps one point of each cell as a listed miss, from the settling times in `tests/cases/hd_dfxtp_1_0v90_settle.json` and `tests/cases/hdll_dfrtp_4_0v90_settle.json`, which `python tests/checkpoints.py case` wrote from that build's records. `python tests/replay.py BUILD WORK` makes the re-run and the scans.
 
+## VDDmin samples
+
+For each cell, helvchar finds the supply VDDa at which each of 200 Monte Carlo samples starts to fail, following "Variation-Aware Flip-Flop Design Method for Ultra Low Voltage Operation" (Sections 3.1 and 4.1). The samples of one process and temperature serve every corner at them, so the CI sample is studied once at tt and 25 C. `make vddmin` runs the studies of `cells/vddmin.txt` and writes `build/<library>/tt_025C/vddmin/<cell>.csv`, one row a sample, with a JSON record beside it (nominal VDDa, seeds, commit, command, seconds). `make ci` and so `make check` run them afresh with seeds 1 to 200. The fit, the exclusion from the corner libraries and the corner report are not built yet and stand on `signoff/pending`.
+
+| Column | Contents |
+| --- | --- |
+| `seed` | the sample's `.option seed` |
+| `vdda_v` | the lowest passing supply tried above the highest failing one |
+| `cause` | the cause seen at that failing supply (`retention`, `write` or `swing`), empty for a sample censored low |
+| `censored` | `low` when the sample passes at 0.10 V, `high` when it fails at the largest specification supply (1.8 V) |
+| `window` | the pattern window in which that failure was first seen |
+| `transients` | runs of the search (transients or DC solutions) |
+| `ladder_moves` | times a failure on the ladder above the result moved the bracket |
+| `delay_<pin>_<pin>_<edge>_<supply>` | delay of each arc at the middle point of its table, in seconds |
+
+**Bench.** Each input of the cell is driven through four `inv_1` of the same library in series, and each output drives four `inv_1` inputs. Drivers and loads sit in wrapper subcircuits with `mismatch_factor=0` and `MC_MM_SWITCH=0`, so only the cell under test varies (`special_nfet_01v8` answers to the second alone). Every cell of the bench is the extracted netlist that the libraries are characterised from, the cell under test with every finger its own instance. The decks integrate with Gear, `chgtol=1e-18` and `abstol=1e-15`, and a transient's largest step is a hundredth of a window.
+
+**Stimulus.** Every window lasts 100 nominal FO4 delays of the library's `inv_1` at the supply tried. `helvchar fo4` measures that delay against supply once per library, process and temperature (`build/<library>/tt_025C/vddmin/fo4.json`), and the bench interpolates it in log time. Below about 0.2 V the inverter no longer switches rail to rail within any window, so the table ends there and is extended along its last slope. A flip-flop's pattern makes Q rise and fall by clock, and each latch holds each value while the data pin shows the other. The data pin changes only between the two windows of a clock phase, so each edge has a whole window of set-up and hold margin. A cell with an asynchronous clear or preset then has it asserted against the opposite stored value once with the clock low and once with it high, released, and the value checked. A combinational cell's output falls and rises from each input in turn, with the other inputs in the first state that sensitises it. A tie cell (`conb_1`) is judged on its static output levels.
+
+**Failure.** At the end of each window the output is judged against the level that the pattern expects, with the 90% swing criterion.
+
+| Cause | Condition |
+| --- | --- |
+| retention | in a window that holds a value, Q crosses half the supply or ends within 10% of the opposite rail |
+| write | in a window that takes a new value, Q ends within 10% of the previous rail |
+| swing | Q ends between 10% and 90% of the supply |
+
+A cell whose view has no `ff`, latch, `statetable` or three-state output holds no state, so each window is judged from a DC operating point of the whole bench in that input state, which costs a fraction of a transient. Such a cell's levels are judged at the window's end only, and a wrong rail counts as write.
+
+**Search.** Each sample is one ngspice session in pipe mode. The bench is loaded once with the sample's seed, and every supply is set with `alter`, which keeps the sample's mismatch. The search starts from the nominal VDDa plus and minus 64 mV, moves the bracket by its width where an end does not bracket, halves it to 2 mV, and then tries 16, 32 and 64 mV above the result. A failure on that ladder moves the bracket above it and the search goes on. After the search the same session loads a second circuit that holds the cell alone, with ideal ramps and a load capacitor, and runs each arc at its table's middle point at 0.9 and 1.8 V. The cell comes first in both circuits, so it draws the same mismatch in both. `helvchar vddmin` runs the samples on a `concurrent.futures` executor (a local process pool by default), one run folder a worker.
+
+**CI sample.** The 200 samples of the three flip-flops, judged by transients, cost more than CI's budget leaves, so CI studies the 16 cells that are judged by DC (`cells/vddmin.txt`). `make vddmin VDDMIN_LIST=cells/vddmin_flipflops.txt` studies the flip-flops, and each stands on `signoff/pending` with its cost.
+
+The table comes from `make vddmin` of all 19 cells (the flip-flops' list included), run with four jobs on cores 4 to 7 of this machine on 2026-12-21, on this change's tree before its last two fixes. Those fixes do not change the searches: the FO4 measurement now sizes each supply's first window from its neighbours (its delays moved by under 1%, at most at 0.3 V), and a failed dynamic gmin stepping that a fallback completes no longer stops a sample. `make bench` printed the figures. Quantiles are empirical, linear between samples, and a sample censored low counts at 100 mV. Seconds are wall seconds of a sample on one core, the delays under mismatch included. The DC studies took 36.8 single-core minutes together and the three flip-flops 135.6.
+
+| Library | Cell | Judged by | Runs a sample | Seconds a sample | Nominal VDDa mV | VDDa 1% / 50% / 99% mV | Retention / write / swing | Censored low |
+| --- | --- | --- | ---: | ---: | ---: | --- | --- | ---: |
+| hd | `inv_1` | dc | 10.9 | 0.45 | 222 | 206/223/254 | 0 / 0 / 200 | 0 |
+| hd | `inv_8` | dc | 10.8 | 0.66 | 222 | 212/222/232 | 0 / 0 / 200 | 0 |
+| hd | `nand2_1` | dc | 10.9 | 0.64 | 240 | 218/244/276 | 0 / 0 / 200 | 0 |
+| hd | `nand3_1` | dc | 10.9 | 0.91 | 250 | 236/257/292 | 0 / 0 / 200 | 0 |
+| hd | `a21oi_2` | dc | 10.9 | 1.13 | 284 | 270/284/302 | 0 / 0 / 200 | 0 |
+| hd | `mux2i_1` | dc | 10.9 | 1.21 | 284 | 262/286/310 | 0 / 0 / 200 | 0 |
+| hd | `buf_1` | dc | 10.9 | 0.44 | 216 | 198/220/268 | 0 / 0 / 200 | 0 |
+| hd | `conb_1` | dc | 2.0 | 0.27 | 100 | 100/100/100 | 0 / 0 / 0 | 200 |
+| hd | `dfxtp_1` | transient | 10.9 | 6.23 | 268 | 258/288/356 | 94 / 98 / 8 | 0 |
+| hd | `dfrtp_4` | transient | 10.9 | 15.79 | 280 | 264/304/368 | 99 / 84 / 17 | 0 |
+| hdll | `inv_1` | dc | 10.9 | 0.44 | 244 | 226/245/274 | 0 / 0 / 200 | 0 |
+| hdll | `inv_8` | dc | 10.8 | 0.62 | 244 | 236/244/256 | 0 / 0 / 200 | 0 |
+| hdll | `nand2_1` | dc | 10.9 | 0.64 | 264 | 238/266/298 | 0 / 0 / 200 | 0 |
+| hdll | `nand3_1` | dc | 10.9 | 0.78 | 274 | 254/276/304 | 0 / 0 / 200 | 0 |
+| hdll | `a21oi_2` | dc | 10.9 | 1.03 | 248 | 228/246/278 | 0 / 0 / 200 | 0 |
+| hdll | `mux2i_1` | dc | 10.9 | 1.13 | 306 | 290/310/330 | 0 / 0 / 200 | 0 |
+| hdll | `buf_1` | dc | 10.9 | 0.41 | 246 | 226/250/292 | 0 / 0 / 200 | 0 |
+| hdll | `conb_1` | dc | 2.0 | 0.23 | 100 | 100/100/100 | 0 / 0 / 0 | 200 |
+| hdll | `dfrtp_4` | transient | 10.9 | 18.52 | 308 | 284/324/382 | 91 / 103 / 6 | 0 |
+
+Every combinational cell fails by swing alone, because its output settles between 10% and 90% of the supply, and both tie cells pass at 0.10 V in every sample. The flip-flops fail by write and retention in nearly equal parts, mostly in the first window that writes 1 and in the slave latch holding a value while the master takes the other. No sample of either `dfrtp_4` failed first in a window of its clear, though each sample runs them; with the four devices that RESET_B drives made 20 times longer, hd `dfrtp_4` fails at 0.5 V in the window that asserts the clear with the clock inactive (`tests/test_vddmin_bench.py`). The ladder moved the bracket of one sample (hdll `dfrtp_4`), and no sample was censored high. Every VDDa not censored lies between a failing and a passing supply tried in its own session, 2 mV apart.
+
 ## Your own cell list
 
 A cell list is a text file with one cell name a line, without the library prefix, and `#` comments. To characterise your own list, give it to make with the libraries and corners you want:
@@ -218,6 +277,8 @@ A cell of the cell list that a kit does not have (hdll `dfxtp_1`) is a missing t
 ## Benchmark
 
 `make bench` prints, for each cell and corner of the last build, the number of arcs and side states, the number of timing-check tables of a flip-flop, the ngspice runs, the characterisation time, the final grid of each arc and its worst between-point error. A timing-check table counts as one ngspice run, because one session searches all of its points. A missing twin is listed with its reason and no figures. The arc seconds add up the time of each arc's reach and characterisation, each on one core. The wall seconds are those of the cell's two commands, whose arcs can run at the same time.
+
+A second table gives each VDDmin study found in the build: how it was judged, its samples, the transients (or DC solutions) and wall seconds a sample, the shares censored low and high, the samples whose bracket a ladder failure moved, the VDDa quantiles at 1%, 50% and 99%, the count of each cause and the nominal VDDa.
 
 The extracted build costs less than the schematic build before it. Both trees were built at the same time on this machine on 2026-12-21, each in a fresh clone held to two cores of its own with `taskset`, by `make ci JOBS=2` and then `make bench`: commit 6ee7aa3 (extracted netlists) on cores 4 and 5, and commit 767c43e (schematic netlists) on cores 6 and 7, while other work ran on the remaining cores. Arc seconds move by about a fifth with the load of the machine, so only figures from one sitting compare.
 
