@@ -21,7 +21,7 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - CI budget of the VDDmin runs: 170 to 210 single-core minutes as first planned, against 60 minutes on 2 cores.
      - high
      - Bracket of the nominal VDDa plus and minus 64 mV, step from the window, delay under mismatch inside the VDDmin sessions, faults in ``hd.toml`` only.
-     - ``make bench`` prints each VDDmin study's transients and seconds a sample beside the characterisation. The flip-flops' studies did not fit and stand on ``signoff/pending`` (see V4); the faults are not built yet.
+     - ``make bench`` prints each VDDmin study's transients and seconds a sample beside the characterisation. The flip-flops' and the hdll cells' studies did not fit and stand on ``signoff/pending`` (see P5 and V4); the faults are not built yet.
    * - F3
      - The sigma gate as first planned fails a correct build in 27 to 49% of seed sets.
      - high
@@ -236,7 +236,7 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - A flip-flop bench transient costs about 0.47 s, not the 0.17 s the budget assumed, so 200 samples of one flip-flop take 12.6 single-core minutes.
      - high
      - The budget is taken from ``make bench``; where it does not fit, the CI study shrinks to a named fixed subset of cells, never to fewer samples.
-     - ``make bench`` gives each study's seconds a sample. In the study of all 19 cells described under VDDmin samples in the README, hd ``dfxtp_1`` took 6.3 s a sample (20.8 single-core minutes for 200) and hd and hdll ``dfrtp_4`` 15.8 and 18.5 s (52.8 and 61.9 minutes), so CI studies the 16 cells judged by DC, and the three flip-flops stand on ``signoff/pending``.
+     - ``make bench`` gives each study's seconds a sample. In the study of all 19 cells described under VDDmin samples in the README, hd ``dfxtp_1`` took 6.3 s a sample (20.8 single-core minutes for 200) and hd and hdll ``dfrtp_4`` 15.8 and 18.5 s (52.8 and 61.9 minutes), and in a first CI run with the 16 cells judged by DC the unit tests alone took 56 minutes on two cores beside the build, with the hdll part of it still to run, so CI studies the 8 hd cells judged by DC, and the other 11 stand on ``signoff/pending`` with their cost.
    * - P6
      - ``mismatch_factor=0`` does not switch off ``special_nfet_01v8``, whose mismatch answers only to ``MC_MM_SWITCH``.
      - medium
@@ -266,4 +266,4 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - The budget left out the swing fault on ``dfxtp_1`` and the step test, and took a flip-flop sample's cost from an independent bench.
      - medium
      - ``make bench`` gives every study's cost, the closing notes count every test and study, and the CI study shrinks to a named fixed subset if it does not fit.
-     - ``make bench`` prints every study's cost, and the closing note of the samples issue counts the CI run with every test and study. The flip-flops' studies did not fit and stand on ``signoff/pending`` with their cost.
+     - ``make bench`` prints every study's cost, and the closing note of the samples issue counts the CI run with every test and study. The studies that did not fit (the three flip-flops and the hdll cells) stand on ``signoff/pending`` with their cost.

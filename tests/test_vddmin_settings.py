@@ -1,4 +1,4 @@
-# VDDmin against tighter integration settings
+# VDDmin against tighter integration settings, and over a sweep of supplies
 
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -18,9 +18,16 @@ SEEDS = range(1, 21)
 COARSE_DIVISOR = 100
 FINE_DIVISOR = 400
 SEED_AGREEMENT = 0.004
+SEED_SWEEP = [round(0.15 + 0.01 * step, 2) for step in range(36)]
+# the search's VDDa lies above the sweep's highest failing supply by no more than a sweep step
+FOUND_WITHIN = 0.010
 SLACK = 1e-9
 # the seeds run two at a time, one on each core the tests are pinned to
 WORKERS = 2
+
+
+def sweep_text(verdicts):
+    return " ".join(f"{supply:.2f}{'+' if passed else '-'}" for supply, passed in verdicts)
 
 
 def trials_text(result):
@@ -58,46 +65,49 @@ def test_nominal_vdda_holds_with_tighter_settings(hd, tmp_path):
     assert search.steps(tight.vdda) == search.steps(default.vdda)
 
 
-# Mismatch samples at two steps
+# Mismatch samples swept, and searched at two steps
 
-def search_both_steps(design, fo4_path, top, nominal_vdda, seed, folder):
-    """A seed searched at a hundredth and at a four-hundredth of a window, on one circuit in one session."""
+def sweep_and_search(design, fo4_path, top, nominal_vdda, seed, folder):
+    """A seed's sweep, then its search at a hundredth and at a four-hundredth of a window, in one session."""
     start = time.monotonic()
     fo4 = bench.Fo4.read(fo4_path)
     results = {}
     try:
         with bench.Session(folder, "sample") as session:
             session.load(bench.deck(design, seed), f"bench{seed}")
+            sweep = bench.Judge(session, design, fo4, step_divisor=COARSE_DIVISOR)
+            verdicts = [(supply, sweep.run(supply).passed) for supply in SEED_SWEEP]
             for divisor in (COARSE_DIVISOR, FINE_DIVISOR):
                 judge = bench.Judge(session, design, fo4, step_divisor=divisor)
                 results[divisor] = search.search(judge, nominal_vdda, top)
     except Exception as error:
-        # Hand the error to the seed's own test, so that one seed does not stop the others.
-        return seed, error, time.monotonic() - start
-    return seed, results, time.monotonic() - start
+        # Hand the error to the seed's own tests, so that one seed does not stop the others.
+        return seed, error, None, time.monotonic() - start
+    return seed, results, verdicts, time.monotonic() - start
 
 
 @pytest.fixture(scope="module")
-def seed_results(hd, tmp_path_factory):
+def seed_runs(hd, tmp_path_factory):
     folder = tmp_path_factory.mktemp("seeds")
     study = hd.study(CELL, folder / "nominal")
     nominal, _ = samples.nominal(study)
-    print(f"nominal vdda {nominal.vdda:.4f} V ({nominal.cause}); searching seeds {SEEDS[0]} to {SEEDS[-1]}")
+    print(f"nominal vdda {nominal.vdda:.4f} V ({nominal.cause}); sweeping and searching seeds {SEEDS[0]} to "
+          f"{SEEDS[-1]}")
     design = hd.design(CELL, section="tt_mm", transient=True, run_dir=folder / "netlists")
 
     # run the seeds on both cores
     found = {}
     with ProcessPoolExecutor(max_workers=WORKERS) as executor:
-        tasks = [executor.submit(search_both_steps, design, hd.fo4, study.top, nominal.vdda, seed,
+        tasks = [executor.submit(sweep_and_search, design, hd.fo4, study.top, nominal.vdda, seed,
                                  folder / f"seed{seed}") for seed in SEEDS]
         for task in tasks:
-            seed, results, seconds = task.result()
-            found[seed] = results
+            seed, results, verdicts, seconds = task.result()
+            found[seed] = (results, verdicts)
             print(f"  seed {seed} done in {seconds:.1f} s", flush=True)
 
     # print the table
     print(f"{'seed':>4} {'vdda/100':>9} {'vdda/400':>9} {'cause/100':>10} {'cause/400':>10} {'runs':>5} {'runs':>5}")
-    for seed, results in found.items():
+    for seed, (results, _) in found.items():
         if isinstance(results, Exception):
             print(f"{seed:>4} {type(results).__name__}: {results}")
             continue
@@ -108,13 +118,71 @@ def seed_results(hd, tmp_path_factory):
 
 
 @pytest.mark.parametrize("seed", SEEDS)
-def test_seed_vdda_holds_with_a_finer_step(seed_results, seed):
-    if isinstance(seed_results[seed], Exception):
-        raise seed_results[seed]
-    coarse, fine = seed_results[seed][COARSE_DIVISOR], seed_results[seed][FINE_DIVISOR]
+def test_seed_vdda_holds_with_a_finer_step(seed_runs, seed):
+    results, _ = seed_runs[seed]
+    if isinstance(results, Exception):
+        raise results
+    coarse, fine = results[COARSE_DIVISOR], results[FINE_DIVISOR]
     for divisor, result in ((COARSE_DIVISOR, coarse), (FINE_DIVISOR, fine)):
         print(f"seed {seed}, step a {divisor}th of a window: vdda {result.vdda:.4f} V ({result.cause}, "
               f"censored {result.censored!r}, {len(result.trials)} runs)")
         print(f"  {trials_text(result)}")
     print(f"compare vdda {fine.vdda:.4f} V with {coarse.vdda:.4f} V within {SEED_AGREEMENT * 1000:.0f} mV")
     assert abs(fine.vdda - coarse.vdda) <= SEED_AGREEMENT + SLACK
+
+
+# Pass and fail over a sweep of each seed
+
+def monotonic(verdicts):
+    """Whether no supply passes below a failing one."""
+    failing = [index for index, (_, passed) in enumerate(verdicts) if not passed]
+    return not any(passed for _, passed in verdicts[:max(failing, default=0)])
+
+
+def highest_failing(verdicts):
+    failing = [supply for supply, passed in verdicts if not passed]
+    return max(failing) if failing else None
+
+
+def found_by_search(verdicts, result):
+    highest = highest_failing(verdicts)
+    return highest is not None and highest < result.vdda <= highest + FOUND_WITHIN + SLACK
+
+
+def test_search_finds_the_highest_failure_of_a_non_monotonic_seed(seed_runs):
+    bent, errors = [], {}
+    for seed, (results, verdicts) in seed_runs.items():
+        if isinstance(results, Exception):
+            errors[seed] = f"{type(results).__name__}: {results}"
+            print(f"seed {seed}: {errors[seed]}")
+            continue
+        result = results[COARSE_DIVISOR]
+        highest = highest_failing(verdicts)
+        print(f"seed {seed}: search vdda {result.vdda:.4f} V ({result.cause}, {result.ladder_moves} ladder moves, "
+              f"{len(result.trials)} runs), highest failing sweep supply {highest}")
+        print(f"  sweep {sweep_text(verdicts)}")
+        if not monotonic(verdicts):
+            bent.append(seed)
+    missed = [seed for seed in bent if not found_by_search(seed_runs[seed][1], seed_runs[seed][0][COARSE_DIVISOR])]
+    print(f"{len(bent)} of {len(seed_runs)} seeds not monotonic {bent}; the search stayed below the highest "
+          f"failure of {len(missed)} {missed}; {len(errors)} seeds stopped on an error {sorted(errors)}")
+    assert errors == {}
+    assert missed == []
+
+
+# A monotonic seed's search must meet the same bound, so every seed is held to it.
+def test_every_seed_search_lies_just_above_its_highest_sweep_failure(seed_runs):
+    apart = []
+    for seed, (results, verdicts) in seed_runs.items():
+        if isinstance(results, Exception):
+            print(f"seed {seed}: {type(results).__name__}: {results}")
+            apart.append(seed)
+            continue
+        result = results[COARSE_DIVISOR]
+        highest = highest_failing(verdicts)
+        print(f"seed {seed}: compare vdda {result.vdda:.4f} V with the highest failing sweep supply {highest} V, "
+              f"above it by no more than {FOUND_WITHIN * 1000:.0f} mV")
+        if not found_by_search(verdicts, result):
+            apart.append(seed)
+    print(f"{len(apart)} of {len(seed_runs)} seeds apart from their sweep {apart}")
+    assert apart == []

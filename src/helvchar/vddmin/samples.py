@@ -109,8 +109,8 @@ def _highest_failing(result):
 
 
 def _sample_task(arguments):
-    study, nominal_vdda, seed = arguments
-    return run_sample(study, nominal_vdda, seed)
+    study, nominal_vdda, seed, design = arguments
+    return run_sample(study, nominal_vdda, seed, design)
 
 
 def commit():
@@ -142,7 +142,8 @@ def run_study(study: Study, seeds, out, executor=None, jobs=1):
     executor = executor or ProcessPoolExecutor(max_workers=jobs)
     rows = []
     try:
-        tasks = [(study, result.vdda, seed) for seed in seeds]
+        # every sample reads the run netlists written here, which a worker writing them again would tear
+        tasks = [(study, result.vdda, seed, design) for seed in seeds]
         for done, row in enumerate(executor.map(_sample_task, tasks), start=1):
             rows.append(row)
             if done % 20 == 0 or done == len(tasks):

@@ -195,9 +195,9 @@ A cell whose view has no `ff`, latch, `statetable` or three-state output holds n
 
 **Search.** Each sample is one ngspice session in pipe mode. The bench is loaded once with the sample's seed, and every supply is set with `alter`, which keeps the sample's mismatch. The search starts from the nominal VDDa plus and minus 64 mV, moves the bracket by its width where an end does not bracket, halves it to 2 mV, and then tries 16, 32 and 64 mV above the result. A failure on that ladder moves the bracket above it and the search goes on. After the search the same session loads a second circuit that holds the cell alone, with ideal ramps and a load capacitor, and runs each arc at its table's middle point at 0.9 and 1.8 V. The cell comes first in both circuits, so it draws the same mismatch in both. `helvchar vddmin` runs the samples on a `concurrent.futures` executor (a local process pool by default), one run folder a worker.
 
-**CI sample.** The 200 samples of the three flip-flops, judged by transients, cost more than CI's budget leaves, so CI studies the 16 cells that are judged by DC (`cells/vddmin.txt`). `make vddmin VDDMIN_LIST=cells/vddmin_flipflops.txt` studies the flip-flops, and each stands on `signoff/pending` with its cost.
+**CI sample.** The study of every cell of the CI sample does not fit in CI's budget beside the characterisation and the tests. The three flip-flops, judged by transients, cost 135.6 single-core minutes for their 200 samples each, and in a first CI run with all 16 cells judged by DC (commit 76b08b7, two cores), the unit tests alone ended after 56 minutes beside the build, with the hdll characterisation and studies still to run. That run was stopped there, after one test had failed on a bug that the next commit mends. CI therefore studies the 8 hd cells judged by DC (`cells/vddmin.txt`). `make vddmin VDDMIN_LIST=cells/vddmin_outside_ci.txt` studies the other 11, and each stands on `signoff/pending` with its cost.
 
-The table comes from `make vddmin` of all 19 cells (the flip-flops' list included), run with four jobs on cores 4 to 7 of this machine on 2026-12-21, on this change's tree before its last two fixes. Those fixes do not change the searches: the FO4 measurement now sizes each supply's first window from its neighbours (its delays moved by under 1%, at most at 0.3 V), and a failed dynamic gmin stepping that a fallback completes no longer stops a sample. `make bench` printed the figures. Quantiles are empirical, linear between samples, and a sample censored low counts at 100 mV. Seconds are wall seconds of a sample on one core, the delays under mismatch included. The DC studies took 36.8 single-core minutes together and the three flip-flops 135.6.
+The table comes from `make vddmin` of all 19 cells (both lists), run with four jobs on cores 4 to 7 of this machine on 2026-12-21, on this change's tree before its last two fixes. Those fixes do not change the searches: the FO4 measurement now sizes each supply's first window from its neighbours (its delays moved by under 1%, at most at 0.3 V), and a failed dynamic gmin stepping that a fallback completes no longer stops a sample. `make bench` printed the figures. Quantiles are empirical, linear between samples, and a sample censored low counts at 100 mV. Seconds are wall seconds of a sample on one core, the delays under mismatch included. The DC studies took 36.8 single-core minutes together and the three flip-flops 135.6.
 
 | Library | Cell | Judged by | Runs a sample | Seconds a sample | Nominal VDDa mV | VDDa 1% / 50% / 99% mV | Retention / write / swing | Censored low |
 | --- | --- | --- | ---: | ---: | ---: | --- | --- | ---: |
