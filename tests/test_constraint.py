@@ -204,6 +204,23 @@ def test_offset_moves_the_constrained_pin_against_the_clock(kind, table, pin, si
         assert (levels[-1] > levels[-2]) == rising
 
 
+@pytest.mark.parametrize("table, stored_level", [("rise_constraint", 0.0), ("fall_constraint", VDD)])
+@pytest.mark.parametrize("slew_ns", [0.01, 1.5])
+def test_hold_data_is_set_up_a_bracket_and_a_settling_time_before_the_edge(table, stored_level, slew_ns):
+    # plan() below runs with a settling time of 0.3 ns after a clock edge at the table's slew
+    settle = 0.3 * NS
+    trial = plan("hold_rising", table, slew=slew_ns * NS, constrained=slew_ns * NS)
+    width = 2 * THRESHOLDS.ramp(slew_ns * NS, "rise") + 1.5 * settle
+    for x in (trial.fail_end, trial.pass_end):
+        moved = crossing(trial.sources["D"], x, 0.0, VDD / 2)
+        levels = [float(level) for _, level in trial.sources["D"].rendered()]
+        margin = trial.reference - moved
+        print(f"hold {table} at {slew_ns} ns, x={x:.4g}: D takes {levels[2]} V {margin / NS:.4f} ns before the edge, "
+              f"bracket {width / NS:.4f} ns and settling 0.3 ns")
+        assert levels[2] == stored_level
+        assert margin >= width + settle - 1e-15
+
+
 @pytest.mark.parametrize("width_ns", [1.2, 0.9, 0.4, 0.05])
 @pytest.mark.parametrize("table, pin, first", [("rise_constraint", "CLK", "rise"), ("fall_constraint", "CLK", "fall"),
                                               ("fall_constraint", "RESET_B", "fall")])

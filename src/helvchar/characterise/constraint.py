@@ -175,7 +175,10 @@ def plan(check: Check, storage: Storage, output, thresholds, vdd, related_slew, 
             first_pulse()
             data_source.edge(Linear(written), fast[_edge(data_old)], data_old)
             ready = written + ramp_fast
-            reference = ready + max(width / 2 + (1 + share) * pin_ramp, share * related["rise"])
+            # Set the old value up a setup bracket and a settling time before the edge. With less, at the
+            # smallest slews, the setup of the old value also pushes clock-to-Q out and so shifts the hold.
+            set_up = written + share * ramp_fast + width + settle
+            reference = max(ready + max(width / 2 + (1 + share) * pin_ramp, share * related["rise"]), set_up)
             data_source.edge(Linear(reference - share * pin_ramp, 1.0), pin_ramp, data_new)
             fail_end = -width / 2
         clock.edge(Linear(reference - share * related["rise"]), related["rise"], 1)
