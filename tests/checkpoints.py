@@ -32,7 +32,7 @@ POINTS = [
     ("min_pulse_width", "RESET_B", "fall_constraint", "p1_0_1"),
 ]
 
-# points of the CI build at commit dbc4236 where plain halving and the bracketed search wrote different values
+# points whose pass and fail change more than once over a scan around the first passing value
 MISSES = [
     ("hdll", "dfrtp_4", "hold_rising", "D", "rise_constraint", "p1_1_1"),
     ("hd", "dfxtp_1", "setup_rising", "D", "fall_constraint", "p1_2_1"),
@@ -125,7 +125,7 @@ def one_point(check, key):
 
 
 def search(bench, storage, check, degrade, work, label, steps=constraint.STEPS,
-           step_divisor=constraint.STEP_DIVISOR, bracketed=False, short="hd", name=CELL):
+           step_divisor=None, bracketed=False, short="hd", name=CELL):
     """{point key: limit} and the number of transients of a search of the check's points."""
     case, settle = load_case(short, name)
     limits, _, _, transients = constraint.search_points(bench, check, storage, "Q", case["load_f"],
@@ -136,7 +136,7 @@ def search(bench, storage, check, degrade, work, label, steps=constraint.STEPS,
 
 
 def grid_scan(bench, storage, check, key, degrade, work, label, limit, steps=constraint.STEPS,
-              step_divisor=constraint.STEP_DIVISOR, reach=64, short="hd", name=CELL):
+              step_divisor=None, reach=64, short="hd", name=CELL):
     """Pass and fail at the grid values from reach cells below a limit to reach cells above it."""
     case, settle = load_case(short, name)
     points, _ = constraint._points(bench, check, storage, "Q", case["data_slew_s"], settle, step_divisor)

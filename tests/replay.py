@@ -68,7 +68,7 @@ def _scans(bench, storage, check, i, j, stored_values, limits, degrade, load, da
     """Pass and fail over reach grid cells either side of the lower of the two values, each stored value."""
     point = constraint.Check(check.timing_type, check.pin, check.related_pin, check.table, [check.related_slews[i]],
                              None if check.constrained_slews is None else [check.constrained_slews[j]])
-    points, _ = constraint._points(bench, point, storage, "Q", data_slew, settle, constraint.STEP_DIVISOR)
+    points, _ = constraint._points(bench, point, storage, "Q", data_slew, settle)
     lines = []
     for _, _, stored, _, trial, _ in points:
         values, width = grid_values(trial, low, reach)

@@ -344,3 +344,20 @@ def test_a_scan_reads_each_value_and_fails_when_its_generous_end_fails(monkeypat
         "s1_ok 1", "s1_ok yes"))
     with pytest.raises(spice.SimulationError, match="not a number"):
         constraint.scan_check(*arguments, {"p0_0_1": values})
+
+
+@pytest.mark.parametrize("kind, table, pin, divisor", [
+    ("hold_rising", "rise_constraint", "D", 400), ("hold_rising", "fall_constraint", "D", 400),
+    ("setup_rising", "rise_constraint", "D", 100), ("recovery_rising", "rise_constraint", "RESET_B", 100),
+    ("removal_rising", "rise_constraint", "RESET_B", 100), ("min_pulse_width", "fall_constraint", "CLK", 100)])
+def test_hold_tables_take_a_finer_step(kind, table, pin, divisor):
+    check = constraint.Check(kind, pin, pin if kind == "min_pulse_width" else "CLK", table, [0.5 * NS],
+                             None if kind == "min_pulse_width" else [0.5 * NS])
+    bench = comb.Bench("cell", [], {}, None, None, "tt_025C_1v80", VDD, 25.0, THRESHOLDS)
+    points, _ = constraint._points(bench, check, STORAGE, "Q", 0.01 * NS, lambda pin, slew: 0.3 * NS)
+    steps = [step for *_, step in points]
+    print(f"{kind} {table}: largest step {steps[0] / NS:.6g} ns of a 0.3 ns settling time")
+    assert steps == pytest.approx([0.3 * NS / divisor] * len(steps))
+    # an explicit divisor still wins
+    points, _ = constraint._points(bench, check, STORAGE, "Q", 0.01 * NS, lambda pin, slew: 0.3 * NS, 50)
+    assert [step for *_, step in points] == pytest.approx([0.3 * NS / 50] * len(points))

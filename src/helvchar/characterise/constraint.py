@@ -15,6 +15,10 @@ T0 = 10e-12
 # Largest time step, as a share of the settling time. Check transients take about this step throughout, and
 # at a fiftieth two of six scanned points of hd dfrtp_4 at 0.9 V passed inside a failing band.
 STEP_DIVISOR = 100
+# Hold tables take a four-hundredth. At a hundredth, hold points of all three flip-flops at 0.9 V lay up to 76 ps
+# (up to 20 ps where the hold is near zero) from a direct search with a much finer step, and agreed at a
+# four-hundredth.
+HOLD_STEP_DIVISOR = 400
 # Deck vectors of the bisected value and the pulse apex. ngspice reads a vector before a node of the same
 # name, case aside, so every deck name carries a prefix that no kit pin starts with.
 OFFSET = "hv_x"
@@ -353,11 +357,16 @@ def read_results(values, key, deck_path, judge="capture"):
     return found
 
 
-def _points(bench, check, storage, output, data_slew, settle, step_divisor):
+def step_divisor_of(check: Check):
+    return HOLD_STEP_DIVISOR if check.timing_type == "hold_rising" else STEP_DIVISOR
+
+
+def _points(bench, check, storage, output, data_slew, settle, step_divisor=None):
     """(i, j, stored, note, trial, step) of every point of a table.
 
-    A clock pulse is searched for storing 1 and for storing 0.
+    A clock pulse is searched for storing 1 and for storing 0. Without step_divisor, the check's own is taken.
     """
+    step_divisor = step_divisor or step_divisor_of(check)
     stored_values = (1, 0) if check.timing_type == "min_pulse_width" and check.pin == storage.clock else (1,)
     points = []
     index_2 = check.constrained_slews or [None]
@@ -380,7 +389,7 @@ def _key(i, j, stored):
 
 
 def search_points(bench: comb.Bench, check: Check, storage: Storage, output, load, data_slew, settle, run_dir,
-                  label, steps=STEPS, degrade=10.0, step_divisor=STEP_DIVISOR, bracketed=True):
+                  label, steps=STEPS, degrade=10.0, step_divisor=None, bracketed=True):
     """Search every point of one constraint table in one session.
 
     Returns {point key: limit}, the stored values searched, the resolution and the number of transients.
@@ -412,7 +421,7 @@ def search_points(bench: comb.Bench, check: Check, storage: Storage, output, loa
 
 
 def run_check(bench: comb.Bench, check: Check, storage: Storage, output, load, data_slew, settle, run_dir, label,
-              steps=STEPS, degrade=10.0, step_divisor=STEP_DIVISOR, bracketed=True):
+              steps=STEPS, degrade=10.0, step_divisor=None, bracketed=True):
     """One constraint table: its values, resolution and number of transients.
 
     A clock pulse table holds the wider of the two stored values.
@@ -429,7 +438,7 @@ def run_check(bench: comb.Bench, check: Check, storage: Storage, output, load, d
 
 
 def scan_check(bench: comb.Bench, check: Check, storage: Storage, output, load, data_slew, settle, run_dir, label,
-               scans, degrade=10.0, step_divisor=STEP_DIVISOR):
+               scans, degrade=10.0, step_divisor=None):
     """Pass or fail and the judged value at each given value of some points of a table, in one session.
 
     scans: {point key: values}. Returns {point key: (reference, [(value, passed, judged)])}.
