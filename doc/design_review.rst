@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, N7 when the default build was tried on a fresh clone, and N8, N10 and N11 while the flip-flops were added, and N12 and N13 when the CI sample was first built from extracted netlists, each with the run named in its row. N9 is a start-up case that the flip-flop work was asked to cover, not one seen in a run. H1 is the finding of a build of the CI sample at shipped corners that the project had not used, judged by ``signoff run``. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. X1 to X5 are the cases of a review, by reading only, of the change to netlists extracted by ``signoff extract``; X1 did not hold for the project as built, and each row names the test or run that now covers it. B1 to B4 are the cases of a review, by reading and with small make flows shaped like the Makefile, of the change that builds every cell of a list that can be built and lists the rest. R1 to R5 are the cases of a review, by reading only, of the timing-check, settled-tail and model-release findings. R4 and R5 came with the repair that settled the cause of hdll ``dfrtp_4``'s clock-to-Q, and R1 to R3 with the timing-check repair. P3 to P9 are findings of a pilot of the VDDmin method, built apart from the project, and V2 to V4 cases of a review, by reading only, of the VDDmin changes that came with extracted netlists. They came with the VDDmin samples (P1, P2, P7, V1 and V5 belong to the fit and are not built yet), and each names the test or run in the project that now covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, N7 when the default build was tried on a fresh clone, and N8, N10 and N11 while the flip-flops were added, and N12 and N13 when the CI sample was first built from extracted netlists, each with the run named in its row. N9 is a start-up case that the flip-flop work was asked to cover, not one seen in a run. H1 is the finding of a build of the CI sample at shipped corners that the project had not used, judged by ``signoff run``. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. X1 to X5 are the cases of a review, by reading only, of the change to netlists extracted by ``signoff extract``; X1 did not hold for the project as built, and each row names the test or run that now covers it. B1 to B4 are the cases of a review, by reading and with small make flows shaped like the Makefile, of the change that builds every cell of a list that can be built and lists the rest. R1 to R5 are the cases of a review, by reading only, of the timing-check, settled-tail and model-release findings. R4 and R5 came with the repair that settled the cause of hdll ``dfrtp_4``'s clock-to-Q, and R1 to R3 with the timing-check repair. P3 to P9 are findings of a pilot of the VDDmin method, built apart from the project, and V2 to V4 cases of a review, by reading only, of the VDDmin changes that came with extracted netlists. They came with the VDDmin samples (P1, P2, P7, V1 and V5 belong to the fit and are not built yet), and each names the test or run in the project that now covers it. T1 came from direct hold searches. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ Findings F1 to F11 are those of the design review that came with the architectur
    * - R1
      - Making every timing-check step fine enough for pass and fail to change once costs more than both levers save. The check transients are limited by their largest step, the judged delay jumps 57 times further than one resolution step moves it at the non-monotone point, and a factor of 4 in check cost already eats the 26% and 27% savings.
      - high
-     - Both choices were measured at six points of hd ``dfrtp_4`` at 0.9 V (the README's Timing-check resolution). Fewer halvings (9 to 12) still wrote the clock pulse's 9370.66 ps from inside its failing band. A largest step of a hundredth of the settling time, in place of a fiftieth, made every scan change once for 1.7 times the searches' CPU, and the checks now take it. It does not resolve every point: searched again by plain halving, seven entries of the CI build at 0.9 V (two of hd ``dfxtp_1``, five of hdll ``dfrtp_4``) came out 5 to 31 ps from the bracketed search's, with failing bands a few grid cells above the first pass. They stand on ``signoff/pending``. With the stops and the bracketed search, the CI sample's characterisation went from 79.7 to 63.5 minutes (20%) and hd ``dfrtp_4`` at 0.9 V from 767.9 to 591.5 s (23%) in a side-by-side ``make bench`` with 6ee7aa3; hd ``dfxtp_1`` at 1.8 V, with no clear arcs to shorten, went from 200.3 to 228.3 s.
+     - Both choices were measured at six points of hd ``dfrtp_4`` at 0.9 V (the README's Timing-check resolution). Fewer halvings (9 to 12) still wrote the clock pulse's 9370.66 ps from inside its failing band. A largest step of a hundredth of the settling time, in place of a fiftieth, made every scan change once for 1.7 times the searches' CPU, and the checks now take it (the hold tables a four-hundredth, T1). It does not resolve every point: searched again by plain halving, four entries at 0.9 V of the build that made the samples in ``lib/`` (two each of hd ``dfxtp_1`` and hdll ``dfrtp_4``) came out 5 to 31 ps from the bracketed search's, with failing bands a few grid cells above the first pass. They stand on ``signoff/pending``. With the stops and the bracketed search, the CI sample's characterisation went from 79.7 to 63.5 minutes (20%) and hd ``dfrtp_4`` at 0.9 V from 767.9 to 591.5 s (23%) in a side-by-side ``make bench`` with 6ee7aa3; hd ``dfxtp_1`` at 1.8 V, with no clear arcs to shorten, went from 200.3 to 228.3 s.
      - ``tests/test_check_resolution.py`` at the six points, and one listed miss each of hd ``dfxtp_1`` and hdll ``dfrtp_4``; ``tests/checkpoints.py measure`` for the table of both choices; ``tests/replay.py`` for the plain-halving re-run of the CI build; ``make bench`` of this tree beside 6ee7aa3 in one sitting.
    * - R2
      - A scan of 40 resolution steps around the value that the bracketed search writes (9412.29 ps) no longer reaches the passing widths at 9370 to 9375 ps, so the known non-monotone point would pass the test.
@@ -267,3 +267,8 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - medium
      - ``make bench`` gives every study's cost, the closing notes count every test and study, and the CI study shrinks to a named fixed subset if it does not fit.
      - ``make bench`` prints every study's cost, and the closing note of the samples issue counts the CI run with every test and study. The studies that did not fit (the three flip-flops and the hdll cells) stand on ``signoff/pending`` with their cost.
+   * - T1
+     - At 0.01 ns slews the hold bench set D up 0.4 ns early, and hd ``dfxtp_1`` hold rise missed direct searches by 5.4 and 55 ps.
+     - high
+     - D set up one settling time past the setup bracket; step 1/400.
+     - ``tests/test_independent_hold.py``

@@ -32,9 +32,13 @@ POINTS = [
     ("min_pulse_width", "RESET_B", "fall_constraint", "p1_0_1"),
 ]
 
+# a hold point of hdll dfrtp_4, whose scan changed three times at a hundredth of the settling time
+OTHER_POINTS = [
+    ("hdll", "dfrtp_4", "hold_rising", "D", "rise_constraint", "p1_1_1"),
+]
+
 # points whose pass and fail change more than once over a scan around the first passing value
 MISSES = [
-    ("hdll", "dfrtp_4", "hold_rising", "D", "rise_constraint", "p1_1_1"),
     ("hd", "dfxtp_1", "setup_rising", "D", "fall_constraint", "p1_2_1"),
 ]
 

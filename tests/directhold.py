@@ -31,10 +31,10 @@ FF = 1e-15
 # Time the data stands at the value that the measured edge stores, before the clock starts to rise. The
 # first clock pulse, the clock's low time and the bracket scale with it as well. It is several times the
 # setup time and at least four times the clock-to-Q of all three flip-flops at its supply.
-BASES = {1.8: 4 * NS, 0.9: 60 * NS}
+BASES = {1.8: 4 * NS, 0.9: 100 * NS}
 # largest time step, and the bracket width at which the search stops, as shares of that time
 STEP_SHARE = 1 / 10000
-RESOLUTION_SHARE = 1 / 40000
+RESOLUTION_SHARE = 1 / 80000
 # the kit's violation_delay_degrade_pct, and the rail band of the output at the end
 DEGRADE = 0.10
 RAIL = 0.10
@@ -180,7 +180,7 @@ class Bench:
                 (back - ramp / 2, new), (back + ramp / 2, old)]
 
 
-def deck(bench: Bench, x, short, name, include, netlist, load):
+def deck(bench: Bench, x, short, name, include, netlist, load, step):
     full = library(short).cell(name)
     found = re.search(rf"^\.subckt\s+{full}\s+(.*)$", Path(netlist).read_text(), re.M | re.I)
     if not found:
@@ -205,7 +205,7 @@ VNB VNB 0 0
 VD D 0 PWL({pwl(bench.data(x))})
 XDUT {" ".join(ports)} {full}
 CLOAD Q 0 {load:.6e}
-.tran {bench.step:.3e} {bench.stop:.6e} 0 {bench.step:.3e}
+.tran {step:.4e} {bench.stop:.9e} 0 {step:.4e}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -251,13 +251,23 @@ def judge(times, q, bench: Bench, reference=None):
 
 
 def simulate(bench: Bench, x, short, name, include, netlist, load, folder):
-    plainspice.run(folder, deck(bench, x, short, name, include, netlist, load))
-    waves = Path(folder) / "waves.txt"
-    if not waves.is_file():
-        raise DirectError(f"{folder}/deck.sp: ngspice wrote no waves.txt")
-    data = np.loadtxt(waves, skiprows=1)
-    waves.unlink()
-    return data[:, 0], data[:, 1]
+    """Times and Q of one transient that ran to its end.
+
+    Where ngspice aborts with a time step too small at a source corner, the run is made once more with a
+    largest step 10% shorter. Such aborts came where the steps met a corner within a rounding error.
+    """
+    for step in (bench.step, 0.9 * bench.step):
+        output = plainspice.run(folder, deck(bench, x, short, name, include, netlist, load, step))
+        waves = Path(folder) / "waves.txt"
+        if not waves.is_file():
+            raise DirectError(f"{folder}/deck.sp: ngspice wrote no waves.txt")
+        data = np.loadtxt(waves, skiprows=1, ndmin=2)
+        waves.unlink()
+        if "Timestep too small" not in output and data[-1, 0] >= bench.stop - step:
+            return data[:, 0], data[:, 1]
+        print(f"{folder}/deck.sp: ngspice stopped at {data[-1, 0]:.9e} s of {bench.stop:.9e} s with a largest step "
+              f"of {step:.4e} s")
+    raise DirectError(f"{folder}/deck.sp: ngspice stopped before the end of the transient with both steps")
 
 
 def make_bench(point: Point):
@@ -310,9 +320,12 @@ def bound(direct):
 def _compare(args):
     point, library_path, include, netlist, folder = args
     started = time.perf_counter()
-    direct, reference, runs = search(point, include, netlist, folder, log=lambda text: None)
-    table = written_value(library_path, point)
-    return point, table, direct, reference, runs, time.perf_counter() - started
+    try:
+        direct, reference, runs = search(point, include, netlist, folder, log=lambda text: None)
+        table = written_value(library_path, point)
+    except DirectError as error:
+        return point, error, time.perf_counter() - started
+    return point, (table, direct, reference, runs), time.perf_counter() - started
 
 
 def main(argv=None):
@@ -341,15 +354,21 @@ def main(argv=None):
     print(f"directhold: {len(tasks)} points on {args.jobs} workers")
     misses = 0
     with ProcessPoolExecutor(args.jobs) as pool:
-        for point, table, direct, reference, runs, seconds in pool.map(_compare, tasks):
+        for point, found, seconds in pool.map(_compare, tasks):
+            name = (f"{point.short} {point.name} {point.corner} {point.table} CLK {point.clock_slew / NS:g} D "
+                    f"{point.data_slew / NS:g}")
+            if isinstance(found, DirectError):
+                misses += 1
+                print(f"{name}: FAILED: {found}", flush=True)
+                continue
+            table, direct, reference, runs = found
             error = table - direct
             missed = abs(error) > bound(direct)
             misses += missed
-            print(f"{point.short} {point.name} {point.corner} {point.table} CLK {point.clock_slew / NS:g} D "
-                  f"{point.data_slew / NS:g}: table {table / PS:9.2f} ps, direct {direct / PS:9.2f} ps, error "
-                  f"{error / PS:+7.2f} ps ({100 * error / abs(direct):+.1f}%), bound {bound(direct) / PS:.2f} ps"
-                  f"{'  MISS' if missed else ''} ({runs} runs, {seconds:.0f} s)", flush=True)
-    print(f"directhold: {misses} of {len(tasks)} points outside the bound")
+            print(f"{name}: table {table / PS:9.2f} ps, direct {direct / PS:9.2f} ps, error {error / PS:+7.2f} ps "
+                  f"({100 * error / abs(direct):+.1f}%), bound {bound(direct) / PS:.2f} ps{'  MISS' if missed else ''} "
+                  f"(clock-to-Q {reference / PS:.1f} ps, {runs} runs, {seconds:.0f} s)", flush=True)
+    print(f"directhold: {misses} of {len(tasks)} points outside the bound or not searched")
     return 1 if misses else 0
 
 

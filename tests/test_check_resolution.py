@@ -37,11 +37,12 @@ def neighbourhood(check, key):
                             None if check.constrained_slews is None else check.constrained_slews[:j + 1])
 
 
-# Points of the CI build whose values plain halving and the bracketed search set apart, listed on
-# signoff/pending; each fails as long as its scan changes more than once.
-LISTED_MISS = pytest.mark.xfail(strict=True, reason="listed miss: a narrow failing band above the first passing "
-                                                    "value (signoff/pending, helvchar:checks rows)")
+# Points whose scans change more than once, listed on signoff/pending; each fails as long as that holds.
+LISTED_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                reason="listed miss: a narrow failing band above the first passing value "
+                                       "(signoff/pending, helvchar:checks rows)")
 CASES = ([pytest.param("hd", "dfrtp_4", *point, id="_".join(("hd_dfrtp_4",) + point)) for point in checkpoints.POINTS]
+         + [pytest.param(*point, id="_".join(point)) for point in checkpoints.OTHER_POINTS]
          + [pytest.param(*point, id="_".join(point), marks=LISTED_MISS) for point in checkpoints.MISSES])
 
 

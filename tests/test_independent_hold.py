@@ -14,13 +14,16 @@ from netlists import extracted_cell
 ROOT = Path(__file__).resolve().parents[1]
 
 LISTED_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
-                                reason="listed miss: the hold bench sets the data up too briefly before the edge "
-                                       "(signoff/pending, helvchar:checks:hold_setup)")
+                                reason="listed miss: 3.5 ps pessimistic against a 2 ps bound (signoff/pending, "
+                                       "helvchar:checks:sky130_fd_sc_hd__dfrtp_4/tt_025C_0v90/hold_rising)")
 
-# the smallest slews, where the data's set-up before the edge is shortest
-CASES = [pytest.param("hd", "dfxtp_1", corner, "rise_constraint", 0.01, 0.01, id=f"hd_dfxtp_1_{corner}_rise_0.01_0.01",
-                      marks=LISTED_MISS)
-         for corner in ("tt_025C_1v80", "tt_025C_0v90")]
+# the smallest slews, where the data's set-up before the edge is shortest, and the one point of the three
+# flip-flops that misses
+CASES = [pytest.param("hd", "dfxtp_1", "tt_025C_1v80", "rise_constraint", 0.01, 0.01, id="hd_dfxtp_1_1v80_rise"),
+         pytest.param("hd", "dfxtp_1", "tt_025C_0v90", "rise_constraint", 0.01, 0.01, id="hd_dfxtp_1_0v90_rise"),
+         pytest.param("hdll", "dfrtp_4", "tt_025C_1v80", "rise_constraint", 0.01, 0.01, id="hdll_dfrtp_4_1v80_rise"),
+         pytest.param("hd", "dfrtp_4", "tt_025C_0v90", "fall_constraint", 1.5, 0.5, id="hd_dfrtp_4_0v90_fall",
+                      marks=LISTED_MISS)]
 
 
 @pytest.fixture(scope="module")
@@ -45,6 +48,13 @@ def test_written_hold_agrees_with_a_direct_search(work, include, short, name, co
           f"{written / PS:.2f} ps, direct {direct / PS:.2f} ps, error {error / PS:+.2f} ps "
           f"({100 * error / abs(direct):+.1f}%), bound {directhold.bound(direct) / PS:.2f} ps")
     assert abs(error) <= directhold.bound(direct)
+
+    # check the other edge's table would be caught in place of this one
+    other = "fall_constraint" if table == "rise_constraint" else "rise_constraint"
+    swapped = directhold.written_value(ROOT / "lib" / f"sky130_fd_sc_{short}__{corner}.lib",
+                                       Point(short, name, corner, other, clock_ns * NS, data_ns * NS))
+    print(f"{short} {name} {corner} hold_rising {other} at the same slews: written {swapped / PS:.2f} ps")
+    assert abs(swapped - direct) > directhold.bound(direct)
 
 
 # Judge and bound on scripted waveforms
@@ -129,3 +139,27 @@ def test_a_missing_library_or_cell_fails(tmp_path):
     off_grid = Point("hd", "dfxtp_1", "tt_025C_1v80", "rise_constraint", 0.02 * NS, 0.01 * NS)
     with pytest.raises(DirectError, match="no slew"):
         directhold.written_value(ROOT / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib", off_grid)
+
+
+@pytest.mark.parametrize("ended_at_share, output, raises", [(1.0, "", False), (0.9999, "", True),
+                                                            (1.0, "doAnalyses: TRAN:  Timestep too small", True)])
+def test_a_transient_that_stops_short_is_run_again_and_then_fails(monkeypatch, tmp_path, ended_at_share, output,
+                                                                  raises):
+    bench = directhold.Bench(1.8, 4 * NS, 0.01 * NS, 0.01 * NS, 0)
+    steps = []
+
+    def run(folder, deck):
+        steps.append(float(deck.split(".tran ")[1].split()[0]))
+        (folder / "waves.txt").write_text(f"time v(q)\n0 1.8\n{ended_at_share * bench.stop:.9e} 0\n")
+        return output
+
+    monkeypatch.setattr(directhold.plainspice, "run", run)
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q\n.ends\n")
+    if raises:
+        with pytest.raises(DirectError, match="before the end of the transient"):
+            directhold.simulate(bench, 0.0, "hd", "dfxtp_1", "models.spice", netlist, 9 * 1e-15, tmp_path)
+        assert steps == pytest.approx([bench.step, 0.9 * bench.step], rel=1e-3)
+    else:
+        times, _ = directhold.simulate(bench, 0.0, "hd", "dfxtp_1", "models.spice", netlist, 9 * 1e-15, tmp_path)
+        assert times[-1] == pytest.approx(bench.stop) and len(steps) == 1

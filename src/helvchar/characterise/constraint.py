@@ -15,9 +15,8 @@ T0 = 10e-12
 # Largest time step, as a share of the settling time. Check transients take about this step throughout, and
 # at a fiftieth two of six scanned points of hd dfrtp_4 at 0.9 V passed inside a failing band.
 STEP_DIVISOR = 100
-# Hold tables take a four-hundredth. At a hundredth, hold points of all three flip-flops at 0.9 V lay up to 76 ps
-# (up to 20 ps where the hold is near zero) from a direct search with a much finer step, and agreed at a
-# four-hundredth.
+# Hold tables take a four-hundredth. At a hundredth, hold entries of all three flip-flops at 0.9 V lay up to
+# 76 ps from a direct search with a much finer step.
 HOLD_STEP_DIVISOR = 400
 # Deck vectors of the bisected value and the pulse apex. ngspice reads a vector before a node of the same
 # name, case aside, so every deck name carries a prefix that no kit pin starts with.

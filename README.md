@@ -79,11 +79,11 @@ Each run folder holds the netlist that its decks include, written from the netli
 
 ### Kit median at tt_025C_1v80, schematic and extracted
 
-Both builds were made here on 2026-12-21 and judged by `signoff run`. The schematic build is commit 767c43e, built in a worktree of its own with `make ci`. The extracted build is commit 7f17c25, built in a fresh clone with `make ci`. The samples in `lib/` now come from commit dbc4236, built in the benchmark sitting of the timing-check repair (see Benchmark), whose libraries differ from 7f17c25's in the timing-check tables alone. The extracted timing-check figures are those of dbc4236, from `make signoff` and `make figures` on that build; 7f17c25's were 10.6% (hd) and 7.3% (hdll). Each entry gives the median error against the kit's table, schematic / extracted, over the points that sign-off compared. The tables below were printed by `helvchar compare` from sign-off's two `reference.tt_025C_1v80.csv` files. The row "all cells" takes every compared point of the library, while sign-off's own figures take each group apart.
+Both builds were made here on 2026-12-21 and judged by `signoff run`. The schematic build is commit 767c43e, built in a worktree of its own with `make ci`. The extracted build is commit 7f17c25, built in a fresh clone with `make ci`. The samples in `lib/` come from a build of commit c81fda0 made here on 2026-12-22 with `make libraries`, whose libraries differ from 7f17c25's in the timing-check tables alone. The extracted timing-check figures are those of that build, from `signoff run` and `helvchar figures` on it. Each entry gives the median error against the kit's table, schematic / extracted, over the points that sign-off compared. The tables below were printed by `helvchar compare` from sign-off's two `reference.tt_025C_1v80.csv` files. The row "all cells" takes every compared point of the library, while sign-off's own figures take each group apart.
 
 | Library | Schematic build (sign-off) | Extracted build (sign-off) | Timing checks |
 | --- | --- | --- | --- |
-| hd | 8.66% | extracted group 6.19% | 40.8% / 10.5% |
+| hd | 8.66% | extracted group 6.19% | 40.8% / 10.7% |
 | hdll | 12.46% | extracted group 6.88%, plain group (`a21oi_2`) 15.63% | 30.9% / 7.1% |
 
 hd:
@@ -100,7 +100,7 @@ hd:
 | `nand2_1` | 10.2% / 17.6% | 6.9% / 4.9% | 6.4% / 12.9% | 4.2% / 6.8% | 6.2% / 8.6% |
 | `nand3_1` | 6.7% / 10.0% | 8.3% / 8.5% | 10.0% / 7.3% | 8.0% / 10.3% | 8.0% / 9.1% |
 | all cells | 9.2% / 7.6% | 9.8% / 5.6% | 8.4% / 7.4% | 7.4% / 4.9% | 8.7% / 6.2% |
-| timing checks |  |  |  |  | 40.8% / 10.5% |
+| timing checks |  |  |  |  | 40.8% / 10.7% |
 
 hdll:
 
@@ -144,7 +144,7 @@ A cell with an `ff` group (hd `dfxtp_1` and `dfrtp_4`, hdll `dfrtp_4`) gets its 
 
 Every flip-flop testbench writes the stored value with a clock edge (or holds it with the clear) before the measured edge, and checks that the output sits at the right rail just before it. In the clear arcs, the phases that write the state last as long as the arc's window at its fastest clear slew and largest load, the same for every point of a table, and only the measured phase grows with the slew. At 0.9 V some internal stack nodes of hdll `dfrtp_4` settle by leakage over microseconds, and at a RESET_B slew of 161 ns its Q fall transition grew by 20% when the measured edge came 10 us instead of 50 ns after the clock edge (plain ngspice decks on the extracted netlist of the commit 0a5faa6 build, design review N13). A set-up that grew with the slew would put that drift on the slew axis. The power-up state therefore does not matter: `tests/test_flipflop.py` starts hd `dfxtp_1` with Q forced low and with it forced high, and requires the same clock-to-Q within 1% (its runs here gave equal values to 0.001 ps).
 
-The delay tables are refined like the combinational ones. The clear arc is written once per clock level, because the slowest clock level changes with the RESET_B slew and the transition of the slowest level jumps where it does. The timing checks use the kit's index values (`related_pin_transition` by `constrained_pin_transition`, or `related_pin_transition` alone for pulse widths), each shape with its own template (`vio_3_3`, `constraint_3`). A check is met where clock-to-Q (RESET_B-to-Q for the clear pulse) is at most the kit's `violation_delay_degrade_pct` (10%) above its value with a generous margin, and the output ends within 10% of the supply of its new rail. In the hold testbench, D takes the value that the measured edge must store at least the setup search's generous margin and one settling time before that edge, so that the set-up of that value does not shift the hold. Removal is met where the output stays within 10% of the supply of the rail the clear holds. One ngspice session searches every point of a table in turn on a grid of 2^14 cells of its bracket. It checks that the generous end of the bracket passes and the other end fails, and writes the first grid value that passed, with the cell width as the table's `resolution_s` in the record. The first point of a table halves the bracket 14 times. Each later point starts from a window of 33 cells around the value that the points before it predict (the plane through three neighbours inside the table, the line through the two before it along an edge), runs both window ends, doubles the window toward the end that did not bracket until it does, and halves the rest. Where pass and fail change once, that gives the grid value that plain halving gives. A bracket whose ends do not pass and fail as stated stops the cell. The largest time step of a check transient is a hundredth of the output's settling time. At a fiftieth, scans of 129 grid values around six points of hd `dfrtp_4` at 0.9 V changed from fail to pass five times at two of them (see Timing-check resolution below). Pulse widths below the input's full ramp are triangles that do not reach the rail. Pin capacitance is the charge drawn over each edge of each input, at the middle kit slew, in the level of the other inputs that draws most.
+The delay tables are refined like the combinational ones. The clear arc is written once per clock level, because the slowest clock level changes with the RESET_B slew and the transition of the slowest level jumps where it does. The timing checks use the kit's index values (`related_pin_transition` by `constrained_pin_transition`, or `related_pin_transition` alone for pulse widths), each shape with its own template (`vio_3_3`, `constraint_3`). A check is met where clock-to-Q (RESET_B-to-Q for the clear pulse) is at most the kit's `violation_delay_degrade_pct` (10%) above its value with a generous margin, and the output ends within 10% of the supply of its new rail. In the hold testbench, D takes the value that the measured edge must store at least the setup search's generous margin and one settling time before that edge, so that the set-up of that value does not shift the hold. Removal is met where the output stays within 10% of the supply of the rail the clear holds. One ngspice session searches every point of a table in turn on a grid of 2^14 cells of its bracket. It checks that the generous end of the bracket passes and the other end fails, and writes the first grid value that passed, with the cell width as the table's `resolution_s` in the record. The first point of a table halves the bracket 14 times. Each later point starts from a window of 33 cells around the value that the points before it predict (the plane through three neighbours inside the table, the line through the two before it along an edge), runs both window ends, doubles the window toward the end that did not bracket until it does, and halves the rest. Where pass and fail change once, that gives the grid value that plain halving gives. A bracket whose ends do not pass and fail as stated stops the cell. The largest time step of a check transient is a hundredth of the output's settling time, and a four-hundredth in the hold tables. Seven hold points at 0.9 V that missed a direct search with a much finer step moved by 7 to 71 ps between the two steps, onto the direct values within the bound (`tests/directhold.py`). At a fiftieth, scans of 129 grid values around six points of hd `dfrtp_4` at 0.9 V changed from fail to pass five times at two of them (see Timing-check resolution below). Pulse widths below the input's full ramp are triangles that do not reach the rail. Pin capacitance is the charge drawn over each edge of each input, at the middle kit slew, in the level of the other inputs that draws most.
 
 ### Timing-check resolution
 
@@ -160,9 +160,26 @@ The delay tables are refined like the combinational ones. The clear arc is writt
 | `min_pulse_width` RESET_B low, slew 0.5 ns | 9697.41 (1) | 9697.41 (1) | 9707.16 (1) | 9710.41 (1) | 9705.00 (1) | 9705.00 (1) | 9700.66 (1) |
 | CPU seconds of the searches | 12.4 | 21.4 | 37.1 | 65.9 | 8.5 | 9.1 | 10.5 |
 
-The grid cells are 1.1 to 3.0 ps with 14 halvings and 35 to 95 ps with 9. With the step of the first build, a fiftieth of the settling time, the clock's low pulse and the removal passed inside a failing band, and the clock pulse's table held a value from that band. Fewer halvings did not mend it: 10 and 12 halvings still wrote the clock pulse's 9370.66 ps, which passes inside the band, and its scan changed three times. With 9 halvings the scan changed once only because its grid of 46 ps steps over the band. A hundredth of the settling time made every scan change once, for 1.7 times the CPU of the searches, so the check transients now take that step. A finer step near the judged edges alone was tried at the first row only, and not built. ngspice takes one largest step for a whole transient, so `python tests/checkpoints.py forced` runs that row's scan deck at a fiftieth again with a source of its own whose corners force time points 150, 300 or 600 ps apart from 44 to 70 ns, which covers the clock's low pulse and the judged crossing. Those scans took 2.6, 1.7 and 1.3 times the CPU of the same deck with the source holding a single corner at 44 ns, where a hundredth everywhere took 1.9 times the scan at a fiftieth. All four changed once, at 9352 to 9392 ps, the single corner included. The failing band thus comes from the time steps that the solver happens to take, and this point's value moves by about 20 ps either way with them. The values still move by up to 27 ps between a hundredth and a four-hundredth (the removal), which is more than the grid cell, so `resolution_s` in the record is the search's cell and not the error of the step. The table was printed at commit dbc4236 by `python tests/checkpoints.py measure`, with `--divisors 50 100 200 400` and with `--steps 9 10 12`. The forced runs were made by `forced` of the commit after it, on the scan deck that run wrote. Each search and scan ran on one of four cores while other builds ran on the other four, and the totals moved by under a tenth (one search by up to 40%) against an earlier run of the same searches.
+The grid cells are 1.1 to 3.0 ps with 14 halvings and 35 to 95 ps with 9. With the step of the first build, a fiftieth of the settling time, the clock's low pulse and the removal passed inside a failing band, and the clock pulse's table held a value from that band. Fewer halvings did not mend it: 10 and 12 halvings still wrote the clock pulse's 9370.66 ps, which passes inside the band, and its scan changed three times. With 9 halvings the scan changed once only because its grid of 46 ps steps over the band. A hundredth of the settling time made every scan change once, for 1.7 times the CPU of the searches, so the check transients now take that step. A finer step near the judged edges alone was tried at the first row only, and not built. ngspice takes one largest step for a whole transient, so `python tests/checkpoints.py forced` runs that row's scan deck at a fiftieth again with a source of its own whose corners force time points 150, 300 or 600 ps apart from 44 to 70 ns, which covers the clock's low pulse and the judged crossing. Those scans took 2.6, 1.7 and 1.3 times the CPU of the same deck with the source holding a single corner at 44 ns, where a hundredth everywhere took 1.9 times the scan at a fiftieth. All four changed once, at 9352 to 9392 ps, the single corner included. The failing band thus comes from the time steps that the solver happens to take, and this point's value moves by about 20 ps either way with them. The values still move by up to 27 ps between a hundredth and a four-hundredth (the removal), which is more than the grid cell, so `resolution_s` in the record is the search's cell and not the error of the step. The table was printed at commit dbc4236 by `python tests/checkpoints.py measure`, with `--divisors 50 100 200 400` and with `--steps 9 10 12`. The forced runs were made by `forced` of the commit after it, on the scan deck that run wrote. Each search and scan ran on one of four cores while other builds ran on the other four, and the totals moved by under a tenth (one search by up to 40%) against an earlier run of the same searches. The same two commands at commit 1e3be72, whose hold testbench sets the data up earlier, gave every value and count of the table again. Their CPU seconds were 13 to 30% higher, with eight other simulations sharing the machine.
 
-In the CI build of commit dbc4236 (the benchmark sitting), every timing-check table of the three flip-flops at both corners was searched again by plain halving in a session of its own, from the build's own records and at its step. 42 of the 48 tables came out identical. Seven entries of the other six, all at 0.9 V, lie 5 to 31 ps apart: two of hd `dfxtp_1` and five of hdll `dfrtp_4`. Scans of 64 grid cells either side of each show pass and fail changing 3 to 5 times, with failing values a few cells above the first pass, so a hundredth of the settling time does not resolve these points either. They stand on `signoff/pending` (rows `helvchar:checks:`), and the library keeps the bracketed search's values. `tests/test_check_resolution.py` keeps one point of each cell as a listed miss, from the settling times in `tests/cases/hd_dfxtp_1_0v90_settle.json` and `tests/cases/hdll_dfrtp_4_0v90_settle.json`, which `python tests/checkpoints.py case` wrote from that build's records. `python tests/replay.py BUILD WORK` makes the re-run and the scans.
+In the build of commit c81fda0 that made the samples in `lib/`, every timing-check table of the three flip-flops at both corners was searched again by plain halving in a session of its own, from the build's own records and at its step. 44 of the 48 tables came out identical, every hold table among them. Four entries of the other four, all at 0.9 V, lie 5 to 31 ps apart: a clock pulse and a setup entry of each of hd `dfxtp_1` and hdll `dfrtp_4`. Scans of 64 grid cells either side of each show pass and fail changing 3 to 5 times, with failing values a few cells above the first pass, so a hundredth of the settling time does not resolve these points either. They stand on `signoff/pending` (rows `helvchar:checks:`), and the library keeps the bracketed search's values. `tests/test_check_resolution.py` keeps the setup point of hd `dfxtp_1` as a listed miss, and checks a hold point of hdll `dfrtp_4` whose scan changed three times at a hundredth and changes once at a four-hundredth. Both take the settling times in `tests/cases/hd_dfxtp_1_0v90_settle.json` and `tests/cases/hdll_dfrtp_4_0v90_settle.json`, which `python tests/checkpoints.py case` wrote from the records of the CI build of commit dbc4236, whose delay tables are those of c81fda0. `python tests/replay.py BUILD WORK` makes the re-run and the scans.
+
+### Hold checks against a direct search
+
+`tests/directhold.py` searches each hold entry of the three flip-flops by plain halving in ngspice decks of its own, apart from helvchar's benches. Each deck holds the extracted cell and the check load, and D stands at the value to store for 4 ns (1.8 V) or 100 ns (0.9 V) before the clock starts to rise. The largest time step is a ten-thousandth of that time and the search stops at a bracket of half a step. The criterion is helvchar's: clock-to-Q at most 10% above its value with D returning half that time after the edge, and Q within 10% of the supply of its new rail. `python tests/directhold.py FOLDER --work WORK --jobs N` compares every hold entry of the libraries in `lib/` or in a build folder with it, and `tests/test_independent_hold.py` compares four entries of `lib/`. Three lie at CLK and D slews of 0.01 ns, where D stands shortest before the edge in helvchar's bench, and the fourth is the entry that misses (below).
+
+The table gives the worst error of each hold table of the build of commit c81fda0 (the samples in `lib/`) over its nine entries, with the bound of 5% or 2 ps at that entry. It was printed by `python tests/directhold.py` with six workers on that build here on 2026-12-22. One entry misses, hd `dfrtp_4` at 0.9 V, CLK 1.5 ns and D 0.5 ns, written -18.12 ps against -21.67 ps, and stands on `signoff/pending` and as a listed miss of `tests/test_independent_hold.py`.
+
+| Cell | Corner | `rise_constraint` | `fall_constraint` |
+| --- | --- | --- | --- |
+| hd `dfxtp_1` | tt_025C_1v80 | +0.33 ps at 1.5/0.5 ns (bound 3.08) | +0.32 ps at 1.5/0.5 ns (bound 4.08) |
+| hd `dfxtp_1` | tt_025C_0v90 | +0.45 ps at 0.5/0.01 ns (bound 2.33) | +1.22 ps at 1.5/0.5 ns (bound 8.61) |
+| hd `dfrtp_4` | tt_025C_1v80 | +0.37 ps at 1.5/1.5 ns (bound 5.78) | +3.64 ps at 1.5/1.5 ns (bound 17.39) |
+| hd `dfrtp_4` | tt_025C_0v90 | -0.74 ps at 0.5/0.01 ns (bound 2.00) | +3.54 ps at 1.5/0.5 ns (bound 2.00) |
+| hdll `dfrtp_4` | tt_025C_1v80 | +0.21 ps at 1.5/0.01 ns (bound 2.00) | +0.34 ps at 1.5/0.5 ns (bound 2.04) |
+| hdll `dfrtp_4` | tt_025C_0v90 | +1.13 ps at 1.5/0.5 ns (bound 2.00) | +5.53 ps at 1.5/0.5 ns (bound 13.64) |
+
+An error is the written value less the direct one, so a positive error is pessimistic, and the slews are CLK/D. The worst error is the one nearest its bound.
 
 ## VDDmin samples
 
