@@ -166,7 +166,7 @@ In the build of commit c81fda0 that made the samples in `lib/`, every timing-che
 
 ### Hold checks against a direct search
 
-`tests/directhold.py` searches each hold entry of the three flip-flops by plain halving in ngspice decks of its own, apart from helvchar's benches. Each deck holds the extracted cell and the check load, and D stands at the value to store for 4 ns (1.8 V) or 100 ns (0.9 V) before the clock starts to rise. The largest time step is a ten-thousandth of that time and the search stops at a bracket of half a step. The criterion is helvchar's: clock-to-Q at most 10% above its value with D returning half that time after the edge, and Q within 10% of the supply of its new rail. `python tests/directhold.py FOLDER --work WORK --jobs N` compares every hold entry of the libraries in `lib/` or in a build folder with it, and `tests/test_independent_hold.py` compares four entries of `lib/`. Three lie at CLK and D slews of 0.01 ns, where D stands shortest before the edge in helvchar's bench, and the fourth is the entry that misses (below).
+`tests/directhold.py` searches each hold entry of the three flip-flops by plain halving in ngspice decks of its own, apart from helvchar's benches. Each deck holds the extracted cell and the check load, and D stands at the value to store for at least 4 ns (1.8 V) or 100 ns (0.9 V) before the clock starts to rise. The largest time step is a ten-thousandth of that time, and the search stops at a bracket of an eighth of a step. The criterion is helvchar's: clock-to-Q at most 10% above its value with D returning half that time after the edge, and Q within 10% of the supply of its new rail. `python tests/directhold.py FOLDER --work WORK --jobs N` compares every hold entry of the libraries in `lib/` or in a build folder with it, and `tests/test_independent_hold.py` compares four entries of `lib/`. Three lie at CLK and D slews of 0.01 ns, where D stands shortest before the edge in helvchar's bench, and the fourth is the entry that misses (below).
 
 The table gives the worst error of each hold table of the build of commit c81fda0 (the samples in `lib/`) over its nine entries, with the bound of 5% or 2 ps at that entry. It was printed by `python tests/directhold.py` with six workers on that build here on 2026-12-22. One entry misses, hd `dfrtp_4` at 0.9 V, CLK 1.5 ns and D 0.5 ns, written -18.12 ps against -21.67 ps, and stands on `signoff/pending` and as a listed miss of `tests/test_independent_hold.py`.
 
