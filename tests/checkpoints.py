@@ -165,10 +165,11 @@ def changes(rows):
 
 
 def _measure(work, kind, pin, table, key, steps, divisor):
-    label = f"{kind}_{pin}_{table}_{key}_{steps}_{divisor}"
-    run_dir = Path(work) / label
+    run_dir = Path(work) / f"{kind}_{pin}_{table}_{key}_{steps}_{divisor or 'own'}"
     bench, storage, checks = setup(Path(work) / "setup", prepared=True, run_dir=run_dir)
     check, degrade = checks[(kind, pin, table)]
+    # without a divisor, each check takes the product's own step
+    divisor = divisor or constraint.step_divisor_of(check)
     narrowed, point_key = one_point(check, key)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     limits, transients = search(bench, storage, narrowed, degrade, run_dir, "search", steps, divisor)
@@ -220,7 +221,8 @@ def main():
     measure = sub.add_parser("measure", help="search and scan each point at each step and grid")
     measure.add_argument("work")
     measure.add_argument("--steps", type=int, nargs="+", default=[constraint.STEPS])
-    measure.add_argument("--divisors", type=int, nargs="+", default=[constraint.STEP_DIVISOR])
+    measure.add_argument("--divisors", type=int, nargs="+", default=[None],
+                         help="largest steps as shares of the settling time (default: each check's own)")
     measure.add_argument("--jobs", type=int, default=4)
     measure.add_argument("--options", help="ngspice options in place of the product's, for a trial")
     measure.add_argument("--out", required=True)

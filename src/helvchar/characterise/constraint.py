@@ -365,7 +365,8 @@ def _points(bench, check, storage, output, data_slew, settle, step_divisor=None)
 
     A clock pulse is searched for storing 1 and for storing 0. Without step_divisor, the check's own is taken.
     """
-    step_divisor = step_divisor or step_divisor_of(check)
+    if step_divisor is None:
+        step_divisor = step_divisor_of(check)
     stored_values = (1, 0) if check.timing_type == "min_pulse_width" and check.pin == storage.clock else (1,)
     points = []
     index_2 = check.constrained_slews or [None]

@@ -160,7 +160,7 @@ The delay tables are refined like the combinational ones. The clear arc is writt
 | `min_pulse_width` RESET_B low, slew 0.5 ns | 9697.41 (1) | 9697.41 (1) | 9707.16 (1) | 9710.41 (1) | 9705.00 (1) | 9705.00 (1) | 9700.66 (1) |
 | CPU seconds of the searches | 12.4 | 21.4 | 37.1 | 65.9 | 8.5 | 9.1 | 10.5 |
 
-The grid cells are 1.1 to 3.0 ps with 14 halvings and 35 to 95 ps with 9. With the step of the first build, a fiftieth of the settling time, the clock's low pulse and the removal passed inside a failing band, and the clock pulse's table held a value from that band. Fewer halvings did not mend it: 10 and 12 halvings still wrote the clock pulse's 9370.66 ps, which passes inside the band, and its scan changed three times. With 9 halvings the scan changed once only because its grid of 46 ps steps over the band. A hundredth of the settling time made every scan change once, for 1.7 times the CPU of the searches, so the check transients now take that step. A finer step near the judged edges alone was tried at the first row only, and not built. ngspice takes one largest step for a whole transient, so `python tests/checkpoints.py forced` runs that row's scan deck at a fiftieth again with a source of its own whose corners force time points 150, 300 or 600 ps apart from 44 to 70 ns, which covers the clock's low pulse and the judged crossing. Those scans took 2.6, 1.7 and 1.3 times the CPU of the same deck with the source holding a single corner at 44 ns, where a hundredth everywhere took 1.9 times the scan at a fiftieth. All four changed once, at 9352 to 9392 ps, the single corner included. The failing band thus comes from the time steps that the solver happens to take, and this point's value moves by about 20 ps either way with them. The values still move by up to 27 ps between a hundredth and a four-hundredth (the removal), which is more than the grid cell, so `resolution_s` in the record is the search's cell and not the error of the step. The table was printed at commit dbc4236 by `python tests/checkpoints.py measure`, with `--divisors 50 100 200 400` and with `--steps 9 10 12`. The forced runs were made by `forced` of the commit after it, on the scan deck that run wrote. Each search and scan ran on one of four cores while other builds ran on the other four, and the totals moved by under a tenth (one search by up to 40%) against an earlier run of the same searches. The same two commands at commit 1e3be72, whose hold testbench sets the data up earlier, gave every value and count of the table again. Their CPU seconds were 13 to 30% higher, with eight other simulations sharing the machine.
+The grid cells are 1.1 to 3.0 ps with 14 halvings and 35 to 95 ps with 9. With the step of the first build, a fiftieth of the settling time, the clock's low pulse and the removal passed inside a failing band, and the clock pulse's table held a value from that band. Fewer halvings did not mend it: 10 and 12 halvings still wrote the clock pulse's 9370.66 ps, which passes inside the band, and its scan changed three times. With 9 halvings the scan changed once only because its grid of 46 ps steps over the band. A hundredth of the settling time made every scan change once, for 1.7 times the CPU of the searches, so the check transients now take that step. A finer step near the judged edges alone was tried at the first row only, and not built. ngspice takes one largest step for a whole transient, so `python tests/checkpoints.py forced` runs that row's scan deck at a fiftieth again with a source of its own whose corners force time points 150, 300 or 600 ps apart from 44 to 70 ns, which covers the clock's low pulse and the judged crossing. Those scans took 2.6, 1.7 and 1.3 times the CPU of the same deck with the source holding a single corner at 44 ns, where a hundredth everywhere took 1.9 times the scan at a fiftieth. All four changed once, at 9352 to 9392 ps, the single corner included. The failing band thus comes from the time steps that the solver happens to take, and this point's value moves by about 20 ps either way with them. The values still move by up to 27 ps between a hundredth and a four-hundredth (the removal), which is more than the grid cell, so `resolution_s` in the record is the search's cell and not the error of the step. The table was printed at commit dbc4236 by `python tests/checkpoints.py measure`, with `--divisors 50 100 200 400` and with `--steps 9 10 12 --divisors 50`. The forced runs were made by `forced` of the commit after it, on the scan deck that run wrote. Each search and scan ran on one of four cores while other builds ran on the other four, and the totals moved by under a tenth (one search by up to 40%) against an earlier run of the same searches. The same two commands at commit 1e3be72, whose hold testbench sets the data up earlier, gave every value and count of the table again. Their CPU seconds were 13 to 30% higher, with eight other simulations sharing the machine.
 
 In the build of commit c81fda0 that made the samples in `lib/`, every timing-check table of the three flip-flops at both corners was searched again by plain halving in a session of its own, from the build's own records and at its step. 44 of the 48 tables came out identical, every hold table among them. Four entries of the other four, all at 0.9 V, lie 5 to 31 ps apart: a clock pulse and a setup entry of each of hd `dfxtp_1` and hdll `dfrtp_4`. Scans of 64 grid cells either side of each show pass and fail changing 3 to 5 times, with failing values a few cells above the first pass, so a hundredth of the settling time does not resolve these points either. They stand on `signoff/pending` (rows `helvchar:checks:`), and the library keeps the bracketed search's values. `tests/test_check_resolution.py` keeps the setup point of hd `dfxtp_1` as a listed miss, and checks a hold point of hdll `dfrtp_4` whose scan changed three times at a hundredth and changes once at a four-hundredth. Both take the settling times in `tests/cases/hd_dfxtp_1_0v90_settle.json` and `tests/cases/hdll_dfrtp_4_0v90_settle.json`, which `python tests/checkpoints.py case` wrote from the records of the CI build of commit dbc4236, whose delay tables are those of c81fda0. `python tests/replay.py BUILD WORK` makes the re-run and the scans.
 
