@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, N7 when the default build was tried on a fresh clone, and N8, N10 and N11 while the flip-flops were added, and N12 and N13 when the CI sample was first built from extracted netlists, each with the run named in its row. N9 is a start-up case that the flip-flop work was asked to cover, not one seen in a run. H1 is the finding of a build of the CI sample at shipped corners that the project had not used, judged by ``signoff run``. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. X1 to X5 are the cases of a review, by reading only, of the change to netlists extracted by ``signoff extract``; X1 did not hold for the project as built, and each row names the test or run that now covers it. B1 to B4 are the cases of a review, by reading and with small make flows shaped like the Makefile, of the change that builds every cell of a list that can be built and lists the rest. R1 to R5 are the cases of a review, by reading only, of the timing-check, settled-tail and model-release findings. R4 and R5 came with the repair that settled the cause of hdll ``dfrtp_4``'s clock-to-Q, and R1 to R3 with the timing-check repair. P3 to P9 are findings of a pilot of the VDDmin method, built apart from the project, and V2 to V4 cases of a review, by reading only, of the VDDmin changes that came with extracted netlists. They came with the VDDmin samples (P1, P2, P7, V1 and V5 belong to the fit and are not built yet), and each names the test or run in the project that now covers it. T1 came from direct hold searches. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings F1 to F11 are those of the design review that came with the architecture, where each was worked through against the kit files. Findings N1 to N5 were met while the first combinational cells were built, N6 while the multi-input cells were added, N7 when the default build was tried on a fresh clone, and N8, N10 and N11 while the flip-flops were added, and N12 and N13 when the CI sample was first built from extracted netlists, each with the run named in its row. N9 is a start-up case that the flip-flop work was asked to cover, not one seen in a run. H1 is the finding of a build of the CI sample at shipped corners that the project had not used, judged by ``signoff run``. C1 to C3 are the cases of a second review of the plan, found by reading and not simulated there; each holds for the plan as written. X1 to X5 are the cases of a review, by reading only, of the change to netlists extracted by ``signoff extract``; X1 did not hold for the project as built, and each row names the test or run that now covers it. B1 to B4 are the cases of a review, by reading and with small make flows shaped like the Makefile, of the change that builds every cell of a list that can be built and lists the rest. R1 to R5 are the cases of a review, by reading only, of the timing-check, settled-tail and model-release findings. R4 and R5 came with the repair that settled the cause of hdll ``dfrtp_4``'s clock-to-Q, and R1 to R3 with the timing-check repair. P3 to P9 are findings of a pilot of the VDDmin method, built apart from the project, and V2 to V4 cases of a review, by reading only, of the VDDmin changes that came with extracted netlists. They came with the VDDmin samples (P1, P2, P7, V1 and V5 belong to the fit and are not built yet), and each names the test or run in the project that now covers it. T1 came from direct hold searches, and T2 from direct searches at another load and with another clock. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,8 @@ Findings F1 to F11 are those of the design review that came with the architectur
      - high
      - D set up one settling time past the setup bracket; step 1/400.
      - ``tests/test_independent_hold.py``
+   * - T2
+     - Check load and clear history unstated; with clock edges during the clear, hd ``dfrtp_4`` recovery came 34 ps (1.8 V) and 2.05 ns (0.9 V) after its table.
+     - medium
+     - README Flip-flops states both.
+     - Uncommitted ngspice decks at d0a14f8.

@@ -142,9 +142,9 @@ A cell with an `ff` group (hd `dfxtp_1` and `dfrtp_4`, hdll `dfrtp_4`) gets its 
 | `recovery_rising`, `removal_rising` | RESET_B, CLK | `rise_constraint` | bisection of the RESET_B release against CLK |
 | `min_pulse_width` | CLK (high and low), RESET_B (low) | `rise_constraint`, `fall_constraint` | bisection of the pulse width; a clock pulse is the wider of storing 1 and storing 0 |
 
-Every flip-flop testbench writes the stored value with a clock edge (or holds it with the clear) before the measured edge, and checks that the output sits at the right rail just before it. In the clear arcs, the phases that write the state last as long as the arc's window at its fastest clear slew and largest load, the same for every point of a table, and only the measured phase grows with the slew. At 0.9 V some internal stack nodes of hdll `dfrtp_4` settle by leakage over microseconds, and at a RESET_B slew of 161 ns its Q fall transition grew by 20% when the measured edge came 10 us instead of 50 ns after the clock edge (plain ngspice decks on the extracted netlist of the commit 0a5faa6 build, design review N13). A set-up that grew with the slew would put that drift on the slew axis. The power-up state therefore does not matter: `tests/test_flipflop.py` starts hd `dfxtp_1` with Q forced low and with it forced high, and requires the same clock-to-Q within 1% (its runs here gave equal values to 0.001 ps).
+Every flip-flop testbench writes the stored value with a clock edge (or holds it with the clear) before the measured edge, and checks that the output sits at the right rail just before it. Recovery and removal are measured with the clock still while the clear holds, and the kit's tables agree with that at the one point tried: at 1.8 V and 0.01 ns slews, plain ngspice decks on hd `dfrtp_4`'s extracted netlist gave a recovery of -212.0 ps with the clock still (its table: -212.3 ps) and -178.1 ps with the clock high and low for 2 ns while the clear held, against the kit's -217.7 ps. With clock edges during the clear, recovery is longer than the table gives, and a release at the table's value can fail to store D, as it did there. At 0.9 V, with 40 ns clock phases, recovery came 2.05 ns later than with the clock still, and a release at the table's value pushed clock-to-Q out by 17% (runs at d0a14f8, design review T2). In the clear arcs, the phases that write the state last as long as the arc's window at its fastest clear slew and largest load, the same for every point of a table, and only the measured phase grows with the slew. At 0.9 V some internal stack nodes of hdll `dfrtp_4` settle by leakage over microseconds, and at a RESET_B slew of 161 ns its Q fall transition grew by 20% when the measured edge came 10 us instead of 50 ns after the clock edge (plain ngspice decks on the extracted netlist of the commit 0a5faa6 build, design review N13). A set-up that grew with the slew would put that drift on the slew axis. The power-up state therefore does not matter: `tests/test_flipflop.py` starts hd `dfxtp_1` with Q forced low and with it forced high, and requires the same clock-to-Q within 1% (its runs here gave equal values to 0.001 ps).
 
-The delay tables are refined like the combinational ones. The clear arc is written once per clock level, because the slowest clock level changes with the RESET_B slew and the transition of the slowest level jumps where it does. The timing checks use the kit's index values (`related_pin_transition` by `constrained_pin_transition`, or `related_pin_transition` alone for pulse widths), each shape with its own template (`vio_3_3`, `constraint_3`). A check is met where clock-to-Q (RESET_B-to-Q for the clear pulse) is at most the kit's `violation_delay_degrade_pct` (10%) above its value with a generous margin, and the output ends within 10% of the supply of its new rail. In the hold testbench, D takes the value that the measured edge must store at least the setup search's generous margin and one settling time before that edge, so that the set-up of that value does not shift the hold. Removal is met where the output stays within 10% of the supply of the rail the clear holds. One ngspice session searches every point of a table in turn on a grid of 2^14 cells of its bracket. It checks that the generous end of the bracket passes and the other end fails, and writes the first grid value that passed, with the cell width as the table's `resolution_s` in the record. The first point of a table halves the bracket 14 times. Each later point starts from a window of 33 cells around the value that the points before it predict (the plane through three neighbours inside the table, the line through the two before it along an edge), runs both window ends, doubles the window toward the end that did not bracket until it does, and halves the rest. Where pass and fail change once, that gives the grid value that plain halving gives. A bracket whose ends do not pass and fail as stated stops the cell. The largest time step of a check transient is a hundredth of the output's settling time, and a four-hundredth in the hold tables. Between the builds of commits 1e3be72 and c81fda0, which differ in this step alone, the 11 hold entries at 0.9 V that missed the direct search of `tests/directhold.py` (see Hold checks against a direct search) moved by 7 to 71 ps, and 10 of them came within its bound. At a fiftieth, scans of 129 grid values around six points of hd `dfrtp_4` at 0.9 V changed from fail to pass five times at two of them (see Timing-check resolution below). Pulse widths below the input's full ramp are triangles that do not reach the rail. Pin capacitance is the charge drawn over each edge of each input, at the middle kit slew, in the level of the other inputs that draws most.
+The delay tables are refined like the combinational ones. The clear arc is written once per clock level, because the slowest clock level changes with the RESET_B slew and the transition of the slowest level jumps where it does. The timing checks use the kit's index values (`related_pin_transition` by `constrained_pin_transition`, or `related_pin_transition` alone for pulse widths), each shape with its own template (`vio_3_3`, `constraint_3`). A check is met where clock-to-Q (RESET_B-to-Q for the clear pulse) is at most the kit's `violation_delay_degrade_pct` (10%) above its value with a generous margin, and the output ends within 10% of the supply of its new rail. Every check is measured with the output loaded by the middle load of the kit's clock-to-Q grid (hd `dfxtp_1` 9.0 fF, hd `dfrtp_4` 16.6 fF, hdll `dfrtp_4` 13.7 fF), and at a smaller load the hold checks at 0.9 V are optimistic: at 0.5 ns slews, the search of `tests/directhold.py`, run at d0a14f8 with its load set to 5 fF, put the three flip-flops' hold fall limits 22 to 42 ps (3 to 6%) later than at the check load. In the hold testbench, D takes the value that the measured edge must store at least the setup search's generous margin and one settling time before that edge, so that the set-up of that value does not shift the hold. Removal is met where the output stays within 10% of the supply of the rail the clear holds. One ngspice session searches every point of a table in turn on a grid of 2^14 cells of its bracket. It checks that the generous end of the bracket passes and the other end fails, and writes the first grid value that passed, with the cell width as the table's `resolution_s` in the record. The first point of a table halves the bracket 14 times. Each later point starts from a window of 33 cells around the value that the points before it predict (the plane through three neighbours inside the table, the line through the two before it along an edge), runs both window ends, doubles the window toward the end that did not bracket until it does, and halves the rest. Where pass and fail change once, that gives the grid value that plain halving gives. A bracket whose ends do not pass and fail as stated stops the cell. The largest time step of a check transient is a hundredth of the output's settling time, and a four-hundredth in the hold tables. Between the builds of commits 1e3be72 and c81fda0, which differ in this step alone, the 11 hold entries at 0.9 V that missed the direct search of `tests/directhold.py` (see Hold checks against a direct search) moved by 7 to 71 ps, and 10 of them came within its bound. At a fiftieth, scans of 129 grid values around six points of hd `dfrtp_4` at 0.9 V changed from fail to pass five times at two of them (see Timing-check resolution below). Pulse widths below the input's full ramp are triangles that do not reach the rail. Pin capacitance is the charge drawn over each edge of each input, at the middle kit slew, in the level of the other inputs that draws most.
 
 ### Timing-check resolution
 
