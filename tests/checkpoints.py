@@ -165,11 +165,12 @@ def changes(rows):
 
 
 def _measure(work, kind, pin, table, key, steps, divisor):
-    run_dir = Path(work) / f"{kind}_{pin}_{table}_{key}_{steps}_{divisor or 'own'}"
+    run_dir = Path(work) / f"{kind}_{pin}_{table}_{key}_{steps}_{'own' if divisor is None else divisor}"
     bench, storage, checks = setup(Path(work) / "setup", prepared=True, run_dir=run_dir)
     check, degrade = checks[(kind, pin, table)]
     # without a divisor, each check takes the product's own step
-    divisor = divisor or constraint.step_divisor_of(check)
+    if divisor is None:
+        divisor = constraint.step_divisor_of(check)
     narrowed, point_key = one_point(check, key)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     limits, transients = search(bench, storage, narrowed, degrade, run_dir, "search", steps, divisor)

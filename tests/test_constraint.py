@@ -361,3 +361,7 @@ def test_hold_tables_take_a_finer_step(kind, table, pin, divisor):
     # an explicit divisor still wins
     points, _ = constraint._points(bench, check, STORAGE, "Q", 0.01 * NS, lambda pin, slew: 0.3 * NS, 50)
     assert [step for *_, step in points] == pytest.approx([0.3 * NS / 50] * len(points))
+    # a divisor that is not positive fails rather than falling to the smallest step
+    for bad in (0, -50):
+        with pytest.raises(CharacteriseError, match="not positive"):
+            constraint._points(bench, check, STORAGE, "Q", 0.01 * NS, lambda pin, slew: 0.3 * NS, bad)

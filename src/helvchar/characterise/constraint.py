@@ -367,6 +367,8 @@ def _points(bench, check, storage, output, data_slew, settle, step_divisor=None)
     """
     if step_divisor is None:
         step_divisor = step_divisor_of(check)
+    if not step_divisor > 0:
+        raise CharacteriseError(f"{check.timing_type} {check.table}: step divisor {step_divisor} is not positive")
     stored_values = (1, 0) if check.timing_type == "min_pulse_width" and check.pin == storage.clock else (1,)
     points = []
     index_2 = check.constrained_slews or [None]
